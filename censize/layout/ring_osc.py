@@ -1,0 +1,405 @@
+from dataclasses import dataclass
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from ..design import load
+from .grid import PLACE_PITCH, TRACK_PITCH, WIRE_END, metal12, on_pitch, placement
+from .tech import RING_BURIED, RING_WIDTH, RULES, TAP_METAL, TAP_WIDTH, nm, snap_down, snap_up
+from .templates import END_GATE, GATE_PAD, HEAD, TEMPLATES, LayoutError, mos_active, mos_columns, mos_gate_x
+
+CELL = "ring_osc"
+PORTS = ("vdd", "vss", "vsub", "ibias", "en", "out")
+PHASES = ("d0", "d1", "d2")
+
+# drain, gate and source of every transistor of the schematic, and the entry of the sizing file that sizes it
+TERMINALS = {
+    "mdiode": ("ibias", "ibias", "vdd", "mdiode"),
+    "m0": ("y", "ibias", "vdd", "m0"),
+    "mpa": ("d0", "d2", "y", "mpa"),
+    "mpb": ("d0", "en", "y", "mpb"),
+    "mna": ("d0", "d2", "s0", "mna"),
+    "mnb": ("s0", "en", "vss", "mnb"),
+    "mp1": ("d1", "d0", "y", "mp1"),
+    "mn1": ("d1", "d0", "vss", "mn1"),
+    "mp2": ("d2", "d1", "y", "mp2"),
+    "mn2": ("d2", "d1", "vss", "mn2"),
+    "mpo": ("ob", "d2", "vdd", "mpo"),
+    "mno": ("ob", "d2", "vss", "mno"),
+    "mpq": ("out", "ob", "vdd", "mpq"),
+    "mnq": ("out", "ob", "vss", "mnq"),
+    "mpx0": ("vdd", "d0", "vdd", "mpo"),
+    "mnx0": ("vss", "d0", "vss", "mno"),
+    "mpx1": ("vdd", "d1", "vdd", "mpo"),
+    "mnx1": ("vss", "d1", "vss", "mno"),
+}
+
+# core columns from left to right, pmos over nmos. Each stage sits next to the gates that its output
+# drives, so that the three phase wires come out short and nearly equal before they are evened out.
+# The capacitor bank goes into the free p-well right of the output buffer.
+CORE = [("mpx0", "mnx0"), ("mpb", "mnb"), ("mpa", "mna"), ("mp1", "mn1"),
+        ("mp2", "mn2"), ("mpo", "mno"), ("mpx1", "mnx1"), ("mpq", "mnq")]
+
+# nets that leave each row away from its routing channel
+RAILS = {"mirror": {"vdd"}, "pmos": {"y", "vdd"}, "nmos": {"vss"}}
+
+HALF = RULES["M1.a"] // 2
+PAD = RULES["V1.a"] // 2 + RULES["V1.c1"]
+VIA_HALF = RULES["V1.a"] // 2 + RULES["V1.c"]
+# a channel's tracks keep this far from the activ of the rows on either side
+TRACK_CLEAR = 330
+# two tracks in one row keep this far apart between their last vias
+TRACK_GAP = 2 * WIRE_END + RULES["Mn.b"]
+MIN_TRACK = snap_up(RULES["Mn.d"] / RULES["Mn.a"])
+
+
+@dataclass
+class Transistor:
+    name: str
+    kind: str
+    params: dict
+    nets: list
+    gate: str
+    x: int = 0
+    instance: object = None
+
+
+@dataclass
+class Terminal:
+    x: int
+    net: str
+    end: int
+    side: str
+    half: int = VIA_HALF
+
+
+def transistor(name, entry, rails, head, fingers=None, label=None):
+    drain, gate, source, _ = TERMINALS[name]
+    count = fingers or entry["ng"]
+    nets = [source if k % 2 == 0 else drain for k in range(count + 1)]
+    free = [k for k, net in enumerate(nets) if net in rails]
+    params = {"w": nm(entry["w_um"] / entry["ng"]), "l": nm(entry["l_um"]), "ng": count,
+              "head": head, "gate": free[0] if free else None}
+    kind = "pmos" if entry["model"] == "sg13_lv_pmos" else "nmos" if entry["model"] == "sg13_lv_nmos" else None
+    if kind is None:
+        raise LayoutError(f"{name}: no template for model {entry['model']}")
+    return Transistor(label or name, kind, params, nets, gate)
+
+
+def reach(device):
+    """Right end of the device's poly, from its activ's left edge."""
+    return mos_active(device.params) + (END_GATE if device.params["gate"] is None else 0)
+
+
+def next_x(device):
+    """Left edge of the next device's activ: activ, poly and gate pads kept apart, the next gate pad being
+    over its first column."""
+    active = mos_active(device.params)
+    pads = mos_gate_x(device.params) + GATE_PAD + RULES["M1.b"] - mos_columns(device.params)[0]
+    return device.x + max(active + RULES["Act.b"], reach(device) + RULES["Gat.b"], pads)
+
+
+def rows(devices):
+    """The mirror, pmos and nmos rows, each as a list of transistors."""
+    def entry(name):
+        try:
+            return devices[TERMINALS[name][3]]
+        except KeyError:
+            raise LayoutError(f"the sizing file has no device.{TERMINALS[name][3]}") from None
+
+    # diode between the two halves of M0, so that the pair shares one centroid
+    m0 = entry("m0")
+    halves = [m0["ng"] // 2, m0["ng"] - m0["ng"] // 2]
+    mirror = [transistor("m0", m0, RAILS["mirror"], "bottom", halves[0], "m0a")] if halves[0] else []
+    mirror += [transistor("mdiode", entry("mdiode"), RAILS["mirror"], "bottom"),
+               transistor("m0", m0, RAILS["mirror"], "bottom", halves[1], "m0b")]
+    pmos = [transistor(p, entry(p), RAILS["pmos"], "bottom") for p, _ in CORE]
+    nmos = [transistor(n, entry(n), RAILS["nmos"], "top") for _, n in CORE]
+    for row, kind in ((mirror, "pmos"), (pmos, "pmos"), (nmos, "nmos")):
+        for device in row:
+            if device.kind != kind:
+                raise LayoutError(f"{device.name} must be a {kind} to sit in its row")
+    return mirror, pmos, nmos
+
+
+def even_phases(found):
+    """Stretch the phase tracks to one length, towards the capacitor bank on the right."""
+    present = [net for net in PHASES if net in found]
+    length = max((found[net][1] - found[net][0] for net in present), default=0)
+    for net in present:
+        low, high = found[net]
+        found[net] = (low, low + length)
+
+
+def stretch(low, high):
+    """A track's span, long enough for the Metal2 area rule."""
+    short = MIN_TRACK - (high - low + 2 * WIRE_END)
+    grow = snap_up(short / 2) if short > 0 else 0
+    return low - grow, high + grow
+
+
+class Channel:
+    """Metal2 tracks between two rows, reached by Metal1 columns that come down from the row above
+    (top terminals) and up from the row below (bottom terminals)."""
+
+    def __init__(self, terminals, extra=(), phases=False):
+        self.terminals = terminals
+        self.spans = {}
+        for terminal in [*terminals, *extra]:
+            low, high = self.spans.get(terminal.net, (terminal.x, terminal.x))
+            self.spans[terminal.net] = (min(low, terminal.x), max(high, terminal.x))
+        if phases:
+            even_phases(self.spans)
+        self.spans = {net: stretch(*span) for net, span in self.spans.items()}
+        self.rows = self.pack()
+
+    def below(self):
+        """For each net the nets whose tracks must lie below its own, so that no column from above meets one from below."""
+        found = {net: set() for net in self.spans}
+        top = [t for t in self.terminals if t.side == "top"]
+        for lower in (t for t in self.terminals if t.side == "bottom"):
+            for upper in top:
+                if upper.net != lower.net and abs(upper.x - lower.x) < upper.half + lower.half + RULES["M1.b"]:
+                    found[upper.net].add(lower.net)
+        return found
+
+    def pack(self):
+        """Rows of nets from the top down: each row as full as its spans allow, every net below those it must be."""
+        below = self.below()
+        above = {net: {other for other in self.spans if net in below[other]} for net in self.spans}
+        rows, done = [], set()
+        while len(done) < len(self.spans):
+            ready = sorted((net for net in self.spans if net not in done and above[net] <= done),
+                           key=lambda net: self.spans[net])
+            if not ready:
+                left = sorted(set(self.spans) - done)
+                raise LayoutError(f"the columns of {', '.join(left)} cross; no order of tracks suits them")
+            # a phase track keeps one row away from another one that runs beside it
+            if rows:
+                apart = [net for net in ready if net not in PHASES or not any(
+                    other in PHASES and self.overlap(net, other) for other in rows[-1])]
+                ready = apart or ready
+            row, end = [], None
+            for net in ready:
+                if end is None or self.spans[net][0] - end >= TRACK_GAP:
+                    row.append(net)
+                    end = self.spans[net][1]
+            rows.append(row)
+            done.update(row)
+        return rows
+
+    def overlap(self, one, other):
+        return self.spans[one][0] < self.spans[other][1] and self.spans[other][0] < self.spans[one][1]
+
+    def height(self):
+        return (len(self.rows) - 1) * TRACK_PITCH
+
+    def draw(self, builder, first):
+        """Draw the channel with its lowest track at y = first; {net: y of its track}."""
+        tracks = metal12(first)
+        row_of = {net: len(self.rows) - 1 - k for k, row in enumerate(self.rows) for net in row}
+        for net, (low, high) in self.spans.items():
+            tracks.wire(builder.design, row_of[net], low, high)
+
+        # a gate column is as wide as its via pad, which leaves no notch between the gate pad and the via
+        for terminal in self.terminals:
+            half = HALF if terminal.half == VIA_HALF else VIA_HALF
+            builder.rect("Metal1", terminal.x - half, terminal.end, terminal.x + half, tracks.y(row_of[terminal.net]))
+
+        # one via for each group of columns of a net that lie too close for two, joined in Metal1
+        groups = []
+        for terminal in sorted(self.terminals, key=lambda t: (t.net, t.x)):
+            group = groups[-1] if groups and groups[-1][0] == terminal.net else None
+            if group and terminal.x - group[-1] < RULES["V1.a"] + RULES["V1.b"]:
+                group.append(terminal.x)
+            else:
+                groups.append([terminal.net, terminal.x])
+        for net, first_x, *rest in groups:
+            tracks.via(builder.design, first_x, row_of[net])
+            if rest and rest[-1] != first_x:
+                y = tracks.y(row_of[net])
+                builder.rect("Metal1", first_x - HALF, y - PAD, rest[-1] + HALF, y + PAD)
+        return {net: tracks.y(row) for net, row in row_of.items()}
+
+
+class Builder:
+    def __init__(self, design_path):
+        self.sizes = load(design_path)
+        if self.sizes["cell"] != CELL:
+            raise LayoutError(f"{self.sizes['path']} describes cell {self.sizes['cell']}, not {CELL}")
+        self.design = Design(name=CELL, libname="censize")
+
+    def rect(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        self.design.append(Rect(xy=[[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]], layer=[layer, purpose]))
+
+    def place(self, template, params, x, y, name=None):
+        instance = TEMPLATES[template].generate(name=name, params=params)
+        return self.design.place(instance, placement, [x // PLACE_PITCH, y // PLACE_PITCH])
+
+    def pin(self, net, layer, box):
+        self.design.append(Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "pin"], netname=net, name=net))
+
+    # terminals
+
+    def terminals(self, device, kind):
+        """(towards the channel, away from it) of a placed transistor."""
+        pins = device.instance.pins
+        head_low = device.params["head"] == "bottom"
+        toward, away = [], []
+        for k, net in enumerate(device.nets):
+            (x0, y0), (x1, y1) = pins[f"sd{k}"].xy
+            leaves_low = (net in RAILS[kind]) != head_low
+            (away if net in RAILS[kind] else toward).append(
+                Terminal((x0 + x1) // 2, net, y0 if leaves_low else y1, "top" if leaves_low else "bottom"))
+        (x0, y0), (x1, y1) = pins["g"].xy
+        toward.append(Terminal((x0 + x1) // 2, device.gate, y0 if head_low else y1, "top" if head_low else "bottom",
+                               GATE_PAD // 2))
+        return toward, away
+
+    def over_row(self, row, kind, other):
+        """Nets that only source and drain columns of this row carry, each with the window of y, from the
+        row's origin, in which one Metal2 track over the row meets all of its columns."""
+        shared = {t.net for t in other} | {device.gate for device in row}
+        found = {}
+        for device in row:
+            for k, net in enumerate(device.nets):
+                if net in RAILS[kind] or net in shared:
+                    continue
+                (_, low), (_, high) = device.instance.pins[f"sd{k}"].xy - device.instance.xy
+                was = found.get(net, (low + PAD, high - PAD))
+                found[net] = (max(was[0], low + PAD), min(was[1], high - PAD))
+        return {net: window for net, window in found.items() if window[1] >= window[0]}
+
+    def build(self):
+        mirror, pmos, nmos = rows(self.sizes["device"])
+        tap, half_tap = TAP_WIDTH, TAP_WIDTH // 2
+        head = RULES["Gat.c"] + HEAD
+
+        # x from the guard ring at the origin inwards: NWell, vdd tie frame, isolated p-well
+        guard = 0
+        well_x = guard + tap + RULES["NW.f"]
+        frame_x = well_x + RING_WIDTH - RULES["NW.e"] - tap
+        inside = frame_x + tap
+        hole_x = inside + RULES["NW.e"]
+        iso_margin = RULES["nmosi.b"] - RING_BURIED
+
+        x = on_pitch(inside + RULES["Act.b"])
+        for device in mirror:
+            device.x = on_pitch(x)
+            x = next_x(device)
+        x = on_pitch(max(hole_x + iso_margin, inside + RULES["Act.b"]))
+        core_left = x
+        for pair in zip(pmos, nmos):
+            for device in pair:
+                device.x = on_pitch(x)
+            x = max(next_x(device) for device in pair)
+        core_right = max(device.x + mos_active(device.params) for device in pmos + nmos)
+        vss_left, vss_right = core_left, on_pitch(core_right)
+        right = max(max(device.x + reach(device) for device in mirror + pmos) + RULES["Act.b"],
+                    max(device.x + reach(device) for device in nmos) + RULES["Gat.b"],
+                    vss_right + iso_margin + RULES["NW.e"])
+        frame_right = on_pitch(right + tap)
+        hole_right = frame_right - tap - RULES["NW.e"]
+
+        # the channels' columns depend on x alone, so their tracks are packed before the rows get their y
+        for row, kind in ((nmos, "nmos"), (pmos, "pmos"), (mirror, "pmos")):
+            for device in row:
+                device.instance = self.place(kind, device.params, device.x, 0, device.name)
+
+        def ends(row, kind):
+            found = [self.terminals(device, kind) for device in row]
+            return [t for toward, _ in found for t in toward], [t for _, away in found for t in away]
+
+        local = self.over_row(nmos, "nmos", ends(pmos, "pmos")[0])
+        middle = Channel([t for t in ends(pmos, "pmos")[0] + ends(nmos, "nmos")[0] if t.net not in local], phases=True)
+        frame_centre = (frame_x + half_tap, frame_right - half_tap)
+        upper = Channel(ends(mirror, "mirror")[0] + ends(pmos, "pmos")[1],
+                        extra=[Terminal(x, "vdd", 0, "bottom") for x in frame_centre])
+
+        # y from the bottom of the frame up
+        frame_y = frame_x
+        hole_y = frame_y + tap + RULES["NW.e"]
+        vss_y = on_pitch(hole_y + iso_margin + half_tap)
+        nmos_top = on_pitch(vss_y + half_tap + RULES["pSD.c1"] + RULES["pSD.j"] + max(d.params["w"] for d in nmos))
+        hole_top = nmos_top + max(head, RULES["nmosi.c"])
+        middle_first = nmos_top + TRACK_CLEAR
+        pmos_bottom = on_pitch(max(middle_first + middle.height() + TRACK_CLEAR,
+                                  hole_top + RULES["NW.c"], nmos_top + 2 * head + RULES["Gat.b"]))
+        pmos_top = pmos_bottom + max(d.params["w"] for d in pmos)
+        upper_first = pmos_top + TRACK_CLEAR
+        mirror_bottom = on_pitch(max(upper_first + upper.height() + TRACK_CLEAR,
+                                    pmos_top + RULES["Gat.c"] + head + RULES["Gat.b"]))
+        mirror_top = mirror_bottom + max(d.params["w"] for d in mirror)
+        frame_top = on_pitch(mirror_top + RULES["pSD.i"] + RULES["pSD.d1"] + tap)
+        for row, y in ((nmos, nmos_top), (pmos, pmos_bottom), (mirror, mirror_bottom)):
+            for device in row:
+                device.instance.xy = [device.x, y]
+
+        # one pSD over both pmos rows, which leaves no notch between devices of different width
+        pmos_right = max(d.x + mos_active(d.params) for d in pmos + mirror)
+        self.rect("pSD", min(pmos[0].x, mirror[0].x) - RULES["pSD.c"], pmos_bottom - RULES["pSD.i"],
+                  pmos_right + RULES["pSD.c"], mirror_top + RULES["pSD.i"])
+
+        # vdd tie frame, the isolated p-well in it, and the guard ring around the NWell
+        self.place("nring", {"width": frame_right - frame_x, "height": frame_top - frame_y}, frame_x, frame_y, "frame")
+        margin = RING_WIDTH - RULES["NW.e"] - tap
+        well = (frame_x - margin, frame_y - margin, frame_right + margin, frame_top + margin)
+        hole = (hole_x, hole_y, hole_right, hole_top)
+        self.rect("NWell", well[0], well[1], well[2], hole[1])
+        self.rect("NWell", well[0], hole[3], well[2], well[3])
+        self.rect("NWell", well[0], hole[1], hole[0], hole[3])
+        self.rect("NWell", hole[2], hole[1], well[2], hole[3])
+        # nBuLay under all of the NWell but its outer 0.4 um, as the kit's deck derives it under the wide pmos part anyway
+        inset = RING_WIDTH - RING_BURIED
+        self.rect("nBuLay", well[0] + inset, well[1] + inset, well[2] - inset, well[3] - inset)
+        outer = (well[0] - RULES["NW.f"] - tap, well[1] - RULES["NW.f"] - tap,
+                 well[2] + RULES["NW.f"] + tap, well[3] + RULES["NW.f"] + tap)
+        self.place("pring", {"width": outer[2] - outer[0], "height": outer[3] - outer[1]}, outer[0], outer[1], "guard")
+
+        # vss tie of the p-well under the nmos row
+        self.place("ptap", {"length": vss_right - vss_left, "direction": "h"}, vss_left, vss_y, "vss_tie")
+        for terminal in ends(nmos, "nmos")[1]:
+            self.rect("Metal1", terminal.x - HALF, vss_y, terminal.x + HALF, terminal.end)
+
+        # mirror sources up into the top side of the frame
+        top_strap = frame_top - half_tap
+        for terminal in ends(mirror, "mirror")[1]:
+            self.rect("Metal1", terminal.x - HALF, terminal.end, terminal.x + HALF, top_strap)
+
+        # the channels again with the rows in place, so that every column ends where its row now sits
+        middle.terminals = [t for t in ends(pmos, "pmos")[0] + ends(nmos, "nmos")[0] if t.net not in local]
+        for net, (low, high) in local.items():
+            tracks = metal12(snap_down(nmos_top + (low + high) // 2))
+            columns = [t.x for t in ends(nmos, "nmos")[0] if t.net == net]
+            tracks.wire(self.design, 0, *stretch(min(columns), max(columns)))
+            for x in columns:
+                tracks.via(self.design, x, 0)
+        upper.terminals = ends(mirror, "mirror")[0] + ends(pmos, "pmos")[1]
+        middle_tracks = middle.draw(self, middle_first)
+        upper_tracks = upper.draw(self, upper_first)
+        for x in frame_centre:
+            metal12(upper_tracks["vdd"]).via(self.design, x, 0)
+
+        # ports
+        strap = TAP_METAL // 2
+        self.pin("vdd", "Metal1", (frame_x, top_strap - strap, frame_x + 2000, top_strap + strap))
+        self.pin("vss", "Metal1", (vss_left, vss_y - strap, vss_left + 2000, vss_y + strap))
+        guard_strap = outer[3] - half_tap
+        self.pin("vsub", "Metal1", (outer[0], guard_strap - strap, outer[0] + 2000, guard_strap + strap))
+        for net, tracks, channel in (("ibias", upper_tracks, upper), ("en", middle_tracks, middle),
+                                     ("out", middle_tracks, middle)):
+            low, high = channel.spans[net]
+            y = tracks[net]
+            self.pin(net, "Metal2", (low - WIRE_END, y - RULES["Mn.a"] // 2, high + WIRE_END, y + RULES["Mn.a"] // 2))
+
+        implant = 2 * RULES["pSD.c1"]
+        self.report = {"size_um": ((outer[2] - outer[0] + implant) / 1000, (outer[3] - outer[1] + implant) / 1000),
+                       "phase_tracks_um": {net: (middle.spans[net][1] - middle.spans[net][0]) / 1000 for net in PHASES}}
+        return self.design
+
+
+def build(design_path):
+    """The ring_osc layout as a laygo2 design, and its size and phase track lengths."""
+    builder = Builder(design_path)
+    design = builder.build()
+    return design, builder.report

@@ -1,0 +1,29 @@
+{%- macro mos(name, d, g, s, b, dev) -%}
+x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w_um|um }} l={{ dev.l_um|um }} ng={{ dev.ng }}
+{%- endmacro -%}
+* {{ header }}
+.subckt ring_osc vdd vss vsub ibias en out
+* starving mirror
+{{ mos("mdiode", "ibias", "ibias", "vdd", "vdd", device.mdiode) }}
+{{ mos("m0", "y", "ibias", "vdd", "vdd", device.m0) }}
+* nand stage
+{{ mos("mpa", "d0", "d2", "y", "vdd", device.mpa) }}
+{{ mos("mpb", "d0", "en", "y", "vdd", device.mpb) }}
+{{ mos("mna", "d0", "d2", "s0", "vss", device.mna) }}
+{{ mos("mnb", "s0", "en", "vss", "vss", device.mnb) }}
+* inverters
+{{ mos("mp1", "d1", "d0", "y", "vdd", device.mp1) }}
+{{ mos("mn1", "d1", "d0", "vss", "vss", device.mn1) }}
+{{ mos("mp2", "d2", "d1", "y", "vdd", device.mp2) }}
+{{ mos("mn2", "d2", "d1", "vss", "vss", device.mn2) }}
+* output buffer
+{{ mos("mpo", "ob", "d2", "vdd", "vdd", device.mpo) }}
+{{ mos("mno", "ob", "d2", "vss", "vss", device.mno) }}
+{{ mos("mpq", "out", "ob", "vdd", "vdd", device.mpq) }}
+{{ mos("mnq", "out", "ob", "vss", "vss", device.mnq) }}
+* dummy loads equal to the buffer input
+{{ mos("mpx0", "vdd", "d0", "vdd", "vdd", device.mpo) }}
+{{ mos("mnx0", "vss", "d0", "vss", "vss", device.mno) }}
+{{ mos("mpx1", "vdd", "d1", "vdd", "vdd", device.mpo) }}
+{{ mos("mnx1", "vss", "d1", "vss", "vss", device.mno) }}
+.ends

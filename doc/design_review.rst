@@ -1,0 +1,64 @@
+Plan review findings
+====================
+
+The plan review (censize architecture, plan review table) raised ten findings before design work started. Each is listed here with the case that fails, its severity, the fix that the plan adopted or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part and the issue that will bring its test. No requirement was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Row (4) as first written divided f_mid by the half range. The trim is ratioed to M0, so the figure cancels the core and diode mismatch and passes a design with 3% sigma.
+     - high
+     - trim_mc prints (f_mid - f_ref) / h_min, with f_ref the mismatch-free mid-code frequency at the same fixed bias, taken from the calibration file.
+     - Part not built: the trim DAC, trim_mc and the calibration come with the issue "Trim DAC, calibration and the Vernier pair", which brings the pytest of the figure on synthetic sample sets and the trim_mc run on the extracted netlist.
+   * - R2
+     - M0 has no headroom at ss_m25: a trial core needed V(y) of 1.12 V for 1.21 GHz at vdd = 1.08 V, so M0 left saturation and more bias did not raise the frequency.
+     - high
+     - The first sizing constraint is 1.21 GHz at ss_m25 with V(y) at most vdd - Vdsat(M0) - 50 mV. The core was made stronger against its fixed load and M0 was made wide (W/L = 192) to lower its Vdsat.
+     - ``make headroom`` (study/ring_osc_sizing.py headroom) runs the schematic at ss_m25 and ss_75 at the top of the bias range and prints V(y), vdd - V(y), Vdsat of M0 and the margin, before layout. The tune bench prints vy_mean_v and vsd_m0_v at every corner of ``signoff run`` on the extracted netlist. Both are tabled in the ring_osc datasheet.
+   * - R3
+     - A bank switch in series with the phase node stops passing near vdd - Vt, which halves the unit step at ss_m25 and fails row (3).
+     - high
+     - The switch sits between the MOS capacitor's source and drain and vss, so its VGS is vdd at every node voltage. The unit is sized at ss_m25 after extraction.
+     - Part not built: the capacitor bank issue brings capbank at every corner and the one-unit bench at tt_27, ss_m25 and ff_m25 against a hand charge calculation.
+   * - R4
+     - The trim budget was written in frequency, but frequency moves about 0.73 times as much as the current, so the range fell short of 4 sigma.
+     - high
+     - The trim LSB is worked in current (0.2% of I_y), with 7 bits, a diode of at least 4 um2 and a mismatch budget of 2.0% sigma.
+     - Part not built: the trim DAC issue brings trim_mc with 40 seeds and the trim bench's d ln f / d ln I_y. The present diode (6 um2) and M0 (48 um2) already meet the area floor.
+   * - R5
+     - The M0 and bank-weight faults were planted in code that CI does not rebuild from, so only LVS failed, for the wrong reason.
+     - high
+     - Every size and unit count lives in design/ring_osc.toml, which both the netlist writer and the layout generator read.
+     - Now: the netlist writer and the layout generator read only design/ring_osc.toml, and a layout with M0 at half width passed DRC and LVS against its own netlist (run while the generator was written, see the ring_osc datasheet). The fault entries themselves come with the capacitor bank issue.
+   * - R6
+     - The benches as first planned needed 146 to 418 CPU-minutes against 80.
+     - high
+     - Codes come from a few windows of one transient, full sweeps run at tt_27 only, vernier_mc has 20 samples, and the period counts and step limits come from a timed run on the first extraction.
+     - ``make timing`` (study/bench_timing.py) times each bench on the extracted netlist, and ``make test`` runs the whole ``signoff run`` in CI. The timing table and the budget are in the ring_osc datasheet.
+   * - R7
+     - vernier_mc searched its own global code in every sample, which absorbs the mismatch that the trim must cover.
+     - high
+     - vernier_mc holds both global codes at the calibration file's values and searches only the trims.
+     - Part not built: vernier_mc on the extracted netlist comes with the trim DAC issue.
+   * - R8
+     - A pending row over a check that has nothing to judge ends in FAIL, and a configuration whose rows are all stretch ends in ERROR.
+     - high
+     - One configuration, osc_domain, holds both cells. The pending list holds only rows under which something fails, and project-own keys for parts not built yet.
+     - ``signoff run signoff/osc_domain.toml`` in CI (``make test``) ends OPEN with no complaint about the pending list.
+   * - R9
+     - LUT files named DEVICE_CORNER overwrite each other across temperatures.
+     - medium
+     - LUT files are named DEVICE_CORNER_TEMP.
+     - Part not built: the issue "censize vernier and censize lut" brings the pytest in which two temperatures give two files with different gm/ID at one bias.
+   * - R10
+     - The LDO undershoot row needs 200 uA from the loop within 15 ns to hold 60 mV on 50 pF, which looks out of reach at 5 uA of quiescent current.
+     - stretch, no fix
+     - The conditions are kept as locked. The row is measured and printed with its best figure.
+     - Part not built: the ldo_step bench comes with the LDO sizing (pending row ldo:schematic).

@@ -1,0 +1,89 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from censize import measure, simulate
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "ring_osc"
+
+
+def tune_deck():
+    text = (BENCH / "tune.sp").read_text()
+    text, count = re.subn(r"(?m)^\.include\s+(\S+)", lambda found: f".include {(BENCH / found[1]).resolve()}", text)
+    assert count == 2, "tune.sp should include the cell netlist and params.spice"
+    return text
+
+
+def waveform(frequency, cycles, shape="sine", seed=0):
+    """A sine or square wave on an uneven 1 to 5 ps time step like the simulator's, and a window over it."""
+    steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int(1.5 * cycles / frequency / 3e-12))
+    time = np.cumsum(steps)
+    voltage = np.sin(2 * np.pi * frequency * time + 0.3)
+    if shape == "square":
+        voltage = 0.6 + 0.6 * np.sign(voltage)
+    start = time[len(time) // 8]
+    return time, voltage, start, start + cycles / frequency
+
+
+# fft frequency on synthetic waveforms
+
+@pytest.mark.parametrize("frequency, cycles, shape", [(1.84e9, 13.37, "sine"), (0.873e9, 20, "square"),
+                                                      (1e9, 6.5, "square")])
+def test_fft_recovers_frequency(frequency, cycles, shape):
+    found = measure.frequency(*waveform(frequency, cycles, shape))
+    assert found == pytest.approx(frequency, rel=1e-3)
+
+
+def test_fft_tells_small_shift():
+    found = measure.frequency(*waveform(1.002e9, 20, "square"))
+    assert found != pytest.approx(1e9, rel=1e-3)
+    assert found == pytest.approx(1.002e9, rel=1e-3)
+
+
+def test_fft_refuses_bad_input():
+    time, voltage, start, stop = waveform(1e9, 20)
+    with pytest.raises(measure.MeasureError, match="does not oscillate"):
+        measure.frequency(time, np.full_like(time, 1.2), start, stop)
+    with pytest.raises(measure.MeasureError, match="does not oscillate"):
+        measure.frequency(time, voltage, start, start + 0.9e-9)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.frequency(time, voltage, stop, start)
+    with pytest.raises(measure.MeasureError, match="samples"):
+        measure.frequency(time, voltage, start, start + 10e-12)
+    with pytest.raises(measure.MeasureError, match="NaN"):
+        measure.frequency(time, np.where(time > start + 5e-9, np.nan, voltage), start, stop)
+    with pytest.raises(measure.MeasureError, match="increase"):
+        measure.frequency(time[::-1], voltage, start, stop)
+    with pytest.raises(measure.MeasureError, match="length"):
+        measure.frequency(time, voltage[1:], start, stop)
+
+
+# tune bench against the fft of its own waveform
+
+@pytest.mark.sim
+def test_tune_period_matches_fft(tmp_path):
+    deck = tune_deck().replace("\n.endc", "\nwrdata out.txt v(out)\n.endc")
+    folder = tmp_path / "tune"
+    found = simulate.values(simulate.run(deck, folder, name="tune"))
+
+    time, voltage = np.loadtxt(folder / "out.txt", unpack=True)
+    high = measure.frequency(time, voltage, found["t_hi_start"], found["t_hi_end"]) / 1e9
+    low = measure.frequency(time, voltage, found["t_lo_start"], found["t_lo_end"]) / 1e9
+    assert found["f_max_ghz"] == pytest.approx(high, rel=5e-3)
+    assert found["f_min_ghz"] == pytest.approx(low, rel=5e-3)
+
+
+@pytest.mark.sim
+def test_starved_ring_gives_no_figure(tmp_path):
+    deck, count = re.subn(r"(?m)^ibias ibias 0 .*$", "ibias ibias 0 0", tune_deck())
+    assert count == 1
+    folder = tmp_path / "starved"
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(deck, folder, name="starved")
+
+    log = (folder / "starved.log").read_text()
+    assert "No. of Data Rows" in log
+    assert re.search(r"meas tran t_hi_start .* failed!", log)
+    assert "f_max_ghz" not in simulate.values(log)

@@ -1,0 +1,33 @@
+# censize
+
+censize sizes analog blocks on IHP SG13G2 and writes their SPICE netlists and gridded layouts. It is proven on two blocks of an X-ray pixel timing readout: `ring_osc`, the current-starved ring oscillator of a Vernier time-to-digital converter (1.2 V, sg13_lv devices), and `ldo`, the capless regulator that feeds the oscillator domain from 3.3 V. Sizes live in design/*.toml. The schematic netlists in cells/ and the layouts in build/gds/ are both generated from them, separately, so that LVS compares two independent views.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | creates the virtual environment .venv, installs censize into it, and builds the netlists, the bench parameter files and the layouts from design/*.toml into build/ |
+| `make test` | the test command: `make`, then pytest, then `signoff run signoff/osc_domain.toml`, then prints signoff/pending |
+
+`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make ring-gds` builds only build/gds/ring_osc.gds.
+
+## Tools
+
+The project needs these on PATH: `signoff` (the sign-off command of this machine), ngspice, Magic, netgen and KLayout, with PDK_ROOT naming the folder that holds ihp-sg13g2. `signoff run` prints its verdict on the last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of figures and parts that are not met or not built yet.
+
+The Python packages come from PyPI as the plan names them: numpy, scipy, optuna, jinja2, spicelib, laygo2 with gdspy for its GDS writer, klayout and pytest. Every one of them is served, so no substitute is used.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| censize/ | the package, with templates/ for the jinja2 netlist templates and layout/ for the layout generator |
+| design/ | sizing results, one TOML file per cell |
+| cells/ | schematic netlists, generated from design/ and committed |
+| benches/ring_osc/ | ngspice testbenches of the oscillator and their generated parameter file |
+| signoff/ | osc_domain.toml, the locked osc_domain.limits.toml and the pending list |
+| study/ | the schematic sweeps behind the first sizing |
+| doc/ | datasheets and the table of the plan review's findings |
+| tests/ | pytest, with cases/ for own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
