@@ -83,7 +83,7 @@ design/ring_osc.toml holds every size. The netlist writer (``censize netlist rin
 Headroom
 --------
 
-The first sizing rule is the plan's headroom rule: 1.21 GHz at ss_m25 at the top of the global bias range, with V(y) at most vdd - Vdsat(M0) - 50 mV, so that M0 stays saturated (plan review finding R2). The core is made strong against its fixed load, and M0 is wide (W/L = 192) so that its Vdsat stays near 0.12 V. The table was made on the schematic before the layout by ``make headroom`` (study/ring_osc_sizing.py headroom, 2026-12-19), once without wiring and once with a wiring allowance of 3 fF on each phase node. Vdsat is the PSP model's vdss of M0, averaged over the measured periods. The margin is vdd - Vdsat - 50 mV - V(y).
+The first sizing rule is the plan's headroom rule: 1.21 GHz at ss_m25 at the top of the global bias range, with V(y) at most vdd - Vdsat(M0) - 50 mV, so that M0 stays saturated (plan review finding R2). The core is made strong against its fixed load, and M0 is wide (W/L = 192) so that its Vdsat stays near 0.12 V. The table was made on the schematic before the layout by ``make headroom`` (study/ring_osc_sizing.py headroom, 2026-12-19), once without wiring and once with a wiring allowance of 3 fF on each phase node. Vdsat is the PSP model's vdss of M0, averaged over the measured periods. tests/test_headroom.py compares vdss with 2 ID / gm at one point near M0's operating point (0.144 V against 0.135 V at 87 uA, tt_27). The margin is vdd - Vdsat - 50 mV - V(y).
 
 .. list-table::
    :header-rows: 1

@@ -87,3 +87,13 @@ def test_starved_ring_gives_no_figure(tmp_path):
     assert "No. of Data Rows" in log
     assert re.search(r"meas tran t_hi_start .* failed!", log)
     assert "f_max_ghz" not in simulate.values(log)
+
+
+@pytest.mark.sim
+def test_window_past_the_switch_fails(tmp_path):
+    # 70 periods at f_max need about 40 ns on the schematic, so a switch at 30 ns cuts the first window
+    deck, count = re.subn(r"(?m)^\.param t_switch=\S+$", ".param t_switch=30n", tune_deck())
+    assert count == 1
+    with pytest.raises(simulate.SimulationError, match="error"):
+        simulate.run(deck, tmp_path / "short", name="short")
+    assert "ran past the switch" in (tmp_path / "short" / "short.out").read_text() + (tmp_path / "short" / "short.log").read_text()

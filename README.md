@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
 | `make` | creates the virtual environment .venv, installs censize into it, and builds the netlists, the bench parameter files and the layouts from design/*.toml into build/ |
 | `make test` | the test command: `make`, then pytest, then `signoff run signoff/osc_domain.toml`, then prints signoff/pending |
 
-`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make ring-gds` builds only build/gds/ring_osc.gds.
+`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make ring-gds` builds only build/gds/ring_osc.gds. `make headroom` and `make timing` run the studies behind the sizing and the bench settings, which the ring_osc datasheet tables.
 
 ## Tools
 
