@@ -441,4 +441,5 @@ Open items
 - The buffer takes about 14 uA at 1.00 GHz against the plan's 12 uA. The row's limit of 80 uA is met with 29 uA to spare.
 - The start-up error of the first periods after enable is large (above). It is measured with the Vernier pair in the trim DAC issue.
 - The faults of the plan are not planted yet. They come with the capacitor bank issue.
+- The stretch row of period jitter has no bench yet, so signoff prints it as not measured. The locked pending list has no key for it, and the project may add only 'tool:' rows, so it is named here.
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
