@@ -3,7 +3,6 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-MOS_CORNERS = ("mos_tt", "mos_ff", "mos_ss", "mos_sf", "mos_fs")
 
 # smallest drawn sizes the kit's models and rules take, in um
 MIN_L = {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
@@ -40,7 +39,3 @@ def check_device(model, kit=KIT):
 
 def spiceinit(kit=KIT):
     return folder(kit) / "libs.tech" / "ngspice" / ".spiceinit"
-
-
-def model_lib(kit=KIT):
-    return folder(kit) / "libs.tech" / "ngspice" / "models"

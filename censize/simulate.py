@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -65,14 +64,3 @@ def values(text):
                 raise SimulationError(f"{match[1]} is not a finite number")
             found[match[1].lower()] = number
     return found
-
-
-def lib_line(corner):
-    """The model line of a MOS corner such as mos_tt."""
-    if corner not in kit.MOS_CORNERS:
-        raise kit.KitError(f"corner {corner!r} is not one of {', '.join(kit.MOS_CORNERS)}")
-    return f".lib cornerMOSlv.lib {corner}\n.lib cornerMOShv.lib {corner}"
-
-
-def clean(folder):
-    shutil.rmtree(folder, ignore_errors=True)

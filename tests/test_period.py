@@ -96,4 +96,4 @@ def test_window_past_the_switch_fails(tmp_path):
     assert count == 1
     with pytest.raises(simulate.SimulationError, match="error"):
         simulate.run(deck, tmp_path / "short", name="short")
-    assert "ran past the switch" in (tmp_path / "short" / "short.out").read_text() + (tmp_path / "short" / "short.log").read_text()
+    assert "ran past the switch" in (tmp_path / "short" / "short.log").read_text()
