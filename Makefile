@@ -6,7 +6,7 @@ CELLS := ring_osc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params update ring-gds headroom timing test pytest signoff pending clean
+.PHONY: all setup netlists params update ring-gds headroom startup timing test pytest antenna signoff pending clean
 
 all: setup netlists params ring-gds
 
@@ -41,14 +41,22 @@ ring-gds: setup
 headroom: setup
 	$(BIN)/python study/ring_osc_sizing.py headroom
 
+startup: all
+	$(BIN)/python study/ring_osc_startup.py candidates --jobs 2
+
 timing: all
 	signoff extract signoff/osc_domain.toml ring_osc
 	$(BIN)/python study/bench_timing.py
 
-test: all pytest signoff
+test: all pytest antenna signoff
 
 pytest: setup
 	$(BIN)/python -m pytest -q
+
+# the kit's antenna deck, which signoff leaves aside, on every built GDS
+antenna: setup
+	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "antenna: no GDS was built in build/gds" >&2; exit 1; }
+	$(BIN)/python -m censize.layout antenna build/gds/*.gds
 
 signoff: all
 	signoff run signoff/osc_domain.toml; status=$$?; \

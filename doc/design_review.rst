@@ -62,3 +62,43 @@ The plan review (censize architecture, plan review table) raised ten findings be
      - stretch, no fix
      - The conditions are kept as locked. The row is measured and printed with its best figure.
      - Part not built: the ldo_step bench comes with the LDO sizing (pending row ldo:schematic).
+
+Change review: start-up after enable
+------------------------------------
+
+The change review of the start-up (censize architecture, section "Start-up after enable", and its change review table) raised five more findings. Each is listed with its test or run in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R11
+     - In a group the slow ring has settled when a hit starts the fast ring, so nothing cancels the fast ring's start-up. Code k of the converter is T_LSB + (T_f - T_f,k) wide, and a ring with its first periods 15% and 5% short passed the first form of the row while its code 1 was 8.5 LSB wide.
+     - high
+     - The start-up rows are the converter's DNL and INL: the largest period error over the first 51 periods at most 9.8 ps and the largest advance at most 19.6 ps, at every corner.
+     - The startup bench (benches/ring_osc/startup.sp) runs at every corner in ``signoff run signoff/osc_domain.toml`` on the extracted netlist, with the own rows startup_period_err and startup_advance. The rows at both trim ends come with the trim DAC issue.
+   * - R12
+     - A lone max on a signed sum failed a ring that starts slow and passed one whose period errors cancel, and a second reading from the same crossing list agreed by construction.
+     - high
+     - Both figures are magnitudes, the largest over k, computed in one function of the package (censize.startup). The second reading takes the started ring's falling edges against a twin copy that has run for 100 periods.
+     - tests/test_startup.py on synthetic edge lists (a slow start, a start that cancels in a sum, unequal errors in both orders, a case just past 9.8 ps, too few edges and garbled files). tests/test_startup_twin.py runs the twin deck on the schematic at tt_27 and compares both readings.
+   * - R13
+     - A mirror short enough to settle has about twice the mismatch, and the other levers raise the current with ``en`` low, which had no budget. Five rings of 51.4 uA exceed the LDO's 200 uA.
+     - medium
+     - The plan budgets 38 uA at 1.00 GHz and 38 uA with ``en`` low. The start-up study tables both currents, the mirror's sigma_f and the trim range each candidate needs.
+     - study/ring_osc_startup.py, tabled in the ring_osc datasheet (Start-up after enable). The power bench and the startup bench's idd_off_ua run in ``signoff run``.
+   * - R14
+     - Rings that share one bias DAC output have one mirror gate, so enabling one ring moves a running neighbour's edges by 1.4 ns after 51 periods.
+     - medium
+     - The global bias DAC of phase 2 gives every ring its own high-impedance output. The startup bench keeps an ideal current source on ``ibias`` for it.
+     - Part not built: the group's two-ring bench comes with the 2x2 group and its global bias DAC (pending rows group:tile and group:bias_dac).
+   * - R15
+     - The timing table already summed to 84 CPU-minutes against 80, and a start-up bench at 8 corners adds about 3 more.
+     - medium
+     - The chosen design settles in a few periods, so the settling counts of every bench are set again from the measured settling.
+     - ``make timing`` (study/bench_timing.py) on the extracted netlist, tabled in the ring_osc datasheet, and the CPU time of the whole ``signoff run`` given there.

@@ -9,12 +9,30 @@ from pathlib import Path
 from censize import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("tune", "power")
+BENCHES = ("tune", "power", "startup")
 TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)\s+\S+\s+(\S+)", re.M)
 SCALE = {"p": 1e-3, "n": 1.0, "u": 1e3}
+PARAM = re.compile(r"^\.(?:cs)?param\s+(.*)$", re.M | re.I)
+ASSIGN = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+SUFFIX = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?)([pnu])(?!\w)")
 
 
-def nanoseconds(word):
+def parameters(text):
+    """Values of the deck's .param and .csparam lines, in seconds, amperes and plain numbers."""
+    found = {}
+    for line in PARAM.findall(text):
+        for name, value in ASSIGN.findall(line):
+            expression = SUFFIX.sub(lambda match: f"({match[1]}e{ {'p': -12, 'n': -9, 'u': -6}[match[2]] })", value.strip("{}"))
+            try:
+                found[name] = eval(expression, {"__builtins__": {}}, dict(found))
+            except (NameError, SyntaxError, TypeError):
+                continue
+    return found
+
+
+def nanoseconds(word, values=None):
+    if word.startswith("$&") and values and word[2:] in values:
+        return values[word[2:]] * 1e9
     match = re.fullmatch(r"([\d.]+)([pnu])", word)
     if not match:
         raise ValueError(f"tran time {word!r} is not in p, n or u seconds")
@@ -31,7 +49,8 @@ def time_bench(name, netlist, step, folder):
     deck = deck.replace("../../cells/ring_osc.spice", str(netlist)).replace(".include params.spice", f".include {ROOT}/benches/ring_osc/params.spice")
     if step:
         deck = TRAN.sub(lambda match: match[0].replace(f" 0 {match[2]}", f" 0 {step}"), deck)
-    stops = [nanoseconds(stop) for stop, _ in TRAN.findall(deck)]
+    values = parameters((ROOT / "benches/ring_osc/params.spice").read_text() + "\n" + deck)
+    stops = [nanoseconds(stop, values) for stop, _ in TRAN.findall(deck)]
     limit = TRAN.findall(deck)[0][1]
     before = child_seconds()
     text = simulate.run(deck, folder, name)

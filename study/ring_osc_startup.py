@@ -1,70 +1,275 @@
-"""Frequency of each period after enable and after a bias step, against the settled frequency."""
+"""Start-up study of ring_osc: candidate mirrors and keepers on the schematic.
+
+Each candidate is design/ring_osc.toml with its own mirror, with or without the keeper, and its own
+global bias range. The start-up and power benches run through `signoff sim --schematic` on a copy of
+the candidate's netlist and bench parameters, so the figures come from the same decks as the sign-off.
+"""
 
 import argparse
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from censize import simulate
+from censize import netlist as writer
+from censize import simulate, startup
 from censize.design import load
+from censize.layout import ring_osc as generator
+from ring_osc_sizing import CORNERS, HEADROOM_V, TARGET_GHZ, WIRING_FF, at_frequency, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
-REPORTED = (1, 2, 5, 10, 20, 30, 40, 50, 60)
+KEEPER = ("mkeep", "mkeepn", "mswitch", "mpinv", "mninv")
+SEEDS = range(1000, 1040)
+SENSITIVITY = 0.73
+SETTLING = (1, 2, 3, 5, 10, 15, 20, 30, 50)
+
+# name: (diode w, l, ng), (m0 w, l, ng), keeper, global bias range in uA
+CANDIDATES = {
+    "first": ((12.0, 0.5, 2), (96.0, 0.5, 16), False, (3.0, 7.6)),
+    "short": ((3.2, 0.13, 1), (25.6, 0.13, 8), False, (2.0, 5.0)),
+    "first_keeper": ((12.0, 0.5, 2), (96.0, 0.5, 16), True, (3.0, 7.6)),
+    "short_keeper": ((6.4, 0.13, 2), (25.6, 0.13, 8), True, (4.0, 10.0)),
+    "chosen": (None, None, True, None),
+}
 
 
-def deck(netlist, first_ua, second_ua, switch_ns, stop_ns):
-    return f"""ring_osc start-up and bias step
-.lib cornerMOSlv.lib mos_tt
-.include {netlist}
-.param vdd=1.2
+def sizing(name):
+    design = load(ROOT / "design/ring_osc.toml")
+    diode, m0, keeper, bias = CANDIDATES[name]
+    for device, size in (("mdiode", diode), ("m0", m0)):
+        if size:
+            design["device"][device].update(w_um=size[0], l_um=size[1], ng=size[2])
+    if not keeper:
+        for device in KEEPER:
+            design["device"].pop(device)
+    if bias:
+        design["bias"].update(min_ua=bias[0], max_ua=bias[1])
+    return design
+
+
+def toml(design):
+    """The sizing as a file that censize.design reads back."""
+    lines = [f'cell = "{design["cell"]}"', f'kit = "{design["kit"]}"', f"vdd = {design['vdd']}"]
+    for table in ("bias", "codes"):
+        lines += ["", f"[{table}]"] + [f"{key} = {value}" for key, value in design[table].items()]
+    for device, entry in design["device"].items():
+        lines += ["", f"[device.{device}]", f'model = "{entry["model"]}"'] + [
+            f"{key} = {entry[key]}" for key in ("w_um", "l_um", "ng")]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(name):
+    """Folder with the candidate's sizing, netlist, bench parameters, benches and signoff configuration."""
+    folder = ROOT / "build/study/startup" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    design = sizing(name)
+    path = folder / "ring_osc.toml"
+    path.write_text(toml(design))
+    writer.write("ring_osc", "netlist", folder / "ring_osc.spice", path)
+    writer.write("ring_osc", "params", folder / "params.spice", path)
+    # every window settles for 50 periods here, as the first sizing's mirror needs them
+    longer = {"power": (("rise=10", "rise=50"), ("rise=20", "rise=60"), ("t_switch=30n", "t_switch=75n"),
+                        ("tran 1p 60n", "tran 1p 150n"), ("tran 1p 30n", "tran 1p 75n")),
+              "startup": (("search_settle=10", "search_settle=50"), ("t_slow=1.5n", "t_slow=2.5n"))}
+    for bench, changes in longer.items():
+        deck = (ROOT / f"benches/ring_osc/{bench}.sp").read_text().replace("../../cells/ring_osc.spice", "ring_osc.spice")
+        for old, new in changes:
+            if old not in deck:
+                raise simulate.SimulationError(f"benches/ring_osc/{bench}.sp has no {old}")
+            deck = deck.replace(old, new)
+        (folder / f"{bench}.sp").write_text(deck)
+    relative = folder.relative_to(ROOT)
+    (folder / "study.toml").write_text(f"""include = "signoff/osc_domain.limits.toml"
+
+[[cell]]
+name = "ring_osc"
+schematic = "{relative}/ring_osc.spice"
+ports = "vdd vss vsub ibias en out"
+
+[[bench]]
+name = "startup"
+deck = "{relative}/startup.sp"
+cell = ["ring_osc"]
+post = ".venv/bin/python -m censize.startup"
+
+[[bench]]
+name = "power"
+deck = "{relative}/power.sp"
+cell = ["ring_osc"]
+
+[spice]
+init = ["set num_threads=1"]
+""")
+    _, report = generator.build(path)
+    width, height = report["size_um"]
+    return folder, design, width * height
+
+
+def bench(folder, name, corner):
+    """Figures that `signoff sim` printed for one bench at one corner."""
+    out = folder / f"sim_{name}_{corner}"
+    run = subprocess.run(["signoff", "sim", str(folder / "study.toml"), name, "--schematic", "--corner", corner,
+                          "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    line = next((line for line in run.stdout.splitlines() if line.startswith(f"{name} {corner}:")), None)
+    if run.returncode or line is None:
+        raise simulate.SimulationError(f"{folder.name}: {name} at {corner} failed, see {out}")
+    figures = {}
+    for word in line.split(":", 1)[1].split(", "):
+        key, _, value = word.partition("=")
+        if ".." not in value:
+            figures[key.strip()] = float(value)
+    return figures
+
+
+def mismatch_deck(netlist, bias_ua, seed, mirror_only):
+    if mirror_only:
+        netlist = "\n".join(line + " mm_ok=0" if line.startswith("x") and not line.startswith(("xmdiode ", "xm0 ")) else line
+                            for line in netlist.splitlines())
+    return f"""ring_osc frequency of one mismatch sample
+.lib cornerMOSlv.lib mos_tt_mismatch
+.option seed={seed}
+{netlist}
 xdut vdd 0 0 ibias en out ring_osc
-vvdd vdd 0 {{vdd}}
-ven en 0 pwl(0 0 0.2n 0 0.25n {{vdd}})
-ibias ibias 0 pwl(0 {first_ua}u {switch_ns}n {first_ua}u {switch_ns + 0.5}n {second_ua}u)
+vvdd vdd 0 1.2
+ven en 0 pwl(0 0 0.2n 0 0.25n 1.2)
+ibias ibias 0 {bias_ua}u
 cload out 0 5f
 .control
-tran 1p {stop_ns}n 0 10p
-wrdata crossings.txt v(out)
+tran 1p 50n 0 10p
+meas tran t_start when v(out)=0.6 rise=20
+meas tran t_end when v(out)=0.6 rise=40
+let f_ghz = 20/(t_end-t_start)/1e9
+print f_ghz
 .endc
 .end
 """
 
 
-def rising(folder, threshold):
-    data = np.loadtxt(folder / "crossings.txt")
-    time, volts = data[:, 0], data[:, 1]
-    above = volts >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (threshold - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
+def sigma_f(folder, netlist, bias_ua, mirror_only, jobs):
+    def one(seed):
+        run = folder / f"mc_{'mirror' if mirror_only else 'all'}_{seed}"
+        return simulate.values(simulate.run(mismatch_deck(netlist, bias_ua, seed, mirror_only), run, "mc"))["f_ghz"]
+
+    with ThreadPoolExecutor(jobs) as pool:
+        frequency = np.array(list(pool.map(one, SEEDS)))
+    return 100 * frequency.std(ddof=1) / frequency.mean()
 
 
-def report(label, edges, settled_from):
-    periods = np.diff(edges)
-    settled = 1 / periods[settled_from:].mean()
-    print(f"| {label} | {settled / 1e9:.4f} | " + " | ".join(
-        f"{100 * (1 / periods[count - 1] / settled - 1):+.2f}" if count <= len(periods) else "" for count in REPORTED) + " |")
+def headroom(folder, netlist, corner, bias_ua):
+    rows = sweep(corner, netlist, [round(bias_ua * scale, 3) for scale in (1.0, 1.3, 1.6, 1.9, 2.2)], WIRING_FF,
+                 folder / f"headroom_{corner}")
+    point = at_frequency(rows, TARGET_GHZ)
+    if point is None:
+        return None
+    return 1000 * (CORNERS[corner][1] - point["vdss"] - HEADROOM_V - point["vy"])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=str(ROOT / "build/extracted/ring_osc.spice"))
-    args = parser.parse_args(argv)
+def study(name, jobs):
+    folder, design, area = prepare(name)
+    netlist = (folder / "ring_osc.spice").read_text()
+    with ThreadPoolExecutor(jobs) as pool:
+        start = dict(zip(CORNERS, pool.map(lambda corner: bench(folder, "startup", corner), CORNERS)))
+    power = bench(folder, "power", "tt_27")
+    worst = max(CORNERS, key=lambda corner: start[corner]["advance_ps"] / 19.6 + start[corner]["period_err_ps"] / 9.8)
+    result = {"name": name, "area": area, "start": start, "worst": worst, "idd_ua": power["idd_ua"],
+              "sigma_mirror": sigma_f(folder, netlist, start["tt_27"]["ibias_ua"], True, jobs),
+              "sigma_all": sigma_f(folder, netlist, start["tt_27"]["ibias_ua"], False, jobs)}
+    for corner in ("ss_m25", "ss_75"):
+        result[f"margin_{corner}"] = headroom(folder, netlist, corner, start[corner]["ibias_ua"])
+    return result
+
+
+def row(result):
+    tt, worst = result["start"]["tt_27"], result["start"][result["worst"]]
+    need = 4 * result["sigma_all"] / SENSITIVITY
+    margins = " / ".join("not reached" if result[key] is None else f"{result[key]:+.0f}"
+                         for key in ("margin_ss_m25", "margin_ss_75"))
+    return (f"| {result['name']} | {tt['first_period_err_pct']:+.1f} | {tt['period_err_ps']:.1f} | {tt['advance_ps']:.1f} | "
+            f"{result['worst']} | {worst['period_err_ps']:.1f} | {worst['advance_ps']:.1f} | {tt['idd_off_ua']:.1f} | "
+            f"{result['idd_ua']:.1f} | {result['sigma_mirror']:.2f} | {result['sigma_all']:.2f} | +-{need:.1f} | "
+            f"{margins} | {result['area']:.0f} |")
+
+
+def step_deck(netlist, first_ua, second_ua, switch_ns, stop_ns):
+    return f"""ring_osc enable and bias step
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+.param vdd=1.2
+xdut vdd 0 0 ibias en out ring_osc
+vvdd vdd 0 {{vdd}}
+ven en 0 pwl(0 0 5n 0 5.05n {{vdd}})
+ibias ibias 0 pwl(0 {first_ua}u {switch_ns}n {first_ua}u {switch_ns + 0.5}n {second_ua}u)
+cload out 0 5f
+.control
+tran 1p {stop_ns}n 0 10p
+wrdata steps.txt v(out)
+.endc
+.end
+"""
+
+
+def settling(args):
+    """Error of single periods after enable and after a step of the bias, at both ends of the global range."""
     netlist = Path(args.netlist).resolve()
     if not netlist.is_file():
         print(f"ring_osc_startup: {netlist} is missing", file=sys.stderr)
         return 2
     bias = load(ROOT / "design/ring_osc.toml")["bias"]
-    print("| case | settled (GHz) | " + " | ".join(f"period {count} (%)" for count in REPORTED) + " |")
-    print("|---|---|" + "---|" * len(REPORTED))
+    print("| case | settled (GHz) | " + " | ".join(f"period {count} (%)" for count in SETTLING) + " |")
+    print("|---|---|" + "---|" * len(SETTLING))
     for first, second in ((bias["max_ua"], bias["min_ua"]), (bias["min_ua"], bias["max_ua"])):
-        folder = ROOT / f"build/study/startup_{first:g}"
-        simulate.run(deck(netlist, first, second, 150, 350), folder, "startup")
-        edges = rising(folder, 0.6)
-        before, after = edges[edges < 150e-9], edges[edges > 150.5e-9]
-        report(f"enable at {first:g} uA", before, 80)
-        report(f"step {first:g} to {second:g} uA", after, 80)
+        folder = ROOT / f"build/study/settling_{first:g}"
+        simulate.run(step_deck(netlist, first, second, 150, 300), folder, "steps")
+        data = np.loadtxt(folder / "steps.txt")
+        edges = startup.crossings(data[:, 0], data[:, 1], 0.6)
+        for label, part in ((f"enable at {first:g} uA", edges[(edges > 5e-9) & (edges < 150e-9)]),
+                            (f"step {first:g} to {second:g} uA", edges[edges > 150.5e-9])):
+            periods = np.diff(part)
+            settled = periods[-20:].mean()
+            print(f"| {label} | {1e-9 / settled:.4f} | " + " | ".join(
+                f"{100 * (periods[count - 1] / settled - 1):+.3f}" for count in SETTLING) + " |")
     return 0
+
+
+def candidates(args):
+    """Start-up, currents, mismatch, headroom and area of each candidate."""
+    unknown = set(args.candidates) - set(CANDIDATES)
+    if unknown:
+        print(f"ring_osc_startup: no candidate {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
+    print("| candidate | first period at tt_27 (%) | period error at tt_27 (ps) | advance at tt_27 (ps) | worst corner | "
+          "period error there (ps) | advance there (ps) | supply with en low (uA) | supply at 1.00 GHz (uA) | "
+          "sigma_f of the mirror (%) | sigma_f of all devices (%) | trim half range needed (% of I_y) | "
+          "headroom margin at ss_m25 / ss_75 (mV) | area (um2) |")
+    print("|" + "---|" * 14)
+    results = []
+    for name in args.candidates:
+        try:
+            results.append(study(name, args.jobs))
+        except simulate.SimulationError as error:
+            print(f"ring_osc_startup: {error}", file=sys.stderr)
+            return 1
+        print(row(results[-1]), flush=True)
+    for result in results:
+        print(f"{result['name']}: " + ", ".join(
+            f"{corner} {figures['period_err_ps']:.1f}/{figures['advance_ps']:.1f} ps" for corner, figures in result["start"].items()))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    table = commands.add_parser("candidates", help="start-up, current, mismatch, headroom and area of each candidate")
+    table.add_argument("candidates", nargs="*", default=list(CANDIDATES))
+    table.add_argument("--jobs", type=int, default=2)
+    table.set_defaults(run=candidates)
+    steps = commands.add_parser("settling", help="settling after enable and after bias steps, for the benches' counts")
+    steps.add_argument("--netlist", default=str(ROOT / "build/extracted/ring_osc.spice"))
+    steps.set_defaults(run=settling)
+    args = parser.parse_args(argv)
+    return args.run(args)
 
 
 if __name__ == "__main__":

@@ -134,10 +134,14 @@ def test_missing_key(tmp_path, table, key):
     ("device.mpa", "w_um", '"2.5u"'),
     ("device.mpa", "w_um", "-2.5"),
     ("device.mpa", "ng", "1.5"),
-    ("bias", "min_ua", "8.0"),
 ])
 def test_garbled_value(tmp_path, table, key, value):
     refused(tmp_path, variant(tmp_path, table, key, value), f"{table}.{key}")
+
+
+def test_bias_range_upside_down(tmp_path):
+    top = tomllib.loads(SIZING.read_text())["bias"]["max_ua"]
+    refused(tmp_path, variant(tmp_path, "bias", "min_ua", f"{top + 0.1:g}"), "bias.min_ua")
 
 
 def test_syntax_error(tmp_path):

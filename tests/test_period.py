@@ -91,8 +91,8 @@ def test_starved_ring_gives_no_figure(tmp_path):
 
 @pytest.mark.sim
 def test_window_past_the_switch_fails(tmp_path):
-    # 70 periods at f_max need about 40 ns on the schematic, so a switch at 30 ns cuts the first window
-    deck, count = re.subn(r"(?m)^\.param t_switch=\S+$", ".param t_switch=30n", tune_deck())
+    # 20 periods at f_max need about 11 ns on the schematic, so a switch at 8 ns cuts the first window
+    deck, count = re.subn(r"(?m)^\.param t_switch=\S+$", ".param t_switch=8n", tune_deck())
     assert count == 1
     with pytest.raises(simulate.SimulationError, match="error"):
         simulate.run(deck, tmp_path / "short", name="short")

@@ -3,9 +3,9 @@ ring_osc supply current at 1.00 GHz with the nominal codes
 .include ../../cells/ring_osc.spice
 .include params.spice
 .param vdd=1.2
-.param t_switch=75n
-.param ib_first={ro_ibias_min+0.4*(ro_ibias_max-ro_ibias_min)}
-.param ib_second={ro_ibias_min+0.6*(ro_ibias_max-ro_ibias_min)}
+.param t_switch=30n
+.param ib_first={ro_ibias_min+0.25*(ro_ibias_max-ro_ibias_min)}
+.param ib_second={ro_ibias_min+0.4*(ro_ibias_max-ro_ibias_min)}
 .csparam vhalf={vdd/2}
 .csparam tswitch={t_switch}
 .csparam ib_a={ib_first}
@@ -23,17 +23,17 @@ cload out 0 5f
 set num_threads=1
 let target = 1e9
 
-* two biases in one transient, 50 settling and 20 measured periods each
-tran 1p 150n 0 10p
-meas tran ta_start when v(out)=$&vhalf rise=50
-meas tran ta_end when v(out)=$&vhalf rise=70
+* two biases in one transient, 10 settling and 10 measured periods each
+tran 1p 60n 0 10p
+meas tran ta_start when v(out)=$&vhalf rise=10
+meas tran ta_end when v(out)=$&vhalf rise=20
 if ta_end > tswitch
   echo "error: the first bias window ran past the switch"
 end
-meas tran tb_start when v(out)=$&vhalf rise=50 td=$&tswitch
-meas tran tb_end when v(out)=$&vhalf rise=70 td=$&tswitch
-let fa = 20/(ta_end-ta_start)
-let fb = 20/(tb_end-tb_start)
+meas tran tb_start when v(out)=$&vhalf rise=10 td=$&tswitch
+meas tran tb_end when v(out)=$&vhalf rise=20 td=$&tswitch
+let fa = 10/(ta_end-ta_start)
+let fb = 10/(tb_end-tb_start)
 
 * the frequency is near linear in the bias: interpolate, then take one secant step if needed
 * set variables carry the search across the plots of later transients
@@ -53,10 +53,10 @@ while $tries < 2
   alterparam ib_first = $ib_try
   alterparam ib_second = $ib_try
   reset
-  tran 1p 75n 0 10p
-  meas tran tc_start when v(out)=$&vhalf rise=50
-  meas tran tc_end when v(out)=$&vhalf rise=70
-  let f_try = 20/(tc_end-tc_start)
+  tran 1p 30n 0 10p
+  meas tran tc_start when v(out)=$&vhalf rise=10
+  meas tran tc_end when v(out)=$&vhalf rise=20
+  let f_try = 10/(tc_end-tc_start)
   if abs(f_try/target-1) <= 0.002
     set found = 1
     break

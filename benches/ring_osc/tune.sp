@@ -3,7 +3,7 @@ ring_osc tuning range at the top and the bottom of the global bias range
 .include ../../cells/ring_osc.spice
 .include params.spice
 .param vdd=1.2
-.param t_switch=75n
+.param t_switch=18n
 .csparam vhalf={vdd/2}
 .csparam tswitch={t_switch}
 
@@ -15,23 +15,23 @@ cload out 0 5f
 
 .control
 set num_threads=1
-tran 1p 235n 0 10p
+tran 1p 55n 0 10p
 
-* top of the range, 50 settling periods then 20 measured
-meas tran t_hi_start when v(out)=$&vhalf rise=50
-meas tran t_hi_end when v(out)=$&vhalf rise=70
+* top of the range, 10 settling periods then 10 measured
+meas tran t_hi_start when v(out)=$&vhalf rise=10
+meas tran t_hi_end when v(out)=$&vhalf rise=20
 if t_hi_end > tswitch
   echo "error: the window at the top of the bias range ran past the switch to the bottom"
 end
-let f_max_ghz = 20/(t_hi_end-t_hi_start)/1e9
+let f_max_ghz = 10/(t_hi_end-t_hi_start)/1e9
 let vsd = v(vdd)-v(xdut.y)
 meas tran vy_mean_v avg v(xdut.y) from=t_hi_start to=t_hi_end
 meas tran vsd_m0_v avg vsd from=t_hi_start to=t_hi_end
 
 * bottom of the range, the same counts after the switch
-meas tran t_lo_start when v(out)=$&vhalf rise=50 td=$&tswitch
-meas tran t_lo_end when v(out)=$&vhalf rise=70 td=$&tswitch
-let f_min_ghz = 20/(t_lo_end-t_lo_start)/1e9
+meas tran t_lo_start when v(out)=$&vhalf rise=10 td=$&tswitch
+meas tran t_lo_end when v(out)=$&vhalf rise=20 td=$&tswitch
+let f_min_ghz = 10/(t_lo_end-t_lo_start)/1e9
 
 print f_max_ghz f_min_ghz vy_mean_v vsd_m0_v
 .endc

@@ -3,7 +3,7 @@ import sys
 
 from ..design import DesignError
 from ..kit import KitError
-from . import check, export, ring_osc
+from . import antenna, check, export, ring_osc
 from .templates import LayoutError
 
 CELLS = {"ring_osc": ring_osc}
@@ -18,6 +18,9 @@ def main(argv=None):
     gds.add_argument("-o", "--output", help="GDS file, default build/gds/CELL.gds")
     own = commands.add_parser("check", help="guard ring and isolated p-well of built GDS files")
     own.add_argument("gds", nargs="+")
+    rules = commands.add_parser("antenna", help="the kit's antenna deck on built GDS files")
+    rules.add_argument("gds", nargs="+")
+    rules.add_argument("--runs", default=str(antenna.RUNS), help="folder of the run folders, default build/antenna")
     args = parser.parse_args(argv)
 
     try:
@@ -28,6 +31,8 @@ def main(argv=None):
             tracks = " ".join(f"{net} {length:.2f}" for net, length in report["phase_tracks_um"].items())
             print(f"{path}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2; phase tracks {tracks} um")
             return 0
+        if args.command == "antenna":
+            return antenna.check(args.gds, args.runs)
         failed = 0
         for path in args.gds:
             faults = check.faults(path)

@@ -4,7 +4,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from ..design import load
-from .grid import PLACE_PITCH, TRACK_PITCH, WIRE_END, metal12, on_pitch, placement
+from .grid import PLACE_PITCH, TRACK_PITCH, WIRE, WIRE_END, metal12, metal23, on_pitch, placement
 from .tech import RING_BURIED, RING_WIDTH, RULES, TAP_METAL, TAP_WIDTH, nm, snap_down, snap_up
 from .templates import END_GATE, GATE_PAD, HEAD, TEMPLATES, LayoutError, mos_active, mos_columns, mos_gate_x
 
@@ -28,17 +28,24 @@ TERMINALS = {
     "mno": ("ob", "d2", "vss", "mno"),
     "mpq": ("out", "ob", "vdd", "mpq"),
     "mnq": ("out", "ob", "vss", "mnq"),
+    "mpinv": ("enb", "en", "vdd", "mpinv"),
+    "mninv": ("enb", "en", "vss", "mninv"),
+    "mkeep": ("ks", "ks", "y", "mkeep"),
+    "mkeepn": ("y", "y", "ks", "mkeepn"),
+    "mswitch": ("ks", "enb", "vss", "mswitch"),
     "mpx0": ("vdd", "d0", "vdd", "mpo"),
     "mnx0": ("vss", "d0", "vss", "mno"),
     "mpx1": ("vdd", "d1", "vdd", "mpo"),
     "mnx1": ("vss", "d1", "vss", "mno"),
 }
 
-# core columns from left to right, pmos over nmos. Each stage sits next to the gates that its output
+# core columns from left to right, pmos over nmos, None where a column has one device. Each stage sits next to the gates that its output
 # drives, so that the three phase wires come out short and nearly equal before they are evened out.
 # The capacitor bank goes into the free p-well right of the output buffer.
-CORE = [("mpx0", "mnx0"), ("mpb", "mnb"), ("mpa", "mna"), ("mp1", "mn1"),
+CORE = [("mkeep", "mkeepn"), (None, "mswitch"), ("mpinv", "mninv"), ("mpx0", "mnx0"), ("mpb", "mnb"), ("mpa", "mna"), ("mp1", "mn1"),
         ("mp2", "mn2"), ("mpo", "mno"), ("mpx1", "mnx1"), ("mpq", "mnq")]
+
+KEEPER = {"mkeep", "mkeepn", "mswitch", "mpinv", "mninv"}
 
 # nets that leave each row away from its routing channel
 RAILS = {"mirror": {"vdd"}, "pmos": {"y", "vdd"}, "nmos": {"vss"}}
@@ -113,10 +120,13 @@ def rows(devices):
     mirror = [transistor("m0", m0, RAILS["mirror"], "bottom", halves[0], "m0a")] if halves[0] else []
     mirror += [transistor("mdiode", entry("mdiode"), RAILS["mirror"], "bottom"),
                transistor("m0", m0, RAILS["mirror"], "bottom", halves[1], "m0b")]
-    pmos = [transistor(p, entry(p), RAILS["pmos"], "bottom") for p, _ in CORE]
-    nmos = [transistor(n, entry(n), RAILS["nmos"], "top") for _, n in CORE]
+    # the keeper is left out with its inverter when the sizing has none
+    core = [(p if p not in KEEPER or "mkeep" in devices else None, n if n not in KEEPER or "mkeep" in devices else None)
+            for p, n in CORE]
+    pmos = [transistor(p, entry(p), RAILS["pmos"], "bottom") if p else None for p, _ in core]
+    nmos = [transistor(n, entry(n), RAILS["nmos"], "top") if n else None for _, n in core]
     for row, kind in ((mirror, "pmos"), (pmos, "pmos"), (nmos, "nmos")):
-        for device in row:
+        for device in filter(None, row):
             if device.kind != kind:
                 raise LayoutError(f"{device.name} must be a {kind} to sit in its row")
     return mirror, pmos, nmos
@@ -290,9 +300,13 @@ class Builder:
         x = on_pitch(max(hole_x + iso_margin, inside + RULES["Act.b"]))
         core_left = x
         for pair in zip(pmos, nmos):
+            pair = [device for device in pair if device]
+            if not pair:
+                continue
             for device in pair:
                 device.x = on_pitch(x)
             x = max(next_x(device) for device in pair)
+        pmos, nmos = [device for device in pmos if device], [device for device in nmos if device]
         core_right = max(device.x + mos_active(device.params) for device in pmos + nmos)
         vss_left, vss_right = core_left, on_pitch(core_right)
         right = max(max(device.x + reach(device) for device in mirror + pmos) + RULES["Act.b"],
@@ -311,10 +325,14 @@ class Builder:
             return [t for toward, _ in found for t in toward], [t for _, away in found for t in away]
 
         local = self.over_row(nmos, "nmos", ends(pmos, "pmos")[0])
-        middle = Channel([t for t in ends(pmos, "pmos")[0] + ends(nmos, "nmos")[0] if t.net not in local], phases=True)
+        # y reaches the nmos keeper through a Metal3 strap across the pmos row
+        feed = [t.x for t in ends(nmos, "nmos")[0] if t.net == "y"]
+        feed = [Terminal(snap_up(min(feed), TRACK_PITCH), "y", 0, "bottom")] if feed else []
+        middle = Channel([t for t in ends(pmos, "pmos")[0] + ends(nmos, "nmos")[0] if t.net not in local], extra=feed,
+                         phases=True)
         frame_centre = (frame_x + half_tap, frame_right - half_tap)
         upper = Channel(ends(mirror, "mirror")[0] + ends(pmos, "pmos")[1],
-                        extra=[Terminal(x, "vdd", 0, "bottom") for x in frame_centre])
+                        extra=[Terminal(x, "vdd", 0, "bottom") for x in frame_centre] + feed)
 
         # y from the bottom of the frame up
         frame_y = frame_x
@@ -379,6 +397,11 @@ class Builder:
         upper_tracks = upper.draw(self, upper_first)
         for x in frame_centre:
             metal12(upper_tracks["vdd"]).via(self.design, x, 0)
+        for terminal in feed:
+            low, high = middle_tracks["y"], upper_tracks["y"]
+            for y in (low, high):
+                metal23(y).via(self.design, terminal.x, 0)
+            self.rect("Metal3", terminal.x - WIRE // 2, low - WIRE_END, terminal.x + WIRE // 2, high + WIRE_END)
 
         # ports
         strap = TAP_METAL // 2

@@ -21,6 +21,14 @@ x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w_um|um }} 
 {{ mos("mno", "ob", "d2", "vss", "vss", device.mno) }}
 {{ mos("mpq", "out", "ob", "vdd", "vdd", device.mpq) }}
 {{ mos("mnq", "out", "ob", "vss", "vss", device.mnq) }}
+{%- if device.mkeep is defined %}
+* keeper: holds y near its running voltage while en is low
+{{ mos("mpinv", "enb", "en", "vdd", "vdd", device.mpinv) }}
+{{ mos("mninv", "enb", "en", "vss", "vss", device.mninv) }}
+{{ mos("mkeep", "ks", "ks", "y", "vdd", device.mkeep) }}
+{{ mos("mkeepn", "y", "y", "ks", "vss", device.mkeepn) }}
+{{ mos("mswitch", "ks", "enb", "vss", "vss", device.mswitch) }}
+{%- endif %}
 * dummy loads equal to the buffer input
 {{ mos("mpx0", "vdd", "d0", "vdd", "vdd", device.mpo) }}
 {{ mos("mnx0", "vss", "d0", "vss", "vss", device.mno) }}

@@ -9,9 +9,9 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | creates the virtual environment .venv, installs censize into it, and builds the netlists, the bench parameter files and the layouts from design/*.toml into build/ |
-| `make test` | the test command: `make`, then pytest, then `signoff run signoff/osc_domain.toml`, then prints signoff/pending |
+| `make test` | the test command: `make`, then pytest, then `make antenna`, then `signoff run signoff/osc_domain.toml`, then prints signoff/pending |
 
-`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make ring-gds` builds only build/gds/ring_osc.gds. `make headroom` and `make timing` run the studies behind the sizing and the bench settings, which the ring_osc datasheet tables.
+`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make ring-gds` builds only build/gds/ring_osc.gds. `make antenna` runs the kit's antenna deck, which `signoff` leaves aside, on every built GDS and fails on any violation. `make headroom`, `make startup` and `make timing` run the studies behind the sizing and the bench settings, which the ring_osc datasheet tables.
 
 ## Tools
 
@@ -28,6 +28,6 @@ The Python packages come from PyPI as the plan names them: numpy, scipy, optuna,
 | cells/ | schematic netlists, generated from design/ and committed |
 | benches/ring_osc/ | ngspice testbenches of the oscillator and their generated parameter file |
 | signoff/ | osc_domain.toml, the locked osc_domain.limits.toml and the pending list |
-| study/ | the schematic sweeps behind the first sizing |
+| study/ | the schematic sweeps and simulation studies behind the sizing and the bench settings |
 | doc/ | datasheets and the table of the plan review's findings |
 | tests/ | pytest, with cases/ for own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
