@@ -70,6 +70,7 @@ wrdata twin.txt v(out_twin)
 """
 
 
+# an own crossing reader, so that this reading shares no code with censize.startup
 def edges(time, volts, rising, threshold=0.6):
     """Crossings of threshold in one sense, interpolated on the straight line between samples."""
     found = []

@@ -39,11 +39,12 @@ TERMINALS = {
     "mnx1": ("vss", "d1", "vss", "mno"),
 }
 
-# core columns from left to right, pmos over nmos, None where a column has one device. Each stage sits next to the gates that its output
-# drives, so that the three phase wires come out short and nearly equal before they are evened out.
+# core columns from left to right, pmos over nmos, None where a column has one device. Each stage sits
+# next to the gates that its output drives, so that the three phase wires come out short and nearly
+# equal before they are evened out.
 # The capacitor bank goes into the free p-well right of the output buffer.
-CORE = [("mkeep", "mkeepn"), (None, "mswitch"), ("mpinv", "mninv"), ("mpx0", "mnx0"), ("mpb", "mnb"), ("mpa", "mna"), ("mp1", "mn1"),
-        ("mp2", "mn2"), ("mpo", "mno"), ("mpx1", "mnx1"), ("mpq", "mnq")]
+CORE = [("mkeep", "mkeepn"), (None, "mswitch"), ("mpinv", "mninv"), ("mpx0", "mnx0"), ("mpb", "mnb"),
+        ("mpa", "mna"), ("mp1", "mn1"), ("mp2", "mn2"), ("mpo", "mno"), ("mpx1", "mnx1"), ("mpq", "mnq")]
 
 KEEPER = {"mkeep", "mkeepn", "mswitch", "mpinv", "mninv"}
 
@@ -121,8 +122,8 @@ def rows(devices):
     mirror += [transistor("mdiode", entry("mdiode"), RAILS["mirror"], "bottom"),
                transistor("m0", m0, RAILS["mirror"], "bottom", halves[1], "m0b")]
     # the keeper is left out with its inverter when the sizing has none
-    core = [(p if p not in KEEPER or "mkeep" in devices else None, n if n not in KEEPER or "mkeep" in devices else None)
-            for p, n in CORE]
+    drawn = [name if "mkeep" in devices or name not in KEEPER else None for pair in CORE for name in pair]
+    core = list(zip(drawn[::2], drawn[1::2]))
     pmos = [transistor(p, entry(p), RAILS["pmos"], "bottom") if p else None for p, _ in core]
     nmos = [transistor(n, entry(n), RAILS["nmos"], "top") if n else None for _, n in core]
     for row, kind in ((mirror, "pmos"), (pmos, "pmos"), (nmos, "nmos")):
