@@ -6,7 +6,7 @@ CELLS := ring_osc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params update ring-gds headroom startup timing test pytest antenna signoff pending clean
+.PHONY: all setup netlists params update ring-gds headroom startup bank timing test pytest antenna signoff bank-pex pending clean
 
 all: setup netlists params ring-gds
 
@@ -44,11 +44,15 @@ headroom: setup
 startup: all
 	$(BIN)/python study/ring_osc_startup.py candidates --jobs 2
 
+bank: all
+	$(BIN)/python study/ring_osc_bank.py candidates --jobs 2
+	$(BIN)/python study/ring_osc_bank.py unit
+
 timing: all
 	signoff extract signoff/osc_domain.toml ring_osc
 	$(BIN)/python study/bench_timing.py
 
-test: all pytest antenna signoff
+test: all pytest antenna signoff bank-pex
 
 pytest: setup
 	$(BIN)/python -m pytest -q
@@ -61,6 +65,10 @@ antenna: setup
 signoff: all
 	signoff run signoff/osc_domain.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# stand-in for the extraction's misread of the bank capacitors' diffusion (pending row ring_osc:pex_bank_sd)
+bank-pex: all
+	$(BIN)/python -m censize.pex signoff/osc_domain.toml
 
 pending:
 	@cat signoff/pending

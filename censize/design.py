@@ -61,6 +61,24 @@ def check_device(name, entry, kit_name, where):
             raise DesignError(f"{where}.{key}: {value} um per finger is off the 5 nm grid")
 
 
+BANK_BITS = 3
+BANK_DEVICES = ("mcap", "mcapsw")
+
+
+def _bank(bank, devices):
+    if not isinstance(bank, dict):
+        raise DesignError("bank is not a table")
+    units = bank.get("units")
+    if not isinstance(units, list) or len(units) != BANK_BITS:
+        raise DesignError(f"bank.units must list the unit counts of the {BANK_BITS} bits of cap<2:0>")
+    for bit, count in enumerate(units):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise DesignError(f"bank.units[{bit}] = {count!r} must be a whole number 1 or more")
+    for name in BANK_DEVICES:
+        if name not in devices:
+            raise DesignError(f"the bank needs device.{name}")
+
+
 def _syntax_key(text, message):
     """The dotted key on the line a TOML error points at, as 'key: ', or nothing."""
     found = re.search(r"at line (\d+)", message)
@@ -105,6 +123,8 @@ def load(path):
         devices = _table(data, "device", "")
         for name, entry in devices.items():
             check_device(name, entry, data["kit"], "")
+        if "bank" in data:
+            _bank(data["bank"], devices)
     except DesignError as error:
         raise DesignError(f"{path}: {str(error).lstrip('.')}") from None
     data["path"] = str(path)

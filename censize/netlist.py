@@ -11,10 +11,16 @@ def _um(value):
     return f"{value:g}u"
 
 
+def _units(device, count):
+    """A bank bit of count units in parallel, drawn as one device with count times the fingers."""
+    return {**device, "w_um": device["w_um"] * count, "ng": device["ng"] * count}
+
+
 def environment():
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True, trim_blocks=False)
     env.filters["um"] = _um
+    env.globals["unit"] = _units
     return env
 
 
@@ -38,6 +44,16 @@ def params(design, command):
              f".param ro_vdd_nom={design['vdd']:g}",
              f".param ro_ibias_min={bias['min_ua']:g}u ro_ibias_max={bias['max_ua']:g}u ro_dac_bits={bias['bits']}",
              f".param ro_cap_nominal={codes['cap']} ro_trim_nominal={codes['trim']}"]
+    if "bank" in design:
+        capacitor, switch = design["device"]["mcap"], design["device"]["mcapsw"]
+        lines += [f".param ro_cap_max={2 ** len(design['bank']['units']) - 1}",
+                  f".param ro_unit_cap_w={_um(capacitor['w_um'])} ro_unit_cap_l={_um(capacitor['l_um'])} "
+                  f"ro_unit_cap_ng={capacitor['ng']}",
+                  f".param ro_unit_switch_w={_um(switch['w_um'])} ro_unit_switch_l={_um(switch['l_um'])} "
+                  f"ro_unit_switch_ng={switch['ng']}"]
+        if "mcapup" in design["device"]:
+            pull = design["device"]["mcapup"]
+            lines.append(f".param ro_pullup_w={_um(pull['w_um'])} ro_pullup_l={_um(pull['l_um'])} ro_pullup_ng={pull['ng']}")
     return "\n".join(lines) + "\n"
 
 

@@ -26,17 +26,17 @@ The plan review (censize architecture, plan review table) raised ten findings be
      - A bank switch in series with the phase node stops passing near vdd - Vt, which halves the unit step at ss_m25 and fails row (3).
      - high
      - The switch sits between the MOS capacitor's source and drain and vss, so its VGS is vdd at every node voltage. The unit is sized at ss_m25 after extraction.
-     - Part not built: the capacitor bank issue brings capbank at every corner and the one-unit bench at tt_27, ss_m25 and ff_m25 against a hand charge calculation.
+     - The capbank bench (benches/ring_osc/capbank.sp) runs at every corner in ``signoff run signoff/osc_domain.toml`` on the extracted netlist, each at the corner's own 1.00 GHz bias, with the row capbank_step. tests/test_bank_unit.py runs the one-unit bench (benches/ring_osc/bank_unit.sp) at tt_27, ss_m25 and ff_m25 and compares the switched charge with the hand value of censize.bank, and ``make bank`` (study/ring_osc_bank.py unit) tables it in the ring_osc datasheet.
    * - R4
      - The trim budget was written in frequency, but frequency moves about 0.73 times as much as the current, so the range fell short of 4 sigma.
      - high
      - The trim LSB is worked in current (0.2% of I_y), with 7 bits, a diode of at least 4 um2 and a mismatch budget of 2.0% sigma.
-     - Part not built: the trim DAC issue brings trim_mc with 40 seeds and the trim bench's d ln f / d ln I_y. The present diode (6 um2) and M0 (48 um2) already meet the area floor.
+     - Part not built: the trim DAC issue brings trim_mc with 40 seeds and the trim bench's d ln f / d ln I_y. The present diode (8.9 um2) and M0 (17.8 um2) already meet the area floor.
    * - R5
      - The M0 and bank-weight faults were planted in code that CI does not rebuild from, so only LVS failed, for the wrong reason.
      - high
      - Every size and unit count lives in design/ring_osc.toml, which both the netlist writer and the layout generator read.
-     - Now: the netlist writer and the layout generator read only design/ring_osc.toml, and a layout with M0 at half width passed DRC and LVS against its own netlist (run while the generator was written, see the ring_osc datasheet). The fault entries themselves come with the capacitor bank issue.
+     - The faults capbank_weight_swap and starve_half_width (tests/faults/) patch design/ring_osc.toml, and their build (``make update ring-gds``) remakes the committed netlist, the bench parameters and the layout. The faults section of ``signoff run signoff/osc_domain.toml`` runs each against its own row (spec:capbank_step and spec:tuning_high), and the ring_osc datasheet gives what it showed. The calibration joins their build with the trim DAC issue.
    * - R6
      - The benches as first planned needed 146 to 418 CPU-minutes against 80.
      - high

@@ -9,7 +9,7 @@ from pathlib import Path
 from censize import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("tune", "power", "startup")
+BENCHES = ("tune", "power", "capbank", "startup")
 TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)\s+\S+\s+(\S+)", re.M)
 SCALE = {"p": 1e-3, "n": 1.0, "u": 1e3}
 PARAM = re.compile(r"^\.(?:cs)?param\s+(.*)$", re.M | re.I)

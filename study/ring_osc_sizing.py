@@ -26,7 +26,7 @@ def deck(corner, netlist, biases, wiring_ff):
         wires = "".join(f"cwire{node} d{node} vss {wiring_ff}f\n" for node in range(3))
         netlist = netlist.replace("\n.ends", "\n" + wires + ".ends")
     lines = [f"ring_osc sizing sweep at {corner}", f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}", netlist,
-             f".param vdd={vdd} ib_set=1u", "xdut vdd 0 0 ibias en out ring_osc", "vvdd vdd 0 {vdd}",
+             f".param vdd={vdd} ib_set=1u", "xdut vdd 0 0 ibias en 0 0 0 out ring_osc", "vvdd vdd 0 {vdd}",
              "ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})", "ibias ibias 0 {ib_set}", "cload out 0 5f"]
     lines += [".control"]
     for bias in biases:

@@ -52,8 +52,9 @@ def sizing(name):
 def toml(design):
     """The sizing as a file that censize.design reads back."""
     lines = [f'cell = "{design["cell"]}"', f'kit = "{design["kit"]}"', f"vdd = {design['vdd']}"]
-    for table in ("bias", "codes"):
-        lines += ["", f"[{table}]"] + [f"{key} = {value}" for key, value in design[table].items()]
+    for table in ("bias", "codes", "bank"):
+        if table in design:
+            lines += ["", f"[{table}]"] + [f"{key} = {value}" for key, value in design[table].items()]
     for device, entry in design["device"].items():
         lines += ["", f"[device.{device}]", f'model = "{entry["model"]}"'] + [
             f"{key} = {entry[key]}" for key in ("w_um", "l_um", "ng")]
@@ -86,7 +87,7 @@ def prepare(name):
 [[cell]]
 name = "ring_osc"
 schematic = "{relative}/ring_osc.spice"
-ports = "vdd vss vsub ibias en out"
+ports = "vdd vss vsub ibias en cap0 cap1 cap2 out"
 
 [[bench]]
 name = "startup"
@@ -131,7 +132,7 @@ def mismatch_deck(netlist, bias_ua, seed, mirror_only):
 .lib cornerMOSlv.lib mos_tt_mismatch
 .option seed={seed}
 {netlist}
-xdut vdd 0 0 ibias en out ring_osc
+xdut vdd 0 0 ibias en 0 0 0 out ring_osc
 vvdd vdd 0 1.2
 ven en 0 pwl(0 0 0.2n 0 0.25n 1.2)
 ibias ibias 0 {bias_ua}u
@@ -192,15 +193,18 @@ def row(result):
             f"{margins} | {result['area']:.0f} |")
 
 
-def step_deck(netlist, first_ua, second_ua, switch_ns, stop_ns):
+def step_deck(netlist, first_ua, second_ua, switch_ns, stop_ns, code_after=0):
+    """Enable at first_ua with bank code 0, then a step to second_ua and to bank code 0 or 7 at switch_ns."""
+    after = 1.2 if code_after else 0
     return f"""ring_osc enable and bias step
 .lib cornerMOSlv.lib mos_tt
 .include {netlist}
 .param vdd=1.2
-xdut vdd 0 0 ibias en out ring_osc
+xdut vdd 0 0 ibias en cap cap cap out ring_osc
 vvdd vdd 0 {{vdd}}
 ven en 0 pwl(0 0 5n 0 5.05n {{vdd}})
 ibias ibias 0 pwl(0 {first_ua}u {switch_ns}n {first_ua}u {switch_ns + 0.5}n {second_ua}u)
+vcap cap 0 pwl(0 0 {switch_ns}n 0 {switch_ns + 0.05}n {after})
 cload out 0 5f
 .control
 tran 1p {stop_ns}n 0 10p
@@ -219,13 +223,20 @@ def settling(args):
     bias = load(ROOT / "design/ring_osc.toml")["bias"]
     print("| case | settled (GHz) | " + " | ".join(f"period {count} (%)" for count in SETTLING) + " |")
     print("|---|---|" + "---|" * len(SETTLING))
-    for first, second in ((bias["max_ua"], bias["min_ua"]), (bias["min_ua"], bias["max_ua"])):
-        folder = ROOT / f"build/study/settling_{first:g}"
-        simulate.run(step_deck(netlist, first, second, 150, 300), folder, "steps")
+    middle = (bias["min_ua"] + bias["max_ua"]) / 2
+    cases = ((bias["max_ua"], bias["min_ua"], 0), (bias["min_ua"], bias["max_ua"], 0), (bias["max_ua"], bias["min_ua"], 7),
+             (middle, middle, 7))
+    for first, second, code in cases:
+        folder = ROOT / f"build/study/settling_{first:g}_{second:g}_{code}"
+        simulate.run(step_deck(netlist, first, second, 150, 300, code), folder, "steps")
         data = np.loadtxt(folder / "steps.txt")
         edges = startup.crossings(data[:, 0], data[:, 1], 0.6)
-        for label, part in ((f"enable at {first:g} uA", edges[(edges > 5e-9) & (edges < 150e-9)]),
-                            (f"step {first:g} to {second:g} uA", edges[edges > 150.5e-9])):
+        step = f"step {first:g} to {second:g} uA" if first != second else f"at {first:g} uA"
+        step += ", bank code 0 to 7" if code else ""
+        parts = [(step, edges[edges > 150.5e-9])]
+        if code == 0:
+            parts.insert(0, (f"enable at {first:g} uA", edges[(edges > 5e-9) & (edges < 150e-9)]))
+        for label, part in parts:
             periods = np.diff(part)
             settled = periods[-20:].mean()
             print(f"| {label} | {1e-9 / settled:.4f} | " + " | ".join(

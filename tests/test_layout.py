@@ -4,21 +4,29 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from censize.design import load
 from censize.layout import check, export, ring_osc
 from censize.layout.templates import LayoutError
 from censize.layout.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "ring_osc.toml"
+FIRST_SIZING = ROOT / "tests" / "cases" / "ring_osc_first_sizing.toml"
+BANK_PORTS = {"cap0", "cap1", "cap2"}
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
-    design, _ = ring_osc.build(DESIGN)
-    return export.write(design, tmp_path_factory.mktemp("gds") / "ring_osc.gds", "ring_osc")
+def built():
+    return ring_osc.build(DESIGN)
 
 
-def test_top_cell_and_port_labels(gds):
+@pytest.fixture(scope="module")
+def gds(built, tmp_path_factory):
+    return export.write(built[0], tmp_path_factory.mktemp("gds") / "ring_osc.gds", "ring_osc")
+
+
+def port_labels(gds):
+    """{label: metal} of the top cell, each label on its own metal and every pin shape on drawn metal."""
     layout, cell = check.read(gds)
     assert cell.name == "ring_osc"
     found = {}
@@ -31,7 +39,101 @@ def test_top_cell_and_port_labels(gds):
                 spot = db.Region(db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
                 assert drawn.interacting(spot).count(), f"the label {shape.text.string} is on no {metal}"
                 found[shape.text.string] = metal
-    assert set(found) == set(ring_osc.PORTS)
+    return found
+
+
+def nmos_gates(gds):
+    layout, cell = check.read(gds)
+    gates = (check.region(layout, cell, "Activ") - check.region(layout, cell, "pSD")) & check.region(layout, cell, "GatPoly")
+    return (gates - check.region(layout, cell, "NWell")).count()
+
+
+def pmos_gates(gds):
+    layout, cell = check.read(gds)
+    gates = check.region(layout, cell, "Activ") & check.region(layout, cell, "pSD") & check.region(layout, cell, "GatPoly")
+    return (gates & check.region(layout, cell, "NWell")).count()
+
+
+def phase_bars(gds):
+    """Poly shapes that cross more than one nmos activ: the bank's bars, one on each phase node."""
+    layout, cell = check.read(gds)
+    activ = (check.region(layout, cell, "Activ") - check.region(layout, cell, "pSD")) - check.region(layout, cell, "NWell")
+    return [bar for bar in check.region(layout, cell, "GatPoly").each()
+            if activ.interacting(db.Region(bar)).count() > 1]
+
+
+def with_bank(path, units):
+    """The design's sizing with other bank units, or with no bank for units None."""
+    text = DESIGN.read_text()
+    bank = re.search(r"(?m)^\[bank\]\n(?:[^\[\n].*\n|\n)*", text)
+    assert bank
+    path.write_text(text.replace(bank.group(0), f"[bank]\nunits = {units}\n\n" if units else ""))
+    return path
+
+
+def test_top_cell_and_port_labels(gds):
+    assert set(port_labels(gds)) == set(ring_osc.PORTS)
+
+
+def test_each_phase_gets_the_same_bar(built, gds):
+    assert set(built[1]["phase_tracks_um"]) == set(ring_osc.PHASES)
+    bars = phase_bars(gds)
+    assert len(bars) == len(ring_osc.PHASES)
+    assert len({(bar.area(), bar.perimeter()) for bar in bars}) == 1
+
+
+def test_first_sizing_has_no_bank(tmp_path):
+    design, report = ring_osc.build(FIRST_SIZING)
+    gds = export.write(design, tmp_path / "ring_osc.gds", "ring_osc")
+    assert set(port_labels(gds)) == set(ring_osc.PORTS) - BANK_PORTS
+    assert phase_bars(gds) == []
+    assert len(set(report["phase_tracks_um"].values())) == 1
+
+
+def test_bank_follows_its_units(tmp_path):
+    units = [2, 1, 4]
+    devices = load(DESIGN)["device"]
+    scaled = {"c": devices["mcap"]["ng"], "s": devices["mcapsw"]["ng"]}
+    design, _ = ring_osc.build(with_bank(tmp_path / "bank.toml", units))
+    gds = export.write(design, tmp_path / "bank.gds", "ring_osc")
+    bare, _ = ring_osc.build(with_bank(tmp_path / "bare.toml", None))
+    bare_gds = export.write(bare, tmp_path / "bare.gds", "ring_osc")
+
+    phases = range(len(ring_osc.PHASES))
+    drawn = {name: item.params["ng"] for name, item in design.items() if re.fullmatch(r"m[csu]\d\d", name)}
+    expected = {f"m{kind}{phase}{bit}": count * scaled[kind]
+                for kind in scaled for phase in phases for bit, count in enumerate(units)}
+    expected.update({f"mu{phase}{bit}": devices["mcapup"]["ng"] for phase in phases for bit in range(len(units))})
+    assert drawn == expected
+    assert nmos_gates(gds) - nmos_gates(bare_gds) == len(phases) * sum(units) * sum(scaled.values())
+    assert pmos_gates(gds) - pmos_gates(bare_gds) == len(phases) * len(units) * devices["mcapup"]["ng"]
+    assert set(port_labels(gds)) == set(ring_osc.PORTS)
+    assert len(phase_bars(gds)) == len(phases)
+    assert check.faults(gds) == []
+
+
+def test_bank_without_pullups(tmp_path):
+    text = DESIGN.read_text()
+    path = tmp_path / "ring_osc.toml"
+    path.write_text(re.sub(r"(?m)^\[device\.mcapup\]\n(?:[^\[\n].*\n)*", "", text))
+    assert "mcapup" not in path.read_text()
+    design, _ = ring_osc.build(path)
+    gds = export.write(design, tmp_path / "ring_osc.gds", "ring_osc")
+    assert not [name for name, _ in design.items() if re.fullmatch(r"mu\d\d", name)]
+    assert set(port_labels(gds)) == set(ring_osc.PORTS)
+    assert check.faults(gds) == []
+
+
+@pytest.mark.parametrize("device, model, message", [("mcap", "sg13_lv_pmos", "must be an nmos"),
+                                                     ("mcapup", "sg13_lv_nmos", "must be a pmos")])
+def test_bank_refuses_a_unit_of_the_wrong_type(tmp_path, device, model, message):
+    text = DESIGN.read_text()
+    changed = re.sub(rf'(\[device\.{device}\]\nmodel = )"\w+"', rf'\1"{model}"', text)
+    assert changed != text
+    path = tmp_path / "ring_osc.toml"
+    path.write_text(changed)
+    with pytest.raises(LayoutError, match=message):
+        ring_osc.build(path)
 
 
 def test_nmos_inside_isolated_pwell(gds):

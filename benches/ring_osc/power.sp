@@ -13,11 +13,16 @@ ring_osc supply current at 1.00 GHz with the nominal codes
 .csparam ib_low={ro_ibias_min/2}
 .csparam ib_high={2*ro_ibias_max}
 
-xdut vdd 0 0 ibias en out ring_osc
+xdut vdd 0 0 ibias en cap0 cap1 cap2 out ring_osc
 vvdd vdd 0 {vdd}
 ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
 ibias ibias 0 pwl(0 {ib_first} {t_switch} {ib_first} {t_switch+0.5n} {ib_second})
 cload out 0 5f
+
+* bank at its nominal code
+vcap0 cap0 0 {vdd*(ro_cap_nominal-2*floor(ro_cap_nominal/2))}
+vcap1 cap1 0 {vdd*(floor(ro_cap_nominal/2)-2*floor(ro_cap_nominal/4))}
+vcap2 cap2 0 {vdd*(floor(ro_cap_nominal/4)-2*floor(ro_cap_nominal/8))}
 
 .control
 set num_threads=1

@@ -1,21 +1,22 @@
-ring_osc tuning range at the top and the bottom of the global bias range
+ring_osc tuning range, top of the global bias range at bank code 0 and bottom at code 7
 .lib cornerMOSlv.lib mos_tt
 .include ../../cells/ring_osc.spice
 .include params.spice
 .param vdd=1.2
-.param t_switch=18n
+.param t_switch=30n
 .csparam vhalf={vdd/2}
 .csparam tswitch={t_switch}
 
-xdut vdd 0 0 ibias en out ring_osc
+xdut vdd 0 0 ibias en cap cap cap out ring_osc
 vvdd vdd 0 {vdd}
 ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
 ibias ibias 0 pwl(0 {ro_ibias_max} {t_switch} {ro_ibias_max} {t_switch+0.5n} {ro_ibias_min})
+vcap cap 0 pwl(0 0 {t_switch} 0 {t_switch+50p} {vdd})
 cload out 0 5f
 
 .control
 set num_threads=1
-tran 1p 55n 0 10p
+tran 1p 100n 0 10p
 
 * top of the range, 10 settling periods then 10 measured
 meas tran t_hi_start when v(out)=$&vhalf rise=10
@@ -28,9 +29,9 @@ let vsd = v(vdd)-v(xdut.y)
 meas tran vy_mean_v avg v(xdut.y) from=t_hi_start to=t_hi_end
 meas tran vsd_m0_v avg vsd from=t_hi_start to=t_hi_end
 
-* bottom of the range, the same counts after the switch
-meas tran t_lo_start when v(out)=$&vhalf rise=10 td=$&tswitch
-meas tran t_lo_end when v(out)=$&vhalf rise=20 td=$&tswitch
+* bottom of the range, 5 settling periods after the switch, which leave under 0.06% of error, then 10 measured
+meas tran t_lo_start when v(out)=$&vhalf rise=5 td=$&tswitch
+meas tran t_lo_end when v(out)=$&vhalf rise=15 td=$&tswitch
 let f_min_ghz = 10/(t_lo_end-t_lo_start)/1e9
 
 print f_max_ghz f_min_ghz vy_mean_v vsd_m0_v

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
@@ -6,10 +6,11 @@ from laygo2.object.physical import Pin, Rect
 from ..design import load
 from .grid import PLACE_PITCH, TRACK_PITCH, WIRE, WIRE_END, metal12, metal23, on_pitch, placement
 from .tech import RING_BURIED, RING_WIDTH, RULES, TAP_METAL, TAP_WIDTH, nm, snap_down, snap_up
-from .templates import END_GATE, GATE_PAD, HEAD, TEMPLATES, LayoutError, mos_active, mos_columns, mos_gate_x
+from .templates import (CUT, END_GATE, GATE_PAD, HEAD, TEMPLATES, LayoutError, contact_row, draw_via1, draw_via2,
+                        mos_active, mos_columns, mos_gate_x)
 
 CELL = "ring_osc"
-PORTS = ("vdd", "vss", "vsub", "ibias", "en", "out")
+PORTS = ("vdd", "vss", "vsub", "ibias", "en", "cap0", "cap1", "cap2", "out")
 PHASES = ("d0", "d1", "d2")
 
 # drain, gate and source of every transistor of the schematic, and the entry of the sizing file that sizes it
@@ -41,8 +42,8 @@ TERMINALS = {
 
 # core columns from left to right, pmos over nmos, None where a column has one device. Each stage sits
 # next to the gates that its output drives, so that the three phase wires come out short and nearly
-# equal before they are evened out.
-# The capacitor bank goes into the free p-well right of the output buffer.
+# equal before they are evened out. With a bank each phase wire runs on instead to its own band of
+# capacitors right of the core.
 CORE = [("mkeep", "mkeepn"), (None, "mswitch"), ("mpinv", "mninv"), ("mpx0", "mnx0"), ("mpb", "mnb"),
         ("mpa", "mna"), ("mp1", "mn1"), ("mp2", "mn2"), ("mpo", "mno"), ("mpx1", "mnx1"), ("mpq", "mnq")]
 
@@ -59,6 +60,18 @@ TRACK_CLEAR = 330
 # two tracks in one row keep this far apart between their last vias
 TRACK_GAP = 2 * WIRE_END + RULES["Mn.b"]
 MIN_TRACK = snap_up(RULES["Mn.d"] / RULES["Mn.a"])
+# a gate pad's height, and a Metal2 patch between stacked vias long enough for the area rule
+PAD_HEIGHT = CUT + 2 * RULES["M1.c1"]
+PATCH = MIN_TRACK + 40
+# a band's source rail sits below its gate pads, and its Metal2 straps clear the finger ends above the activ
+RAIL_DROP = max(PAD_HEIGHT // 2, PAD) + RULES["M1.b"] + TAP_METAL // 2
+STRAP_CLEAR = RULES["Gat.c"] + WIRE // 2
+# the bank's islands sit this close to their poly bar, which is no wider than the rule asks but at the
+# contact, so that the phase node's poly stays small
+NECK = RULES["Gat.d"]
+BAR = RULES["Gat.a"]
+# the upper phase wire rises this far left of the middle one's riser
+RISER_OFFSET = 500
 
 
 @dataclass
@@ -81,8 +94,8 @@ class Terminal:
     half: int = VIA_HALF
 
 
-def transistor(name, entry, rails, head, fingers=None, label=None):
-    drain, gate, source, _ = TERMINALS[name]
+def transistor(name, entry, rails, head, fingers=None, label=None, terminals=None):
+    drain, gate, source = terminals or TERMINALS[name][:3]
     count = fingers or entry["ng"]
     nets = [source if k % 2 == 0 else drain for k in range(count + 1)]
     free = [k for k, net in enumerate(nets) if net in rails]
@@ -133,8 +146,98 @@ def rows(devices):
     return mirror, pmos, nmos
 
 
+@dataclass
+class Band:
+    """The capacitor bank of one phase node: a capacitor island for each bit, above and below one poly
+    bar, then the bits' switches and, beyond the p-well, their pull-ups."""
+    net: str
+    islands: list
+    switches: list
+    pullups: list
+    # names of the islands below the bar, and x of the columns on which their nodes rise past the bar
+    lower: set = field(default_factory=set)
+    risers: dict = field(default_factory=dict)
+    # activ bottom of the islands above the bar and of the drivers
+    bottom: int = 0
+
+    def devices(self):
+        return self.islands + self.switches + self.pullups
+
+    def side(self, below):
+        return [island for island in self.islands if (island.name in self.lower) == below]
+
+    def pad_y(self):
+        """Centre of the drivers' gate pads and of the contact to the islands' bar."""
+        return self.bottom - NECK - HEAD // 2
+
+    def bar_y(self):
+        return self.bottom - NECK - BAR // 2
+
+    def straps(self):
+        """{channel node: y} of the Metal2 straps above the band, one row a bit above the tallest activ and
+        its finger ends."""
+        first = self.bottom + max(d.params["w"] for d in self.side(False) + self.switches + self.pullups) + STRAP_CLEAR
+        return {island.nets[0]: first + k * TRACK_PITCH for k, island in enumerate(self.islands)}
+
+    def lower_top(self):
+        return self.bottom - 2 * NECK - BAR
+
+    def lower_straps(self):
+        """{channel node: y} of the Metal1 straps under the lower islands, the rightmost island's nearest."""
+        found = {}
+        for k, island in enumerate(sorted(self.side(True), key=lambda island: -island.x)):
+            width = island.params["w"]
+            foot = self.lower_top() - width + contact_row(0, width, RULES["Cnt.c"])[0] - RULES["M1.c1"]
+            found[island.nets[0]] = foot - HALF - k * (RULES["M1.a"] + RULES["M1.b"])
+        return found
+
+    def reach_down(self):
+        """Lowest Metal1 of the band: the deepest strap under the lower islands or the source rail."""
+        return min([y - HALF for y in self.lower_straps().values()] + [self.pad_y() - RAIL_DROP - TAP_METAL // 2])
+
+    def reach_up(self):
+        return max(self.straps().values()) + PAD
+
+
+def bands(sizes):
+    """One band for each phase node, in the order of PHASES, or none when the sizing has no bank."""
+    if "bank" not in sizes:
+        return []
+    devices = sizes["device"]
+    capacitor, switch, pullup = devices["mcap"], devices["mcapsw"], devices.get("mcapup")
+    found = []
+    for phase, net in enumerate(PHASES):
+        band = Band(net, [], [], [])
+        for bit, units in enumerate(sizes["bank"]["units"]):
+            node, control = f"c{phase}{bit}", f"cap{bit}"
+            island = transistor(f"mc{phase}{bit}", capacitor, set(), "bottom", units * capacitor["ng"],
+                                terminals=(node, net, node))
+            island.params.update(gate=0, contact=False, neck=NECK, bar=BAR)
+            band.islands.append(island)
+            band.switches.append(transistor(f"ms{phase}{bit}", switch, {"vss"}, "bottom", units * switch["ng"],
+                                            terminals=(node, control, "vss")))
+            if pullup:
+                band.pullups.append(transistor(f"mu{phase}{bit}", pullup, {"vdd"}, "bottom",
+                                               terminals=(node, control, "vdd")))
+        for device in band.switches + band.pullups:
+            device.params.update(gate=None, neck=NECK)
+        for device, kind in [(d, "nmos") for d in band.islands + band.switches] + [(d, "pmos") for d in band.pullups]:
+            if device.kind != kind:
+                raise LayoutError(f"{device.name} must be {'an' if kind == 'nmos' else 'a'} {kind} to sit in the bank")
+        # the islands are dealt out widest first to the side of the bar that is shorter so far
+        widths = {"upper": 0, "lower": 0}
+        for island in sorted(band.islands, key=lambda island: -mos_active(island.params)):
+            side = min(widths, key=lambda side: (widths[side], side == "lower"))
+            widths[side] += mos_active(island.params) + RULES["Act.b"]
+            if side == "lower":
+                band.lower.add(island.name)
+                island.params["head"] = "top"
+        found.append(band)
+    return found
+
+
 def even_phases(found):
-    """Stretch the phase tracks to one length, towards the capacitor bank on the right."""
+    """Stretch the phase tracks of a core without a bank to one length, towards the right."""
     present = [net for net in PHASES if net in found]
     length = max((found[net][1] - found[net][0] for net in present), default=0)
     for net in present:
@@ -147,6 +250,11 @@ def stretch(low, high):
     short = MIN_TRACK - (high - low + 2 * WIRE_END)
     grow = snap_up(short / 2) if short > 0 else 0
     return low - grow, high + grow
+
+
+def band_pitch(band):
+    """From one band's activ bottom to the next."""
+    return on_pitch(band.reach_up() + RULES["M1.b"] - band.reach_down())
 
 
 class Channel:
@@ -259,8 +367,9 @@ class Builder:
         toward, away = [], []
         for k, net in enumerate(device.nets):
             (x0, y0), (x1, y1) = pins[f"sd{k}"].xy
-            leaves_low = (net in RAILS[kind]) != head_low
-            (away if net in RAILS[kind] else toward).append(
+            rail = net in RAILS[kind]
+            leaves_low = rail != head_low
+            (away if rail else toward).append(
                 Terminal((x0 + x1) // 2, net, y0 if leaves_low else y1, "top" if leaves_low else "bottom"))
         (x0, y0), (x1, y1) = pins["g"].xy
         toward.append(Terminal((x0 + x1) // 2, device.gate, y0 if head_low else y1, "top" if head_low else "bottom",
@@ -281,8 +390,114 @@ class Builder:
                 found[net] = (max(was[0], low + PAD), min(was[1], high - PAD))
         return {net: window for net, window in found.items() if window[1] >= window[0]}
 
+    def via(self, draw, x, y):
+        """A via's cut and metal pads from its template, centred on (x, y) at any point of the 5 nm grid."""
+        for layer, purpose, x0, y0, x1, y1 in draw(None)[0]:
+            self.rect(layer, x + x0, y + y0, x + x1, y + y1, purpose)
+
+    def stack(self, x, y):
+        """Via1 and Via2 on one spot, with a Metal2 patch between them that meets the area rule."""
+        self.via(draw_via1, x, y)
+        self.via(draw_via2, x, y)
+        self.rect("Metal2", x - PATCH // 2, y - WIRE // 2, x + PATCH // 2, y + WIRE // 2)
+
+    def place_bands(self, banks, left, pocket_edge):
+        """x of the devices of every band, the same in each: islands from left on either side of the bar, the
+        risers of the lower islands' nodes, switches and pull-ups. Returns the right edge of the switches' activ."""
+        first = banks[0]
+        for below in (False, True):
+            x = left
+            for island in first.side(below):
+                island.x = x
+                x = on_pitch(x + mos_active(island.params) + RULES["Act.b"])
+        comb = max(island.x + mos_active(island.params) for island in first.islands)
+        column = mos_columns(first.islands[0].params)[0]
+
+        # the lower islands' nodes rise right of the islands one via pitch apart, the innermost strap's first,
+        # and the switches follow a via pad's clearance further on
+        clear = 2 * VIA_HALF + RULES["M1.b"]
+        x = comb - column + clear
+        for island in sorted(first.side(True), key=lambda island: -island.x):
+            first.risers[first.islands.index(island)] = x
+            x += RULES["V1.a"] + RULES["V1.b"]
+        x = on_pitch(max(first.risers.values()) + clear - column)
+        for switch in first.switches:
+            switch.x = x
+            x = next_x(switch)
+        switch_right = max(d.x + mos_active(d.params) for d in first.switches)
+        x = on_pitch(max(x, pocket_edge(switch_right) + RULES["NW.c"]))
+        for pullup in first.pullups:
+            pullup.x = x
+            x = next_x(pullup)
+
+        for band in banks[1:]:
+            for device, model in zip(band.devices(), first.devices()):
+                device.x = model.x
+            band.risers = dict(first.risers)
+        return switch_right
+
+    def draw_band(self, band, contact_x, vss_y, vdd_x):
+        """Place one band and wire it up to its Metal2 straps and source rails. Returns {control net: [(x, y)
+        of its gate pads]} and the y of the band's vss rail."""
+        for device in band.devices():
+            y = band.lower_top() if device.name in band.lower else band.bottom
+            device.instance = self.place(device.kind, device.params, device.x, y, device.name)
+
+        # the islands' poly bar, contacted on its left where the phase wire arrives, the contact level with
+        # the drivers' gate pads
+        y, bar = band.pad_y(), band.bar_y()
+        right = max(island.x + mos_active(island.params) for island in band.islands)
+        edge = CUT // 2 + RULES["Cnt.d"]
+        self.rect("GatPoly", contact_x - edge, y - HEAD // 2, contact_x + edge, y + HEAD // 2)
+        self.rect("GatPoly", contact_x - edge, bar - BAR // 2, right, bar + BAR // 2)
+        self.rect("Cont", contact_x - CUT // 2, y - CUT // 2, contact_x + CUT // 2, y + CUT // 2)
+        self.rect("Metal1", contact_x - GATE_PAD // 2, y - PAD_HEIGHT // 2, contact_x + GATE_PAD // 2,
+                  y + PAD_HEIGHT // 2)
+
+        # channel nodes go to one Metal2 strap each above the band, those of the lower islands through a
+        # Metal1 strap under them and a riser, and sources drop to their rail
+        straps, under = band.straps(), band.lower_straps()
+        rails = {"vss": y - RAIL_DROP if vss_y is None else vss_y, "vdd": y - RAIL_DROP}
+        columns, dropped = {net: [] for net in straps}, {}
+        for device in band.devices():
+            for k, net in enumerate(device.nets):
+                (x0, y0), (x1, y1) = device.instance.pins[f"sd{k}"].xy
+                x = (x0 + x1) // 2
+                if net in rails:
+                    self.rect("Metal1", x - HALF, rails[net], x + HALF, y0)
+                    dropped.setdefault(net, []).append(x)
+                elif device.name in band.lower:
+                    self.rect("Metal1", x - HALF, under[net], x + HALF, y0)
+                else:
+                    self.rect("Metal1", x - HALF, y1, x + HALF, straps[net])
+                    self.via(draw_via1, x, straps[net])
+                    columns[net].append(x)
+        for island in band.side(True):
+            net, riser = island.nets[0], band.risers[band.islands.index(island)]
+            first = island.instance.pins["sd0"].xy[0][0]
+            self.rect("Metal1", first, under[net] - HALF, riser + HALF, under[net] + HALF)
+            self.rect("Metal1", riser - HALF, under[net] - HALF, riser + HALF, straps[net])
+            self.via(draw_via1, riser, straps[net])
+            columns[net].append(riser)
+        for net, found in columns.items():
+            low, high = stretch(min(found), max(found))
+            self.rect("Metal2", low - WIRE_END, straps[net] - WIRE // 2, high + WIRE_END, straps[net] + WIRE // 2)
+        strap = TAP_METAL // 2
+        if vss_y is None:
+            self.rect("Metal1", min(dropped["vss"]) - HALF, rails["vss"] - strap, max(dropped["vss"]) + HALF,
+                      rails["vss"] + strap)
+        if "vdd" in dropped:
+            self.rect("Metal1", min(dropped["vdd"]) - HALF, rails["vdd"] - strap, vdd_x, rails["vdd"] + strap)
+
+        pads = {}
+        for device in band.switches + band.pullups:
+            (x0, y0), (x1, y1) = device.instance.pins["g"].xy
+            pads.setdefault(device.gate, []).append(((x0 + x1) // 2, (y0 + y1) // 2))
+        return pads, rails["vss"]
+
     def build(self):
         mirror, pmos, nmos = rows(self.sizes["device"])
+        banks = bands(self.sizes)
         tap, half_tap = TAP_WIDTH, TAP_WIDTH // 2
         head = RULES["Gat.c"] + HEAD
 
@@ -308,18 +523,11 @@ class Builder:
                 device.x = on_pitch(x)
             x = max(next_x(device) for device in pair)
         pmos, nmos = [device for device in pmos if device], [device for device in nmos if device]
-        core_right = max(device.x + mos_active(device.params) for device in pmos + nmos)
-        vss_left, vss_right = core_left, on_pitch(core_right)
-        right = max(max(device.x + reach(device) for device in mirror + pmos) + RULES["Act.b"],
-                    max(device.x + reach(device) for device in nmos) + RULES["Gat.b"],
-                    vss_right + iso_margin + RULES["NW.e"])
-        frame_right = on_pitch(right + tap)
-        hole_right = frame_right - tap - RULES["NW.e"]
 
         # the channels' columns depend on x alone, so their tracks are packed before the rows get their y
-        for row, kind in ((nmos, "nmos"), (pmos, "pmos"), (mirror, "pmos")):
+        for row in (nmos, pmos, mirror):
             for device in row:
-                device.instance = self.place(kind, device.params, device.x, 0, device.name)
+                device.instance = self.place(device.kind, device.params, device.x, 0, device.name)
 
         def ends(row, kind):
             found = [self.terminals(device, kind) for device in row]
@@ -329,11 +537,66 @@ class Builder:
         # y reaches the nmos keeper through a Metal3 strap across the pmos row
         feed = [t.x for t in ends(nmos, "nmos")[0] if t.net == "y"]
         feed = [Terminal(snap_up(min(feed), TRACK_PITCH), "y", 0, "bottom")] if feed else []
-        middle = Channel([t for t in ends(pmos, "pmos")[0] + ends(nmos, "nmos")[0] if t.net not in local], extra=feed,
-                         phases=True)
-        frame_centre = (frame_x + half_tap, frame_right - half_tap)
-        upper = Channel(ends(mirror, "mirror")[0] + ends(pmos, "pmos")[1],
-                        extra=[Terminal(x, "vdd", 0, "bottom") for x in frame_centre] + feed)
+
+        def middle_ends():
+            return [t for t in ends(pmos, "pmos")[0] + ends(nmos, "nmos")[0] if t.net not in local]
+
+        def upper_channel(ties):
+            return Channel(ends(mirror, "mirror")[0] + ends(pmos, "pmos")[1],
+                           extra=[Terminal(x, "vdd", 0, "bottom") for x in ties] + feed)
+
+        core_right = max(device.x + mos_active(device.params) for device in pmos + nmos)
+        vss_left, vss_right = core_left, on_pitch(core_right)
+        if banks:
+            ends_at = {net: max(t.x for t in middle_ends() if t.net == net) for net in PHASES}
+            # the phase whose track ends furthest right goes on in its row to the middle band, the others
+            # leave the channel in Metal3, the lower under the nmos row to the bottom band and the upper
+            # over the pmos row to the top band
+            through = max(PHASES, key=lambda net: ends_at[net])
+
+            # the vdd track stays over the core, as the pull-ups reach the frame's right side
+            upper = upper_channel([frame_x + half_tap])
+
+            # the phase wires meet the bands' poly bars on their left, clear of the core's poly and pads, and
+            # rise there clear of the tracks that end short of the bank
+            ending = [high for net, (_, high) in Channel(middle_ends(), extra=feed).spans.items() if net != through]
+            clear = 2 * WIRE_END + RULES["Mn.b"]
+            contact_x = on_pitch(max(max(d.x + reach(d) for d in mirror + pmos + nmos) + RULES["Gat.b"] + CUT // 2
+                                     + RULES["Cnt.d"], max(ending) + clear,
+                                     max(high for _, high in upper.spans.values()) + clear + RISER_OFFSET))
+            middle = Channel(middle_ends(), extra=feed + [Terminal(contact_x, through, 0, "bottom")])
+            height = {net: len(middle.rows) - k for k, row in enumerate(middle.rows) for net in row}
+            order = sorted((net for net in PHASES if net != through), key=lambda net: height[net])
+            order.insert(1, through)
+            banks.sort(key=lambda band: order.index(band.net))
+
+            column = mos_columns(banks[0].islands[0].params)[0]
+            pmos_right = max(d.x + mos_active(d.params) for d in mirror + pmos)
+            left = on_pitch(max(contact_x + clear - column, pmos_right + RULES["NW.c"] + RULES["nmosi.c"]))
+
+            def pocket_edge(switch_right):
+                """Right edge of the p-well, with the pull-ups in the NWell beyond it."""
+                tie_right = on_pitch(max(core_right, switch_right))
+                return max(switch_right + RULES["nmosi.c"], tie_right + iso_margin + RULES["NW.e"])
+
+            switch_right = self.place_bands(banks, left, pocket_edge)
+            vss_right = on_pitch(max(core_right, switch_right))
+        else:
+            middle = Channel(middle_ends(), extra=feed, phases=True)
+
+        right = max(max(device.x + reach(device) for device in mirror + pmos) + RULES["Act.b"],
+                    max(device.x + reach(device) for device in nmos) + RULES["Gat.b"],
+                    vss_right + iso_margin + RULES["NW.e"])
+        if banks:
+            right = max(right, max(d.x + reach(d) for d in banks[0].switches) + RULES["Gat.b"],
+                        max((d.x + reach(d) + RULES["Act.b"] for d in banks[0].pullups), default=0))
+        frame_right = on_pitch(right + tap)
+        hole_right = frame_right - tap - RULES["NW.e"]
+        frame_ties = (frame_x + half_tap, frame_right - half_tap)
+        if banks:
+            frame_ties = frame_ties[:1]
+        else:
+            upper = upper_channel(frame_ties)
 
         # y from the bottom of the frame up
         frame_y = frame_x
@@ -354,6 +617,19 @@ class Builder:
             for device in row:
                 device.instance.xy = [device.x, y]
 
+        if banks:
+            # bands from the vss tie up, the bottom one's switches on the tie itself
+            pitch = band_pitch(banks[0])
+            lowest = on_pitch(vss_y + TAP_METAL // 2 + RULES["M1.b"] - banks[0].reach_down())
+            for index, band in enumerate(banks):
+                band.bottom = lowest + index * pitch
+            band_top = banks[-1].bottom + max(d.params["w"] for d in banks[-1].islands + banks[-1].switches)
+            controls = sorted({device.gate for device in banks[0].switches})
+            joins = {net: banks[-1].reach_up() - PAD + (k + 1) * TRACK_PITCH for k, net in enumerate(controls)}
+            frame_top = max(frame_top, on_pitch(max(joins.values()) + WIRE // 2 + RULES["Mn.b"] + tap))
+            if banks[0].pullups:
+                hole_right = pocket_edge(switch_right)
+
         # one pSD over both pmos rows, which leaves no notch between devices of different width
         pmos_right = max(d.x + mos_active(d.params) for d in pmos + mirror)
         self.rect("pSD", min(pmos[0].x, mirror[0].x) - RULES["pSD.c"], pmos_bottom - RULES["pSD.i"],
@@ -363,11 +639,17 @@ class Builder:
         self.place("nring", {"width": frame_right - frame_x, "height": frame_top - frame_y}, frame_x, frame_y, "frame")
         margin = RING_WIDTH - RULES["NW.e"] - tap
         well = (frame_x - margin, frame_y - margin, frame_right + margin, frame_top + margin)
-        hole = (hole_x, hole_y, hole_right, hole_top)
-        self.rect("NWell", well[0], well[1], well[2], hole[1])
-        self.rect("NWell", well[0], hole[3], well[2], well[3])
-        self.rect("NWell", well[0], hole[1], hole[0], hole[3])
-        self.rect("NWell", hole[2], hole[1], well[2], hole[3])
+        # the p-well rises around the bank
+        bank_x, bank_top = hole_right, hole_top
+        if banks:
+            bank_x = left - RULES["nmosi.c"]
+            bank_top = band_top + RULES["nmosi.c"]
+        self.rect("NWell", well[0], well[1], well[2], hole_y)
+        self.rect("NWell", well[0], hole_y, hole_x, well[3])
+        self.rect("NWell", hole_right, hole_y, well[2], well[3])
+        self.rect("NWell", hole_x, hole_top, bank_x, well[3])
+        if banks:
+            self.rect("NWell", bank_x, bank_top, hole_right, well[3])
         # nBuLay under all of the NWell but its outer 0.4 um, as the kit's deck derives it under the wide pmos part anyway
         inset = RING_WIDTH - RING_BURIED
         self.rect("nBuLay", well[0] + inset, well[1] + inset, well[2] - inset, well[3] - inset)
@@ -386,7 +668,7 @@ class Builder:
             self.rect("Metal1", terminal.x - HALF, terminal.end, terminal.x + HALF, top_strap)
 
         # the channels again with the rows in place, so that every column ends where its row now sits
-        middle.terminals = [t for t in ends(pmos, "pmos")[0] + ends(nmos, "nmos")[0] if t.net not in local]
+        middle.terminals = middle_ends()
         for net, (low, high) in local.items():
             tracks = metal12(snap_down(nmos_top + (low + high) // 2))
             columns = [t.x for t in ends(nmos, "nmos")[0] if t.net == net]
@@ -396,13 +678,77 @@ class Builder:
         upper.terminals = ends(mirror, "mirror")[0] + ends(pmos, "pmos")[1]
         middle_tracks = middle.draw(self, middle_first)
         upper_tracks = upper.draw(self, upper_first)
-        for x in frame_centre:
+        for x in frame_ties:
             metal12(upper_tracks["vdd"]).via(self.design, x, 0)
         for terminal in feed:
             low, high = middle_tracks["y"], upper_tracks["y"]
             for y in (low, high):
                 metal23(y).via(self.design, terminal.x, 0)
             self.rect("Metal3", terminal.x - WIRE // 2, low - WIRE_END, terminal.x + WIRE // 2, high + WIRE_END)
+
+        lengths = {net: middle.spans[net][1] - middle.spans[net][0] for net in PHASES}
+        control_pins = []
+        if banks:
+            pads, vss_rails = {}, []
+            for index, band in enumerate(banks):
+                found, rail = self.draw_band(band, contact_x, vss_y if index == 0 else None, frame_right - half_tap)
+                vss_rails.append(rail)
+                for net, spots in found.items():
+                    pads.setdefault(net, []).extend(spots)
+
+            # the other bands' vss rails come down to the tie in Metal3 over the first switch's source
+            vss_x = banks[0].switches[0].instance.pins["sd0"].xy[0][0] + HALF
+            for y in vss_rails:
+                self.stack(vss_x, y)
+            self.rect("Metal3", vss_x - WIRE // 2, min(vss_rails) - WIRE_END, vss_x + WIRE // 2,
+                      max(vss_rails) + WIRE_END)
+
+            # each control runs up in Metal3 over its gate pads to its own Metal2 row above the bank
+            for net in controls:
+                columns = sorted({x for x, _ in pads[net]})
+                for x, y in pads[net]:
+                    self.stack(x, y)
+                for x in columns:
+                    bottom = min(y for spot_x, y in pads[net] if spot_x == x)
+                    self.via(draw_via2, x, joins[net])
+                    self.rect("Metal3", x - WIRE // 2, bottom - WIRE_END, x + WIRE // 2, joins[net] + WIRE_END)
+                low, high = stretch(min(columns), max(columns))
+                box = (low - WIRE_END, joins[net] - WIRE // 2, high + WIRE_END, joins[net] + WIRE // 2)
+                self.rect("Metal2", *box)
+                control_pins.append((net, box))
+
+            # phase wires to the bands' contacts. The middle one goes on in Metal2 from its track and rises to its
+            # contact. The others leave their tracks in Metal3, which couples less to the Metal2 tracks beside it:
+            # the lower one under the nmos row, where only source columns run down to the tie, and the upper one
+            # over the pmos row, rising just left of the middle one's riser.
+            for band in banks:
+                net, track, pad = band.net, middle_tracks[band.net], band.pad_y()
+                start = ends_at[net]
+                if net == through:
+                    layer, path = "Metal2", [(contact_x, track), (contact_x, pad)]
+                elif net == order[0]:
+                    passing = [d for d in nmos if d.x + mos_active(d.params) > start - WIRE and d.x < contact_x]
+                    level = snap_down(min([nmos_top - d.params["w"] for d in passing] + [pad]) - WIRE // 2 - WIRE_END)
+                    layer, path = "Metal3", [(start, track), (start, level), (contact_x, level), (contact_x, pad)]
+                else:
+                    level, turn = (pmos_bottom + pmos_top) // 2, contact_x - RISER_OFFSET
+                    layer = "Metal3"
+                    path = [(start, track), (start, level), (turn, level), (turn, pad), (contact_x, pad)]
+                if layer == "Metal3":
+                    self.via(draw_via2, start, track)
+                    self.via(draw_via2, *path[-2])
+                self.via(draw_via1, contact_x, pad)
+                for (x0, y0), (x1, y1) in zip(path[:-2], path[1:-1]):
+                    self.rect(layer, min(x0, x1) - WIRE // 2, min(y0, y1) - WIRE // 2, max(x0, x1) + WIRE // 2,
+                              max(y0, y1) + WIRE // 2)
+                # the last leg is Metal2 as wide as the via pads at its ends, and no shorter than the area rule asks
+                (x0, y0), (x1, y1) = path[-2:]
+                low, high = min(x0, x1) - WIRE_END, max(x0, x1) + WIRE_END
+                short = RULES["Mn.d"] // (abs(y1 - y0) + WIRE) + 1 - (high - low)
+                if short > 0:
+                    low, high = low - snap_up(short / 2), high + snap_up(short / 2)
+                self.rect("Metal2", low, min(y0, y1) - WIRE // 2, high, max(y0, y1) + WIRE // 2)
+                lengths[net] += sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(path, path[1:]))
 
         # ports
         strap = TAP_METAL // 2
@@ -415,10 +761,12 @@ class Builder:
             low, high = channel.spans[net]
             y = tracks[net]
             self.pin(net, "Metal2", (low - WIRE_END, y - RULES["Mn.a"] // 2, high + WIRE_END, y + RULES["Mn.a"] // 2))
+        for net, box in control_pins:
+            self.pin(net, "Metal2", box)
 
         implant = 2 * RULES["pSD.c1"]
         self.report = {"size_um": ((outer[2] - outer[0] + implant) / 1000, (outer[3] - outer[1] + implant) / 1000),
-                       "phase_tracks_um": {net: (middle.spans[net][1] - middle.spans[net][0]) / 1000 for net in PHASES}}
+                       "phase_tracks_um": {net: length / 1000 for net, length in lengths.items()}}
         return self.design
 
 

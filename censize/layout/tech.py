@@ -27,7 +27,7 @@ GRID = 5
 # design rules in nm, named after the kit's rule table
 RULES = {
     "Act.b": 210,
-    "Gat.b": 180, "Gat.c": 180,
+    "Gat.a": 130, "Gat.b": 180, "Gat.c": 180, "Gat.d": 70,
     "Cnt.a": 160, "Cnt.b": 180, "Cnt.c": 70, "Cnt.d": 70, "Cnt.f": 110,
     "M1.a": 160, "M1.b": 180, "M1.c1": 50,
     "V1.a": 190, "V1.b": 220, "V1.c": 10, "V1.c1": 50,

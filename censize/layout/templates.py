@@ -92,6 +92,8 @@ def draw_mos(params):
     params: kind (nmos or pmos), w (finger width), l, ng, head (top or bottom: where the poly bar and
     the gate contact sit) and gate (index of the source column above which the gate contact sits, or
     None for a contact beyond the last column). Pins sd0 .. sdN are the columns, g is the gate pad.
+    With contact False the bar has neither contact nor pad, for a caller that joins several bars, neck
+    sets the bar's distance from the activ (default Gat.c) and bar its height (default HEAD).
     """
     width, length, fingers = params["w"], params["l"], params["ng"]
     if width < CUT + 2 * RULES["Cnt.c"]:
@@ -109,12 +111,14 @@ def draw_mos(params):
         pins[f"sd{k}"] = ("Metal1", *box)
 
     # fingers and the poly bar on the head side
-    gate_x = mos_gate_x(params)
+    contact = params.get("contact", True)
+    gate_x = mos_gate_x(params) if contact else 0
+    neck, height = params.get("neck", RULES["Gat.c"]), params.get("bar", HEAD)
     if params["head"] == "top":
-        bar = (width + RULES["Gat.c"], width + RULES["Gat.c"] + HEAD)
+        bar = (width + neck, width + neck + height)
         low, high = -RULES["Gat.c"], bar[1]
     else:
-        bar = (-RULES["Gat.c"] - HEAD, -RULES["Gat.c"])
+        bar = (-neck - height, -neck)
         low, high = bar[0], width + RULES["Gat.c"]
     for k in range(fingers):
         left = OUTER + k * (length + INNER)
@@ -122,11 +126,13 @@ def draw_mos(params):
     shapes.append(("GatPoly", "drawing", 0, bar[0], max(active, gate_x + HALF_CUT + RULES["Cnt.d"]), bar[1]))
 
     # gate contact and its pad
-    middle = (bar[0] + bar[1]) // 2
-    shapes.append(cut("Cont", gate_x, middle))
-    pad = (gate_x - GATE_PAD // 2, middle - HALF_CUT - RULES["M1.c1"], gate_x + GATE_PAD // 2, middle + HALF_CUT + RULES["M1.c1"])
-    shapes.append(("Metal1", "drawing", *pad))
-    pins["g"] = ("Metal1", *pad)
+    if contact:
+        middle = (bar[0] + bar[1]) // 2
+        shapes.append(cut("Cont", gate_x, middle))
+        pad = (gate_x - GATE_PAD // 2, middle - HALF_CUT - RULES["M1.c1"], gate_x + GATE_PAD // 2,
+               middle + HALF_CUT + RULES["M1.c1"])
+        shapes.append(("Metal1", "drawing", *pad))
+        pins["g"] = ("Metal1", *pad)
 
     if params["kind"] == "pmos":
         side, end = RULES["pSD.c"], RULES["pSD.i"]

@@ -2,7 +2,7 @@
 x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w_um|um }} l={{ dev.l_um|um }} ng={{ dev.ng }}
 {%- endmacro -%}
 * {{ header }}
-.subckt ring_osc vdd vss vsub ibias en out
+.subckt ring_osc vdd vss vsub ibias en cap0 cap1 cap2 out
 * starving mirror
 {{ mos("mdiode", "ibias", "ibias", "vdd", "vdd", device.mdiode) }}
 {{ mos("m0", "y", "ibias", "vdd", "vdd", device.m0) }}
@@ -28,6 +28,19 @@ x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w_um|um }} 
 {{ mos("mkeep", "ks", "ks", "y", "vdd", device.mkeep) }}
 {{ mos("mkeepn", "y", "y", "ks", "vss", device.mkeepn) }}
 {{ mos("mswitch", "ks", "enb", "vss", "vss", device.mswitch) }}
+{%- endif %}
+{%- if bank is defined %}
+* capacitor bank, bit k of each phase node with bank.units[k] units and one pull-up that holds their channel at vdd while off
+{%- for phase in range(3) %}
+{%- for units in bank.units %}
+{%- set node = "c%d%d" % (phase, loop.index0) %}
+{{ mos("mc%d%d" % (phase, loop.index0), node, "d%d" % phase, node, "vss", unit(device.mcap, units)) }}
+{{ mos("ms%d%d" % (phase, loop.index0), node, "cap%d" % loop.index0, "vss", "vss", unit(device.mcapsw, units)) }}
+{%- if device.mcapup is defined %}
+{{ mos("mu%d%d" % (phase, loop.index0), node, "cap%d" % loop.index0, "vdd", "vdd", device.mcapup) }}
+{%- endif %}
+{%- endfor %}
+{%- endfor %}
 {%- endif %}
 * dummy loads equal to the buffer input
 {{ mos("mpx0", "vdd", "d0", "vdd", "vdd", device.mpo) }}
