@@ -1,8 +1,7 @@
 """Diffusion of the bank capacitors in the extracted netlist, and what its misread does to the bank step.
 
 Magic gives one finger of each bank node the node's Metal1 area and perimeter as its source and drain
-diffusion (as, ps), because the capacitor's source and drain are one net. This module finds those fingers,
-writes the netlist again with the drawn diffusion, and runs the capbank bench on both at ss_m25.
+diffusion (as, ps), because the capacitor's source and drain are one net.
 """
 
 import argparse
@@ -37,25 +36,26 @@ def number(text, where):
     return float(found[1]) * SCALE[found[2]]
 
 
+def read_device(line):
+    """Name, drain, gate, source, bulk, model and numeric parameters of one transistor line."""
+    words = line.split()
+    plain = [word for word in words if "=" not in word]
+    if len(plain) != 6:
+        raise PexError(f"cannot read the device line {line!r}")
+    name, drain, gate, source, bulk, model = plain
+    parameters = {}
+    for word in words:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = number(value, f"{name} {key}")
+    return {"name": name, "nets": (drain, gate, source, bulk), "model": model, "parameters": parameters}
+
+
 def devices(text):
-    """Transistors of the extracted subcircuit: name, drain, gate, source, bulk, model and numeric parameters."""
+    """Transistors of the extracted subcircuit."""
     if not re.search(r"(?im)^\.subckt\s", text):
         raise PexError("the netlist holds no .subckt")
-    found = []
-    for line in text.splitlines():
-        if not line[:1] in ("X", "x"):
-            continue
-        words = line.split()
-        plain = [word for word in words if "=" not in word]
-        if len(plain) != 6:
-            raise PexError(f"cannot read the device line {line!r}")
-        name, drain, gate, source, bulk, model = plain
-        parameters = {}
-        for word in words:
-            if "=" in word:
-                key, _, value = word.partition("=")
-                parameters[key.lower()] = number(value, f"{name} {key}")
-        found.append({"name": name, "nets": (drain, gate, source, bulk), "model": model, "parameters": parameters})
+    found = [read_device(line) for line in text.splitlines() if line[:1] in ("X", "x")]
     if not found:
         raise PexError("the netlist holds no transistor")
     return found
@@ -103,14 +103,14 @@ def corrected(text):
     """The netlist with every bank capacitor's source and drain set to the drawn diffusion of one side each."""
     lines = []
     for line in text.splitlines():
-        device = devices(f".subckt x\n{line}")[0] if line[:1] in ("X", "x") else None
-        if device and is_capacitor(device):
-            width = device["parameters"]["w"] * 1e6
+        found = read_device(line) if line[:1] in ("X", "x") else None
+        if found and is_capacitor(found):
+            width = found["parameters"]["w"] * 1e6
             area, perimeter = f"{width * SIDE_UM / 2:.6g}p", f"{2 * (width + SIDE_UM / 2):.6g}u"
             for key, value in (("as", area), ("ad", area), ("ps", perimeter), ("pd", perimeter)):
                 line, count = re.subn(rf"(?i)\b{key}=\S+", f"{key}={value}", line)
                 if count != 1:
-                    raise PexError(f"{device['name']} has {count} {key} values")
+                    raise PexError(f"{found['name']} has {count} {key} values")
         lines.append(line)
     return "\n".join(lines) + "\n"
 
