@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .layout.templates import INNER
+from .simulate import SimulationError, signoff_sim
 
 PHASES = ("d0", "d1", "d2")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -135,13 +136,13 @@ def step(config, netlist, name):
         raise PexError(f"{config} has no ring_osc schematic line to replace")
     copy = RUNS / f"{name}.toml"
     copy.write_text(f'name = "bank_pex_{name}"\n' + text)
-    run = subprocess.run(["signoff", "sim", str(copy), "capbank", "--schematic", "--corner", CORNER,
-                          "--out", str(RUNS / name)], capture_output=True, text=True)
-    line = next((line for line in run.stdout.splitlines() if line.startswith(f"capbank {CORNER}:")), "")
-    found = re.search(r"\bstep_min_pct=([-+0-9.eE]+)", line)
-    if run.returncode or not found:
+    try:
+        found = signoff_sim(copy, "capbank", CORNER, RUNS / name)
+    except SimulationError as error:
+        raise PexError(str(error)) from None
+    if "step_min_pct" not in found:
         raise PexError(f"capbank on the {name} netlist gave no step_min_pct, see {RUNS / name}")
-    return float(found[1])
+    return found["step_min_pct"]
 
 
 def main(argv=None):

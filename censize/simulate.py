@@ -64,3 +64,45 @@ def values(text):
                 raise SimulationError(f"{match[1]} is not a finite number")
             found[match[1].lower()] = number
     return found
+
+
+def bench_deck(path, cell=None, corner=None, **params):
+    """A bench deck that runs from any folder: includes made absolute (the cell netlist replaced by cell when
+    given), and for corner = (process, vdd, temp) and every keyword its own .lib, .temp or .param line."""
+    path = Path(path).resolve()
+    text = path.read_text()
+
+    def include(found):
+        name = found[1]
+        if cell is not None and name.endswith("cells/ring_osc.spice"):
+            return f".include {Path(cell).resolve()}"
+        return f".include {(path.parent / name).resolve()}"
+
+    text = re.sub(r"(?m)^\.include\s+(\S+)$", include, text)
+    lines = []
+    if corner:
+        process, vdd, temp = corner
+        lines += [(r"\.lib cornerMOSlv\.lib mos_\w+", f".lib cornerMOSlv.lib mos_{process}"),
+                  (r"\.temp \S+", f".temp {temp}"), (r"\.param vdd=\S+", f".param vdd={vdd}")]
+    lines += [(rf"\.param {name}=\S+", f".param {name}={value}") for name, value in params.items()]
+    for pattern, line in lines:
+        text, count = re.subn(rf"(?m)^{pattern}$", lambda _: line, text)
+        if count != 1:
+            raise SimulationError(f"{path} has {count} lines like {line.split('=')[0]}, one is needed")
+    return text
+
+
+def signoff_sim(config, bench, corner, out, root=None):
+    """Figures that `signoff sim CONFIG BENCH --schematic`, run from the project's root, printed at one corner;
+    a range is left out."""
+    run = subprocess.run(["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--out", str(out)],
+                         cwd=root, capture_output=True, text=True)
+    line = next((line for line in run.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), None)
+    if run.returncode or line is None:
+        raise SimulationError(f"{bench} at {corner} failed in `signoff sim {config}`, see {out}")
+    figures = {}
+    for word in line.split(":", 1)[1].split(", "):
+        key, _, value = word.partition("=")
+        if ".." not in value:
+            figures[key.strip()] = float(value)
+    return figures

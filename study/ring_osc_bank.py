@@ -6,7 +6,6 @@ capbank, tune and startup benches run through `signoff sim --schematic` on a cop
 """
 
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -16,7 +15,7 @@ from censize import bank, simulate
 from censize import netlist as writer
 from censize.design import load
 from ring_osc_sizing import CORNERS
-from ring_osc_startup import bench, toml
+from ring_osc_startup import bench, configure, toml
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/ring_osc"
@@ -52,26 +51,11 @@ def prepare(name):
     wires = "".join(f"cwire{phase} d{phase} vss {WIRING_FF}f\n" for phase in range(3))
     (folder / "ring_osc.spice").write_text(netlist.replace(".ends", wires + ".ends"))
     writer.write("ring_osc", "params", folder / "params.spice", path)
-    for name_ in ("capbank", "tune", "startup"):
-        deck = (BENCH / f"{name_}.sp").read_text().replace("../../cells/ring_osc.spice", "ring_osc.spice")
-        (folder / f"{name_}.sp").write_text(deck)
-    relative = folder.relative_to(ROOT)
-    benches = "".join(f"""
-[[bench]]
-name = "{name_}"
-deck = "{relative}/{name_}.sp"
-cell = ["ring_osc"]
-""" + ('post = ".venv/bin/python -m censize.startup"\n' if name_ == "startup" else "") for name_ in ("capbank", "tune", "startup"))
-    (folder / "study.toml").write_text(f"""include = "signoff/osc_domain.limits.toml"
-
-[[cell]]
-name = "ring_osc"
-schematic = "{relative}/ring_osc.spice"
-ports = "vdd vss vsub ibias en cap0 cap1 cap2 out"
-{benches}
-[spice]
-init = ["set num_threads=1"]
-""")
+    benches = [bench_name for bench_name, _ in RUNS]
+    for bench_name in benches:
+        deck = (BENCH / f"{bench_name}.sp").read_text().replace("../../cells/ring_osc.spice", "ring_osc.spice")
+        (folder / f"{bench_name}.sp").write_text(deck)
+    configure(folder, benches)
     return folder, design
 
 
@@ -112,17 +96,8 @@ def candidates(args):
 
 
 def unit_deck(corner, v_top):
-    process, vdd, temp = CORNERS[corner]
-    text = (BENCH / "bank_unit.sp").read_text()
-    for pattern, line in ((r"^\.include\s+params\.spice$", f".include {BENCH / 'params.spice'}"),
-                          (r"^\.lib cornerMOSlv\.lib mos_tt$", f".lib cornerMOSlv.lib mos_{process}"),
-                          (r"^\.temp \S+$", f".temp {temp}"),
-                          (r"^\.param vdd=\S+$", f".param vdd={vdd}"),
-                          (r"^\.param v_top=\S+$", f".param v_top={v_top if v_top is not None else '{vdd}'}")):
-        text, count = re.subn(pattern, lambda _: line, text, flags=re.M)
-        if count != 1:
-            raise simulate.SimulationError(f"benches/ring_osc/bank_unit.sp has {count} lines like {pattern}")
-    return text
+    params = {} if v_top is None else {"v_top": v_top}
+    return simulate.bench_deck(BENCH / "bank_unit.sp", corner=CORNERS[corner], **params)
 
 
 def top_voltages(words):

@@ -6,7 +6,6 @@ the candidate's netlist and bench parameters, so the figures come from the same 
 """
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -61,6 +60,27 @@ def toml(design):
     return "\n".join(lines) + "\n"
 
 
+def configure(folder, benches):
+    """study.toml in folder: the signoff configuration of its ring_osc.spice and its copies of the benches."""
+    relative = folder.relative_to(ROOT)
+    entries = "".join(f"""
+[[bench]]
+name = "{bench}"
+deck = "{relative}/{bench}.sp"
+cell = ["ring_osc"]
+""" + ('post = ".venv/bin/python -m censize.startup"\n' if bench == "startup" else "") for bench in benches)
+    (folder / "study.toml").write_text(f"""include = "signoff/osc_domain.limits.toml"
+
+[[cell]]
+name = "ring_osc"
+schematic = "{relative}/ring_osc.spice"
+ports = "vdd vss vsub ibias en cap0 cap1 cap2 out"
+{entries}
+[spice]
+init = ["set num_threads=1"]
+""")
+
+
 def prepare(name):
     """Folder with the candidate's sizing, netlist, bench parameters, benches and signoff configuration."""
     folder = ROOT / "build/study/startup" / name
@@ -81,28 +101,7 @@ def prepare(name):
                 raise simulate.SimulationError(f"benches/ring_osc/{bench}.sp has no {old}")
             deck = deck.replace(old, new)
         (folder / f"{bench}.sp").write_text(deck)
-    relative = folder.relative_to(ROOT)
-    (folder / "study.toml").write_text(f"""include = "signoff/osc_domain.limits.toml"
-
-[[cell]]
-name = "ring_osc"
-schematic = "{relative}/ring_osc.spice"
-ports = "vdd vss vsub ibias en cap0 cap1 cap2 out"
-
-[[bench]]
-name = "startup"
-deck = "{relative}/startup.sp"
-cell = ["ring_osc"]
-post = ".venv/bin/python -m censize.startup"
-
-[[bench]]
-name = "power"
-deck = "{relative}/power.sp"
-cell = ["ring_osc"]
-
-[spice]
-init = ["set num_threads=1"]
-""")
+    configure(folder, ("startup", "power"))
     _, report = generator.build(path)
     width, height = report["size_um"]
     return folder, design, width * height
@@ -110,18 +109,7 @@ init = ["set num_threads=1"]
 
 def bench(folder, name, corner):
     """Figures that `signoff sim` printed for one bench at one corner."""
-    out = folder / f"sim_{name}_{corner}"
-    run = subprocess.run(["signoff", "sim", str(folder / "study.toml"), name, "--schematic", "--corner", corner,
-                          "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    line = next((line for line in run.stdout.splitlines() if line.startswith(f"{name} {corner}:")), None)
-    if run.returncode or line is None:
-        raise simulate.SimulationError(f"{folder.name}: {name} at {corner} failed, see {out}")
-    figures = {}
-    for word in line.split(":", 1)[1].split(", "):
-        key, _, value = word.partition("=")
-        if ".." not in value:
-            figures[key.strip()] = float(value)
-    return figures
+    return simulate.signoff_sim(folder / "study.toml", name, corner, folder / f"sim_{name}_{corner}", ROOT)
 
 
 def mismatch_deck(netlist, bias_ua, seed, mirror_only):

@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import pytest
@@ -10,17 +9,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 # name: process, vdd, temperature
 CORNERS = {"tt_27": ("tt", 1.2, 27), "ss_m25": ("ss", 1.08, -25), "ff_m25": ("ff", 1.32, -25)}
-
-
-def unit_deck(process, vdd, temp):
-    text = (BENCH / "bank_unit.sp").read_text()
-    for pattern, line in ((r"^\.include\s+params\.spice$", f".include {BENCH / 'params.spice'}"),
-                          (r"^\.lib cornerMOSlv\.lib mos_tt$", f".lib cornerMOSlv.lib mos_{process}"),
-                          (r"^\.temp \S+$", f".temp {temp}"),
-                          (r"^\.param vdd=\S+$", f".param vdd={vdd}")):
-        text, count = re.subn(pattern, lambda _: line, text, flags=re.M)
-        assert count == 1, f"bank_unit.sp should have exactly one line like {pattern}"
-    return text
 
 
 # hand charge from the model files
@@ -99,7 +87,7 @@ def benches(tmp_path_factory):
         if corner not in found:
             process, vdd, temp = CORNERS[corner]
             folder = tmp_path_factory.mktemp(f"bank_unit_{corner}")
-            found[corner] = simulate.values(simulate.run(unit_deck(process, vdd, temp), folder, name="bank_unit"))
+            found[corner] = simulate.values(simulate.run(simulate.bench_deck(BENCH / "bank_unit.sp", corner=(process, vdd, temp)), folder, name="bank_unit"))
         return found[corner]
 
     return run

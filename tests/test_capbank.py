@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import numpy as np
@@ -12,13 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ring_osc"
 
 
-def capbank_deck(cell=None):
-    text = (BENCH / "capbank.sp").read_text()
-    includes = {"../../cells/ring_osc.spice": cell or ROOT / "cells" / "ring_osc.spice",
-                "params.spice": BENCH / "params.spice"}
-    text, count = re.subn(r"(?m)^\.include\s+(\S+)", lambda found: f".include {includes[found[1]]}", text)
-    assert count == 2, "capbank.sp should include the cell netlist and params.spice"
-    return text
+def capbank_deck(cell=None, **params):
+    return simulate.bench_deck(BENCH / "capbank.sp", cell=cell, **params)
 
 
 def with_units(folder, units):
@@ -66,8 +60,7 @@ def test_bank_out_of_order(tmp_path, units, rising):
 
 @pytest.mark.sim
 def test_window_past_the_next_code_fails(tmp_path):
-    deck, count = re.subn(r"(?m)^\.param t_code=\S+$", ".param t_code=12n", capbank_deck())
-    assert count == 1
+    deck = capbank_deck(t_code="12n")
     with pytest.raises(simulate.SimulationError, match="error"):
         simulate.run(deck, tmp_path / "short", name="short")
     assert "ran past the next code" in (tmp_path / "short" / "short.log").read_text()

@@ -9,13 +9,6 @@ from censize import measure, simulate
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "ring_osc"
 
 
-def tune_deck():
-    text = (BENCH / "tune.sp").read_text()
-    text, count = re.subn(r"(?m)^\.include\s+(\S+)", lambda found: f".include {(BENCH / found[1]).resolve()}", text)
-    assert count == 2, "tune.sp should include the cell netlist and params.spice"
-    return text
-
-
 def waveform(frequency, cycles, shape="sine", seed=0):
     """A sine or square wave on an uneven 1 to 5 ps time step like the simulator's, and a window over it."""
     steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int(1.5 * cycles / frequency / 3e-12))
@@ -64,7 +57,7 @@ def test_fft_refuses_bad_input():
 
 @pytest.mark.sim
 def test_tune_period_matches_fft(tmp_path):
-    deck = tune_deck().replace("\n.endc", "\nwrdata out.txt v(out)\n.endc")
+    deck = simulate.bench_deck(BENCH / "tune.sp").replace("\n.endc", "\nwrdata out.txt v(out)\n.endc")
     folder = tmp_path / "tune"
     found = simulate.values(simulate.run(deck, folder, name="tune"))
 
@@ -77,7 +70,7 @@ def test_tune_period_matches_fft(tmp_path):
 
 @pytest.mark.sim
 def test_starved_ring_gives_no_figure(tmp_path):
-    deck, count = re.subn(r"(?m)^ibias ibias 0 .*$", "ibias ibias 0 0", tune_deck())
+    deck, count = re.subn(r"(?m)^ibias ibias 0 .*$", "ibias ibias 0 0", simulate.bench_deck(BENCH / "tune.sp"))
     assert count == 1
     folder = tmp_path / "starved"
     with pytest.raises(simulate.SimulationError):
@@ -92,8 +85,7 @@ def test_starved_ring_gives_no_figure(tmp_path):
 @pytest.mark.sim
 def test_window_past_the_switch_fails(tmp_path):
     # 20 periods at f_max need about 11 ns on the schematic, so a switch at 8 ns cuts the first window
-    deck, count = re.subn(r"(?m)^\.param t_switch=\S+$", ".param t_switch=8n", tune_deck())
-    assert count == 1
+    deck = simulate.bench_deck(BENCH / "tune.sp", t_switch="8n")
     with pytest.raises(simulate.SimulationError, match="error"):
         simulate.run(deck, tmp_path / "short", name="short")
     assert "ran past the switch" in (tmp_path / "short" / "short.log").read_text()
