@@ -6,7 +6,7 @@ CELLS := ring_osc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params update ring-gds headroom startup bank timing test pytest antenna signoff bank-pex pending clean
+.PHONY: all setup netlists params update ring-gds calibrate headroom startup bank trim-study timing test pytest antenna signoff bank-pex pending clean
 
 all: setup netlists params ring-gds
 
@@ -37,6 +37,11 @@ update: setup
 ring-gds: setup
 	$(BIN)/python -m censize.layout gds ring_osc --design design/ring_osc.toml -o build/gds/ring_osc.gds
 
+# bias, f_ref, trim gain and global codes of the extracted oscillator at tt_27, read by trim_mc and vernier_mc
+calibrate: all
+	signoff extract signoff/osc_domain.toml ring_osc
+	$(CENSIZE) calibrate
+
 # studies behind the sizing and the bench settings, run while designing
 headroom: setup
 	$(BIN)/python study/ring_osc_sizing.py headroom
@@ -48,8 +53,11 @@ bank: all
 	$(BIN)/python study/ring_osc_bank.py candidates --jobs 2
 	$(BIN)/python study/ring_osc_bank.py unit
 
-timing: all
-	signoff extract signoff/osc_domain.toml ring_osc
+trim-study: setup
+	$(BIN)/python study/ring_osc_trim.py ratios
+	$(BIN)/python study/ring_osc_trim.py settle
+
+timing: calibrate
 	$(BIN)/python study/bench_timing.py
 
 test: all pytest antenna signoff bank-pex
@@ -62,7 +70,7 @@ antenna: setup
 	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "antenna: no GDS was built in build/gds" >&2; exit 1; }
 	$(BIN)/python -m censize.layout antenna build/gds/*.gds
 
-signoff: all
+signoff: calibrate
 	signoff run signoff/osc_domain.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

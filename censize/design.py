@@ -79,6 +79,30 @@ def _bank(bank, devices):
             raise DesignError(f"the bank needs device.{name}")
 
 
+TRIM_BITS = 7
+TRIM_DEVICES = ("mtrimsw", "mtrimup", "mtrimp", "mtrimn")
+
+
+def _trim(trim, devices):
+    if not isinstance(trim, dict):
+        raise DesignError("trim is not a table")
+    for key in ("device", "series", "parallel"):
+        value = trim.get(key)
+        if not isinstance(value, list) or len(value) != TRIM_BITS:
+            raise DesignError(f"trim.{key} must list one entry for each of the {TRIM_BITS} bits of trim<6:0>")
+    for bit, (name, series, parallel) in enumerate(zip(trim["device"], trim["series"], trim["parallel"])):
+        if name not in devices:
+            raise DesignError(f"trim.device[{bit}] = {name!r} names no device table")
+        for key, count in (("series", series), ("parallel", parallel)):
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise DesignError(f"trim.{key}[{bit}] = {count!r} must be a whole number 1 or more")
+        if series > 1 and parallel > 1:
+            raise DesignError(f"trim bit {bit} is either parallel units or one series stack, not both")
+    for name in TRIM_DEVICES:
+        if name not in devices:
+            raise DesignError(f"the trim dac needs device.{name}")
+
+
 def _syntax_key(text, message):
     """The dotted key on the line a TOML error points at, as 'key: ', or nothing."""
     found = re.search(r"at line (\d+)", message)
@@ -125,6 +149,8 @@ def load(path):
             check_device(name, entry, data["kit"], "")
         if "bank" in data:
             _bank(data["bank"], devices)
+        if "trim" in data:
+            _trim(data["trim"], devices)
     except DesignError as error:
         raise DesignError(f"{path}: {str(error).lstrip('.')}") from None
     data["path"] = str(path)

@@ -16,11 +16,17 @@ def _units(device, count):
     return {**device, "w_um": device["w_um"] * count, "ng": device["ng"] * count}
 
 
+def _wide(device, count):
+    """A switch that carries count units, drawn as one device count times as wide."""
+    return {**device, "w_um": device["w_um"] * count}
+
+
 def environment():
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True, trim_blocks=False)
     env.filters["um"] = _um
     env.globals["unit"] = _units
+    env.globals["wide"] = _wide
     return env
 
 
@@ -54,6 +60,8 @@ def params(design, command):
         if "mcapup" in design["device"]:
             pull = design["device"]["mcapup"]
             lines.append(f".param ro_pullup_w={_um(pull['w_um'])} ro_pullup_l={_um(pull['l_um'])} ro_pullup_ng={pull['ng']}")
+    if "trim" in design:
+        lines.append(f".param ro_trim_max={2 ** len(design['trim']['device']) - 1}")
     return "\n".join(lines) + "\n"
 
 

@@ -66,16 +66,21 @@ def values(text):
     return found
 
 
-def bench_deck(path, cell=None, corner=None, **params):
-    """A bench deck that runs from any folder: includes made absolute (the cell netlist replaced by cell when
-    given), and for corner = (process, vdd, temp) and every keyword its own .lib, .temp or .param line."""
+def bench_deck(path, cell=None, corner=None, includes=None, **params):
+    """A bench deck that runs from any folder: includes made absolute (the cell netlist replaced by cell, and
+    an include whose name ends in a key of includes by its value), and for corner = (process, vdd, temp) and
+    every keyword its own .lib, .temp or .param line."""
     path = Path(path).resolve()
     text = path.read_text()
+    swaps = dict(includes or {})
+    if cell is not None:
+        swaps["cells/ring_osc.spice"] = cell
 
     def include(found):
         name = found[1]
-        if cell is not None and name.endswith("cells/ring_osc.spice"):
-            return f".include {Path(cell).resolve()}"
+        for ending, swap in swaps.items():
+            if name.endswith(ending):
+                return f".include {Path(swap).resolve()}"
         return f".include {(path.parent / name).resolve()}"
 
     text = re.sub(r"(?m)^\.include\s+(\S+)$", include, text)

@@ -1,6 +1,6 @@
 """Period error and advance of a ring oscillator after enable.
 
-Post script of the startup bench: python -m censize.startup [WAVEFORM]
+Post script of the startup bench: python -m censize.startup [WAVEFORM ...]
 """
 
 import argparse
@@ -15,6 +15,9 @@ import numpy as np
 PERIODS = 51
 SETTLED_FROM = 52
 SETTLED_PERIODS = 10
+
+# trim codes of the start-up transients, mid code first, as the bench's foreach line runs them
+TRIM_CODES = (64, 0, 127)
 
 
 class StartupError(Exception):
@@ -100,17 +103,24 @@ def from_waveform(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m censize.startup", description="start-up figures of the startup bench")
-    parser.add_argument("waveform", nargs="?", help="wrdata file, default $SIGNOFF_DIR/startup.txt")
+    parser.add_argument("waveforms", nargs="*", help="wrdata files, mid code first; default the bench's "
+                        "startup_trimCODE.txt in $SIGNOFF_DIR for each code of TRIM_CODES")
     args = parser.parse_args(argv)
-    path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    paths = args.waveforms or [folder / f"startup_trim{code}.txt" for code in TRIM_CODES]
     try:
-        result = from_waveform(path)
+        results = [from_waveform(path) for path in paths]
     except StartupError as error:
         print(f"censize.startup: {error}", file=sys.stderr)
         return 1
-    print(f"period_err_ps = {result['period_err'] * 1e12:.3f}")
-    print(f"advance_ps = {result['advance_max'] * 1e12:.3f}")
-    print(f"first_period_err_pct = {100 * result['period_error'][0] / result['period']:.3f}")
+    first = results[0]
+    print(f"period_err_ps = {max(result['period_err'] for result in results) * 1e12:.3f}")
+    print(f"advance_ps = {max(result['advance_max'] for result in results) * 1e12:.3f}")
+    print(f"first_period_err_pct = {100 * first['period_error'][0] / first['period']:.3f}")
+    if not args.waveforms:
+        for code, result in zip(TRIM_CODES, results):
+            print(f"period_err_trim{code}_ps = {result['period_err'] * 1e12:.3f}")
+            print(f"advance_trim{code}_ps = {result['advance_max'] * 1e12:.3f}")
     return 0
 
 

@@ -16,7 +16,7 @@ The plan review (censize architecture, plan review table) raised ten findings be
      - Row (4) as first written divided f_mid by the half range. The trim is ratioed to M0, so the figure cancels the core and diode mismatch and passes a design with 3% sigma.
      - high
      - trim_mc prints (f_mid - f_ref) / h_min, with f_ref the mismatch-free mid-code frequency at the same fixed bias, taken from the calibration file.
-     - Part not built: the trim DAC, trim_mc and the calibration come with the issue "Trim DAC, calibration and the Vernier pair", which brings the pytest of the figure on synthetic sample sets and the trim_mc run on the extracted netlist.
+     - tests/test_trim_offset.py checks censize.trim, which computes the figure for the trim_mc bench: synthetic sample sets with a sigma_f of 1% and 2% give sigma_f / h within 5%, scaling every sample by 0.9 and 1.1 moves the figure, and a dead ring, a trim that does not rise and a missing f_ref fail. ``signoff run`` runs trim_mc in 40 samples on the extracted netlist at the calibrated bias (sigma 0.135 against 0.25), and the bench prints f_offset_pct, whose spread is sigma_f (1.36%), beside it. The ring_osc datasheet tables both.
    * - R2
      - M0 has no headroom at ss_m25: a trial core needed V(y) of 1.12 V for 1.21 GHz at vdd = 1.08 V, so M0 left saturation and more bias did not raise the frequency.
      - high
@@ -31,12 +31,12 @@ The plan review (censize architecture, plan review table) raised ten findings be
      - The trim budget was written in frequency, but frequency moves about 0.73 times as much as the current, so the range fell short of 4 sigma.
      - high
      - The trim LSB is worked in current (0.2% of I_y), with 7 bits, a diode of at least 4 um2 and a mismatch budget of 2.0% sigma.
-     - Part not built: the trim DAC issue brings trim_mc with 40 seeds and the trim bench's d ln f / d ln I_y. The present diode (8.9 um2) and M0 (17.8 um2) already meet the area floor.
+     - The trim bench prints d ln f / d ln I_y at every corner from a 2% step of ``ibias`` (0.76 to 0.80 after extraction), and the half ranges (9.4 to 11.1% of f). trim_mc runs 40 samples in ``signoff run``. The diode (8.9 um2) and M0 (15.5 um2) meet the area floor, and sigma_f is 1.36% against the 2.0% budget.
    * - R5
      - The M0 and bank-weight faults were planted in code that CI does not rebuild from, so only LVS failed, for the wrong reason.
      - high
      - Every size and unit count lives in design/ring_osc.toml, which both the netlist writer and the layout generator read.
-     - The faults capbank_weight_swap and starve_half_width (tests/faults/) patch design/ring_osc.toml, and their build (``make update ring-gds``) remakes the committed netlist, the bench parameters and the layout. The faults section of ``signoff run signoff/osc_domain.toml`` runs each against its own row (spec:capbank_step and spec:tuning_high), and the ring_osc datasheet gives what it showed. The calibration joins their build with the trim DAC issue.
+     - The faults capbank_weight_swap and starve_half_width (tests/faults/) patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) remakes the committed netlist, the bench parameters, the layout and the calibration. The faults section of ``signoff run signoff/osc_domain.toml`` runs each against its own row (spec:capbank_step and spec:tuning_high), and the ring_osc datasheet gives what it showed.
    * - R6
      - The benches as first planned needed 146 to 418 CPU-minutes against 80.
      - high
@@ -46,7 +46,7 @@ The plan review (censize architecture, plan review table) raised ten findings be
      - vernier_mc searched its own global code in every sample, which absorbs the mismatch that the trim must cover.
      - high
      - vernier_mc holds both global codes at the calibration file's values and searches only the trims.
-     - Part not built: vernier_mc on the extracted netlist comes with the trim DAC issue.
+     - vernier_mc (benches/ring_osc/vernier_mc.sp) takes both global codes from build/ring_osc/calibration.spice, which ``make calibrate`` writes from the extracted netlist at tt_27, and searches only the trims. ``signoff run`` runs it in 20 samples on the extracted netlist (19.08 to 20.21 ps against 17.6 to 21.6 ps).
    * - R8
      - A pending row over a check that has nothing to judge ends in FAIL, and a configuration whose rows are all stretch ends in ERROR.
      - high
@@ -81,7 +81,7 @@ The change review of the start-up (censize architecture, section "Start-up after
      - In a group the slow ring has settled when a hit starts the fast ring, so nothing cancels the fast ring's start-up. Code k of the converter is T_LSB + (T_f - T_f,k) wide, and a ring with its first periods 15% and 5% short passed the first form of the row while its code 1 was 8.5 LSB wide.
      - high
      - The start-up rows are the converter's DNL and INL: the largest period error over the first 51 periods at most 9.8 ps and the largest advance at most 19.6 ps, at every corner.
-     - The startup bench (benches/ring_osc/startup.sp) runs at every corner in ``signoff run signoff/osc_domain.toml`` on the extracted netlist, with the own rows startup_period_err and startup_advance. The rows at both trim ends come with the trim DAC issue.
+     - The startup bench (benches/ring_osc/startup.sp) runs at every corner in ``signoff run signoff/osc_domain.toml`` on the extracted netlist, with the own rows startup_period_err and startup_advance. The bench runs the start-up at trim codes 64, 0 and 127, each at the bias that gives 1.00 GHz at that code, and the rows take the worst of the three.
    * - R12
      - A lone max on a signed sum failed a ring that starts slow and passed one whose period errors cancel, and a second reading from the same crossing list agreed by construction.
      - high

@@ -1,11 +1,11 @@
 ring_osc
 ========
 
-``ring_osc`` is the current-starved ring oscillator of the Vernier time-to-digital converter. Three inverting stages form the ring: a NAND gate whose second input is the enable, and two inverters. Every stage draws its pull-up current from one shared node ``y``, which the PMOS mirror output M0 feeds from ``vdd``, so the ring is starved from the top only. The diode of the mirror sits in the block and takes the global bias current ``ibias`` at a ratio of 1 to 2. A skewed two-stage buffer squares ``d2`` into ``out``. Its first stage pairs a weak PMOS (0.4/0.3 um) with a short NMOS, because ``d2`` only swings up to V(y). The phases ``d0`` and ``d1`` carry dummy loads equal to the buffer's input, gate on the phase node and source and drain on the rail, so that no dummy draws crowbar current.
+``ring_osc`` is the current-starved ring oscillator of the Vernier time-to-digital converter. Three inverting stages form the ring: a NAND gate whose second input is the enable, and two inverters. Every stage draws its pull-up current from one shared node ``y``, which the PMOS mirror output M0 and the trim DAC beside it feed from ``vdd``, so the ring is starved from the top only. The diode of the mirror sits in the block and takes the global bias current ``ibias``. M0 and the trim DAC at its mid code carry it into ``y`` at a ratio of 1 to 2. A skewed two-stage buffer squares ``d2`` into ``out``. Its first stage pairs a weak PMOS (0.4/0.3 um) with a short NMOS, because ``d2`` only swings up to V(y). The phases ``d0`` and ``d1`` carry dummy loads equal to the buffer's input, gate on the phase node and source and drain on the rail, so that no dummy draws crowbar current.
 
 While ``en`` is low, ``d0`` is held high and the ring is stopped. A keeper then holds ``y`` near its running voltage, so that M0 stays in saturation and the ring starts at its settled period (see Start-up after enable). The keeper is a PMOS diode (source on ``y``) and an NMOS diode (drain and gate on ``y``) in parallel, returned to ``vss`` through one NMOS switch whose gate is the inverse of ``en`` from an own inverter. The two diodes together track the ring's V(y) over the slow-fast corners. In trial runs on the schematic, which are not part of the committed study, a keeper of one type alone was off by up to about 70 mV at sf and fs corners.
 
-Each phase node carries a 3-bit binary-weighted capacitor bank (``cap<2:0>``, see Capacitor bank). The cell holds the core, the mirror, the keeper, the bank and the buffer. The trim DAC (``trim<6:0>``) is not in it yet.
+Each phase node carries a 3-bit binary-weighted capacitor bank (``cap<2:0>``, see Capacitor bank), and the 7-bit trim DAC (``trim<6:0>``, see Trim DAC) adds 0 to 127 LSB of 0.2% of the mid-code current to ``y``. The cell holds the core, the mirror, the trim DAC, the keeper, the bank and the buffer.
 
 Ports
 -----
@@ -34,6 +34,9 @@ Ports
    * - cap<2:0>
      - input
      - capacitor bank code (dCapCtrl), bit 0 is the LSB, static while the ring runs
+   * - trim<6:0>
+     - input
+     - local trim DAC code, bit 0 is the LSB, mid code 64 is the nominal, static while the ring runs
    * - out
      - output
      - buffered oscillator output
@@ -41,7 +44,7 @@ Ports
 Sizes
 -----
 
-design/ring_osc.toml holds every size and the unit counts of the bank bits. The netlist writer (``censize netlist ring_osc``) and the layout generator (``make ring-gds``) both read it. The global bias range is 11.0 to 34.0 uA on 8 bits. The nominal codes are bank code 0 and trim code 64. The netlist names the bank nodes ``cPK`` (phase P, bit K) and draws bit K of phase P as one capacitor (``xmcPK``) and one switch (``xmsPK``) of units[K] fingers each, and one pull-up (``xmuPK``).
+design/ring_osc.toml holds every size, the unit counts of the bank bits and the construction of the trim bits. The netlist writer (``censize netlist ring_osc``) and the layout generator (``make ring-gds``) both read it. The global bias range is 11.0 to 34.0 uA on 8 bits. The nominal codes are bank code 0 and trim code 64. The netlist names the bank nodes ``cPK`` (phase P, bit K) and draws bit K of phase P as one capacitor (``xmcPK``) and one switch (``xmsPK``) of units[K] fingers each, and one pull-up (``xmuPK``).
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +59,8 @@ design/ring_osc.toml holds every size and the unit counts of the bank bits. The 
      - 4
    * - m0
      - starving mirror output
-     - 59.2 / 0.3
-     - 8
+     - 51.8 / 0.3
+     - 7
    * - mpa, mpb
      - NAND pull-up, gates d2 and en
      - 2.5 / 0.13, 0.5 / 0.13
@@ -84,7 +87,7 @@ design/ring_osc.toml holds every size and the unit counts of the bank bits. The 
      - 1
    * - mkeep, mkeepn
      - keeper diodes on y, PMOS and NMOS
-     - 0.7 / 0.13, 0.3 / 0.5
+     - 0.95 / 0.13, 0.3 / 0.5
      - 1
    * - mswitch
      - keeper switch to vss, on while en is low
@@ -106,8 +109,28 @@ design/ring_osc.toml holds every size and the unit counts of the bank bits. The 
      - pull-up of a bit's channel node to vdd, gate cap<k>
      - 0.3 / 0.13
      - 1 for each phase and bit
+   * - mtrim
+     - trim unit of bits 3 to 6, gate on ibias
+     - 0.87 / 0.3 a unit
+     - 1, 2, 4, 8 units for bits 3, 4, 5, 6
+   * - mtrim2, mtrim1, mtrim0
+     - series stacks of bits 2, 1 and 0, gate on ibias
+     - 0.92 / 0.3, 0.47 / 0.3, 0.43 / 0.3 a device
+     - 2, 2 and 4 devices in series
+   * - mtrimsw
+     - switch of bit k from t<k> to y, gate the inverse of trim<k>
+     - 0.5 / 0.13 for each parallel unit (4.0 um for bit 6)
+     - 1
+   * - mtrimup
+     - pull-up of t<k> to vdd while bit k is off, gate trim<k>
+     - 0.3 / 0.13
+     - 1 for each bit
+   * - mtrimp, mtrimn
+     - inverter of trim<k> for the switch
+     - 0.3 / 0.13 each
+     - 1 for each bit
 
-The mirror was chosen by the start-up study below. Its gate area is 8.9 um2 for the diode and 17.8 um2 for M0, above the plan's floors of 4 and 8 um2. The first sizing had a 1:8 mirror at L = 0.5 um (12/0.5 and 96/0.5) and no keeper, with a bias range of 3.0 to 7.6 uA.
+The mirror was chosen by the start-up study below, with M0 at 8 fingers (59.2 um). The trim DAC took one finger's worth of M0, so that M0 and the DAC at mid code carry the same current as before. The gate area is 8.9 um2 for the diode and 15.5 um2 for M0 (17.6 um2 with the DAC's units), above the plan's floors of 4 and 8 um2. The keeper's PMOS diode went from 0.7 to 0.95 um with the DAC (see Start-up after enable). The first sizing had a 1:8 mirror at L = 0.5 um (12/0.5 and 96/0.5) and no keeper, with a bias range of 3.0 to 7.6 uA.
 
 Headroom
 --------
@@ -216,12 +239,12 @@ The unit is the smallest width that takes a contact, 0.3 um, because the overlap
      - 9.99 (ss_75)
      - 12.12 (ss_75)
 
-The chosen length of 0.22 um gives 1.30% at tt_27 and 1.16% at ss_m25 on the schematic, and 0.98% at ss_m25 after extraction. A length of 0.18 um would leave 0.86% on the schematic, too close to 0.7% for an allowance that stands in for the extraction. The bank's off state and its wiring load every phase node at code 0. Before the bank, the signoff run gave f_max = 1.381 GHz at ss_m25 with the range's top at 30.4 uA. With the bank the top was raised to 34.0 uA, as far as the headroom rule allows at ss_75 (see Headroom), and f_max at ss_m25 is 1.214 GHz. The period error of the pulled candidates is 10.0 ps at ss_75 on the schematic with the allowance, above the 9.8 ps of the row, and 7.2 ps after extraction (see Start-up after enable).
+The chosen length of 0.22 um gives 1.30% at tt_27 and 1.16% at ss_m25 on the schematic, and 0.97% at ss_m25 after extraction (with the trim DAC). A length of 0.18 um would leave 0.86% on the schematic, too close to 0.7% for an allowance that stands in for the extraction. The bank's off state and its wiring load every phase node at code 0. Before the bank, the signoff run gave f_max = 1.381 GHz at ss_m25 with the range's top at 30.4 uA. With the bank the top was raised to 34.0 uA, as far as the headroom rule allows at ss_75 (see Headroom), and f_max at ss_m25 is 1.212 GHz. The period error of the pulled candidates is 10.0 ps at ss_75 on the schematic with the allowance, above the 9.8 ps of the row, and 7.2 ps after extraction (see Start-up after enable).
 
 Frequency against code
 ~~~~~~~~~~~~~~~~~~~~~~
 
-benches/ring_osc/capbank.sp finds the corner's 1.00 GHz bias from one window at code 0 and a power law of exponent 0.78, then holds each code for 20 ns in one transient and measures 10 periods after 5 settling periods. The table comes from ``signoff run signoff/osc_domain.toml`` (2026-12-20) on the extracted netlist, in GHz. The bias lands within 0.25% of 1.00 GHz at code 0 at every corner.
+benches/ring_osc/capbank.sp finds the corner's 1.00 GHz bias from one window at code 0 and a power law of exponent 0.78, then holds each code for 11.5 ns in one transient and measures 6 periods after 3 settling periods. The table comes from ``signoff run signoff/osc_domain.toml`` (2026-12-20, with the trim DAC at mid code) on the extracted netlist, in GHz. The bias lands within 0.25% of 1.00 GHz at code 0 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -238,96 +261,96 @@ benches/ring_osc/capbank.sp finds the corner's 1.00 GHz bias from one window at 
      - code 7
      - smallest step (%)
    * - tt_27
-     - 21.57
-     - 1.0006
-     - 0.9888
-     - 0.9772
-     - 0.9658
-     - 0.9543
-     - 0.9435
-     - 0.9329
-     - 0.9226
-     - 1.107
-   * - ff_m25
-     - 19.71
-     - 0.9996
-     - 0.9865
-     - 0.9736
-     - 0.9610
-     - 0.9485
-     - 0.9366
-     - 0.9249
-     - 0.9135
-     - 1.229
-   * - ss_m25
-     - 26.35
+     - 21.48
      - 1.0004
-     - 0.9901
-     - 0.9798
-     - 0.9698
-     - 0.9594
-     - 0.9498
-     - 0.9402
-     - 0.9310
-     - 0.982
-   * - ss_75
-     - 23.64
-     - 0.9988
-     - 0.9881
-     - 0.9775
-     - 0.9672
-     - 0.9562
-     - 0.9463
-     - 0.9365
-     - 0.9270
-     - 1.013
-   * - sf_m25
-     - 21.92
-     - 1.0016
+     - 0.9888
+     - 0.9773
+     - 0.9661
+     - 0.9547
+     - 0.9439
+     - 0.9334
+     - 0.9232
+     - 1.095
+   * - ff_m25
+     - 19.47
+     - 0.9995
+     - 0.9865
+     - 0.9737
+     - 0.9613
+     - 0.9489
+     - 0.9370
+     - 0.9254
+     - 0.9142
+     - 1.219
+   * - ss_m25
+     - 26.42
+     - 1.0007
      - 0.9905
-     - 0.9796
-     - 0.9690
-     - 0.9583
-     - 0.9481
-     - 0.9380
-     - 0.9282
-     - 1.045
-   * - sf_75
-     - 20.64
-     - 0.9998
-     - 0.9889
-     - 0.9781
+     - 0.9804
+     - 0.9704
+     - 0.9601
+     - 0.9506
+     - 0.9411
+     - 0.9320
+     - 0.970
+   * - ss_75
+     - 23.62
+     - 0.9988
+     - 0.9882
+     - 0.9777
      - 0.9675
      - 0.9566
-     - 0.9465
-     - 0.9365
-     - 0.9268
-     - 1.037
-   * - fs_m25
-     - 22.53
-     - 1.0025
-     - 0.9897
-     - 0.9771
-     - 0.9649
-     - 0.9525
-     - 0.9409
-     - 0.9295
-     - 0.9184
-     - 1.190
-   * - fs_75
-     - 21.13
+     - 0.9468
+     - 0.9371
+     - 0.9277
+     - 1.005
+   * - sf_m25
+     - 21.77
+     - 1.0013
+     - 0.9904
+     - 0.9796
+     - 0.9691
+     - 0.9585
+     - 0.9484
+     - 0.9385
+     - 0.9288
+     - 1.034
+   * - sf_75
+     - 20.44
      - 0.9998
-     - 0.9871
-     - 0.9745
-     - 0.9623
-     - 0.9496
-     - 0.9381
-     - 0.9267
-     - 0.9157
-     - 1.188
+     - 0.9891
+     - 0.9784
+     - 0.9679
+     - 0.9572
+     - 0.9472
+     - 0.9373
+     - 0.9277
+     - 1.025
+   * - fs_m25
+     - 22.57
+     - 1.0025
+     - 0.9899
+     - 0.9773
+     - 0.9652
+     - 0.9529
+     - 0.9414
+     - 0.9300
+     - 0.9190
+     - 1.184
+   * - fs_75
+     - 21.08
+     - 0.9997
+     - 0.9872
+     - 0.9747
+     - 0.9625
+     - 0.9500
+     - 0.9385
+     - 0.9271
+     - 0.9162
+     - 1.180
 
 
-The frequency falls monotonically at every corner. The steps are 0.98 to 1.32% and the whole range from code 0 to 7 is 6.9 to 8.6%. The smallest step is between codes 6 and 7 everywhere, where the node is heaviest, and the step from code 3 to 4, where the four units of bit 2 replace the three of bits 0 and 1, is the largest or close to it. Row (3) asks for at least 0.5%.
+The frequency falls monotonically at every corner. The steps are 0.97 to 1.30% and the whole range from code 0 to 7 is 6.9 to 8.5%. The smallest step is between codes 6 and 7 everywhere, where the node is heaviest, and the step from code 3 to 4, where the four units of bit 2 replace the three of bits 0 and 1, is the largest or close to it. Row (3) asks for at least 0.5%.
 
 One unit against the hand value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -381,10 +404,353 @@ Extraction of the bank
 
 signoff's LVS compares the bank capacitors as devices. In a copy of the project with the first bank layout (unit length 0.18 um), each of these one-line changes of the schematic made LVS fail with the layout unchanged: a capacitor's gate moved from ``d1`` to ``d2``, a width changed by 10%, a length changed from 0.18 to 0.2 um, and a capacitor's source moved to ``vss``. The extracted netlist, however, gives one finger of each bank node the node's Metal1 area and perimeter as its source and drain diffusion (for ``c22`` as = 2.2472 um2 and ps = 30 um, where the node's drawn NMOS diffusion is at most 1.37 um2), because the capacitor's source and drain are one net. This stands as the pending row ring_osc:pex_bank_sd, whose reason starts with 'tool:'. ``make bank-pex`` (censize.pex) is the check that stands in. It finds every bank capacitor whose extracted diffusion exceeds the largest that its node can have as drawn, writes the netlist again with the drawn diffusion of one side for each, and runs capbank at ss_m25 on both. The misread moved step_min_pct from 0.9813 to 0.9822% (0.09%, ``make bank-pex``, 2026-12-20), because the switch or the pull-up holds ``cPK`` at a rail and the extra junction capacitance hardly moves. The check fails when the two differ by more than 5% of the step, and tests/test_pex.py tests it on a small netlist.
 
+Trim DAC
+--------
+
+The trim DAC is a binary-weighted PMOS current DAC in parallel with M0 on the same diode, so that one LSB is a fixed share of the current into ``y`` at every bias (plan review finding R4). Bit k feeds ``y`` from its drain node ``t<k>`` through a PMOS switch whose gate is the inverse of ``trim<k>`` from a small inverter. While the bit is off, a PMOS pull-up (gate ``trim<k>``) holds ``t<k>`` at ``vdd``, so the bit's units carry no current. At mid code 64 only bit 6 is on, and M0 (7 fingers of 7.4/0.3 um) and bit 6 carry the current that M0 carried alone before the DAC. One LSB is then 0.20% of that current (bit 6 is 1.031 fingers of M0 at tt_27, ``make trim-study``), and the code runs the current from 87.5% to 112.3% of it. The trim gain measured on the extracted netlist at tt_27 is 0.162% of the frequency a code (``make calibrate``, the mean of d ln f per code between codes 0 and 127).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - weight (LSB)
+     - construction
+     - switch W (um)
+   * - 6
+     - 64
+     - 8 parallel units of 0.87/0.3 um
+     - 4.0
+   * - 5
+     - 32
+     - 4 parallel units
+     - 2.0
+   * - 4
+     - 16
+     - 2 parallel units
+     - 1.0
+   * - 3
+     - 8
+     - 1 unit
+     - 0.5
+   * - 2
+     - 4
+     - 2 devices of 0.92/0.3 um in series
+     - 0.5
+   * - 1
+     - 2
+     - 2 devices of 0.47/0.3 um in series
+     - 0.5
+   * - 0
+     - 1
+     - 4 devices of 0.43/0.3 um in series
+     - 0.5
+
+Bits 3 to 6 are fingers of one unit, and the small bits are series stacks. The LSB would be a W/L of 0.39 at the mirror's length, below one minimum-width device, and a narrower or longer single device drifts from the unit over the corners: PSP gives narrow PMOS more current per width than wide ones, and that excess grows at fast PMOS corners and shrinks at slow ones. The DC study of the bit currents (``make trim-study``, ratios, 2026-12-20) tunes three constructions to exact binary weights at tt_27 and gives the steps of every code at the other corners, in LSB of that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - construction
+     - largest step (LSB), corner and code
+     - smallest step (LSB), corner and code
+   * - every bit one device at L = 0.3 um, width scaled, bits 0 and 1 at 0.3 um wide and longer
+     - 2.66, ss_m25, 63 to 64
+     - -1.98, ff_m25, 63 to 64
+   * - bits 3 to 6 units of 0.925/0.3 um, bits 0 to 2 single narrow or long devices
+     - 1.60, ss_75, 15 to 16
+     - -0.49, ff_m25, 63 to 64
+   * - chosen: bits 3 to 6 units of 0.87/0.3 um, bits 0 to 2 stacks
+     - 1.34, ss_m25, 15 to 16
+     - 0.74, ff_m25, 3 to 4
+
+The stacks track the unit within a few percent, because a stack of equal devices keeps their width and only divides their current. Only the chosen construction is monotonic at every corner in this study. Each finger of the layout is a device of the extracted netlist, so the construction also sets the CPU time of every bench. It adds 23 unit devices, 7 switches, 7 pull-ups and 14 inverter devices (141 devices in the extracted netlist against 91 before). A DAC of 127 identical units would have matched better and cost some 100 devices more.
+
+The switch of each bit is as wide as the bit has parallel units, so every bit loses the same drop across its switch, and the carries do not see bit 6 weakened by its switch alone. In a first schematic trial with one 1 um switch for every bit, which is not part of a committed study, the step at the major carry was half the mean step. The pull-ups shorten the settling after a code step. Without them an off bit's drain rises to ``vdd`` only on the bit's own current, which takes several ns for the small bits, and its rise couples into the mirror gate through the units' gate-drain capacitance. The settling study on the schematic at tt_27 (``make trim-study``, settle, 2026-12-20) gives the error of each period after the step 63 to 64, against the settled period of 829.9 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - period after the step
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 8
+     - 10
+   * - with pull-ups (ps)
+     - +6.32
+     - +2.53
+     - +0.90
+     - +0.31
+     - +0.10
+     - +0.04
+     - +0.01
+     - +0.00
+   * - without pull-ups (ps)
+     - +5.69
+     - +5.45
+     - +2.73
+     - +1.28
+     - +0.65
+     - +0.35
+     - +0.12
+     - +0.03
+
+With the pull-ups every error falls by about a factor of three a period, so the trim windows settle 5 periods after a code step and leave 0.1 ps or less, under a tenth of an LSB step.
+
+The small bits at 0.475 um gave a step of 0.241% from code 0 to 1 at sf_75 in the first signoff run, against 0.25% allowed. Bit 0 was narrowed to 0.43 um, which brought that step to 0.225% in a run of the trim bench on the extracted netlist of that variant (``signoff sim`` at four corners, not part of a committed study).
+
+Calibration
+~~~~~~~~~~~
+
+``make calibrate`` extracts the cell (``signoff extract``) and runs ``censize calibrate``, which writes build/ring_osc/calibration.spice from the extracted netlist at tt_27 without mismatch. benches/ring_osc/calibrate.sp finds the bias for a target frequency at the nominal codes: two biases in one transient, then secant steps of one window a transient until the frequency is within 0.02% of the target, once for 1.00 GHz and once for 1.02 GHz. f_ref is then the trim_mc deck's own mid-code reading at the 1.00 GHz bias, so that a sample without mismatch reads an offset of zero, and the trim gain is ln(f_127 / f_0) / 127 from the same run. The global codes are the nearest codes of the 8-bit grid (11.0 to 34.0 uA, 0.0902 uA a code). The command fails with one line and exit code 2 when the extracted netlist is missing or the ring does not oscillate. A target outside the global range still calibrates, at the end code, with a note, so that the build of a faulted design goes on to the row that must catch it (the half-width M0 of the starve_half_width fault needs 37.7 uA for 1.00 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - value (``make calibrate``, 2026-12-20)
+     - name in the file
+     - value
+   * - bias for 1.00 GHz at mid codes
+     - cal_ibias
+     - 21.467 uA
+   * - mid-code frequency at that bias
+     - cal_f_ref
+     - 0.99997 GHz
+   * - trim gain
+     - cal_trim_gain
+     - 0.1619% a code
+   * - global codes of the slow and the fast copy
+     - cal_code_slow, cal_code_fast
+     - 116 and 122
+
+tests/test_calibrate.py calibrates the schematic and checks it against a second simulation, an FFT of a plain run at each bias: the calibrated bias gives 1.00 GHz within 0.1%, and the fast copy's grid code 1.02 GHz within 0.4% (one grid step moves the frequency by about 0.35%). It also runs the command on a missing netlist and on a ring whose NAND input is tied low, which must both fail with one line.
+
+Trim after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench (benches/ring_osc/trim.sp) finds the corner's 1.00 GHz bias at mid code from one window, then steps the code in windows of 9.5 ns, 5 settling and 3 measured periods each, in one transient: every code at tt_27, the only corner at the nominal supply, and elsewhere codes 0 and 1, each carry into bit 4, 5 or 6 (15 to 16 up to 111 to 112) and codes 126 and 127. A last window at mid code with ``ibias`` 2% up gives d ln f / d ln I_y, because the mirror carries ``ibias`` into ``y``. From the signoff run (2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest step (%), at most 0.25
+     - smallest step (%)
+     - half range below / above mid (% of f)
+     - d ln f / d ln I_y
+     - bias (uA)
+   * - tt_27
+     - 0.209
+     - 0.107
+     - 10.46 / 9.97
+     - 0.777
+     - 21.48
+   * - ff_m25
+     - 0.215
+     - 0.144
+     - 11.12 / 10.60
+     - 0.793
+     - 19.47
+   * - ss_m25
+     - 0.178
+     - 0.110
+     - 9.89 / 9.39
+     - 0.771
+     - 26.42
+   * - ss_75
+     - 0.189
+     - 0.089
+     - 10.05 / 9.56
+     - 0.765
+     - 23.62
+   * - sf_m25
+     - 0.200
+     - 0.132
+     - 10.80 / 10.29
+     - 0.792
+     - 21.76
+   * - sf_75
+     - 0.225
+     - 0.055
+     - 10.70 / 10.22
+     - 0.762
+     - 20.44
+   * - fs_m25
+     - 0.224
+     - 0.125
+     - 10.25 / 9.75
+     - 0.801
+     - 22.57
+   * - fs_75
+     - 0.188
+     - 0.104
+     - 10.26 / 9.75
+     - 0.771
+     - 21.08
+
+The trim is monotonic at every corner. The largest steps come from the small bits: at tt_27 the step from code 1 to 2 (0.209%), at sf_75 the step from 0 to 1 (0.225%), and at fs_m25 the carry into 16 (0.224%), where the stacks are weaker than the unit at a slow PMOS. The frequency against code at tt_27, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0
+     - 1
+     - 15
+     - 16
+     - 31
+     - 32
+     - 47
+     - 48
+     - 63
+     - 64
+     - 79
+     - 80
+     - 95
+     - 96
+     - 111
+     - 112
+     - 126
+     - 127
+   * - f (GHz)
+     - 0.8960
+     - 0.8978
+     - 0.9213
+     - 0.9227
+     - 0.9476
+     - 0.9490
+     - 0.9737
+     - 0.9751
+     - 0.9995
+     - 1.0007
+     - 1.0250
+     - 1.0264
+     - 1.0505
+     - 1.0517
+     - 1.0757
+     - 1.0768
+     - 1.0993
+     - 1.1005
+
+The 127 steps at tt_27 average 0.162%. Their largest is 0.209% and their smallest 0.107% (106 to 107). The carries into 16, 32, 48, 64, 80, 96 and 112 are 0.154, 0.149, 0.140, 0.123, 0.137, 0.123 and 0.108%, each below its neighbours, so bits 0 to 2 run a little strong at tt_27 after extraction. tests/test_trim_bench.py compares the mid-code window of the bench with an FFT of the same waveform on the schematic (within 0.2%), checks the codes of the listed windows from the bench's own code node, and shows that a window too short for its periods fails.
+
+Trim under mismatch
+~~~~~~~~~~~~~~~~~~~
+
+trim_mc (benches/ring_osc/trim_mc.sp) runs 40 samples of the kit's mismatch models at tt_27 at the calibrated bias of 21.467 uA, the same in every sample. It measures f at mid code (6 settling and 4 measured periods after enable), then at code 0 and at code 127 (5 settling and 4 measured periods each). Its post script (``python -m censize.trim``) prints offset_over_halfrange = (f_mid - f_ref) / h_min, with h_min the smaller half range of the sample (plan review finding R1), and f_offset_pct = (f_mid - f_ref) / f_ref. From the signoff run (2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure over 40 samples
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - f at code 0 (GHz)
+     - 0.8944
+     - 0.0125
+     - 0.8732
+     - 0.9173
+   * - f_mid (GHz)
+     - 0.9986
+     - 0.0136
+     - 0.9765
+     - 1.0283
+   * - f at code 127 (GHz)
+     - 1.0986
+     - 0.0148
+     - 1.0744
+     - 1.1365
+   * - f_offset_pct (%)
+     - -0.13
+     - 1.36
+     - -2.35
+     - +2.83
+   * - offset_over_halfrange
+     - -0.015
+     - 0.135
+     - -0.240
+     - +0.262
+
+The row allows a sigma of 0.25 and the run gives 0.135, so the half range covers 7.4 sigma_f where the row asks for 4. sigma_f is 1.36% against the plan's budget of 2.0%. The samples fall into bins of f_mid - f_ref as follows: 3 from -3 to -2%, 9 from -2 to -1%, 8 from -1 to 0%, 12 from 0 to +1%, 6 from +1 to +2% and 2 from +2 to +3%. The sigma of offset_over_halfrange worked out again from the 40 logs with f_ref from the calibration file is 0.1348, as signoff reports it.
+
+Vernier pair
+------------
+
+benches/ring_osc/vernier.sp and vernier_mc.sp include one body, benches/ring_osc/vernier_pair.spice, which holds two copies of the cell, each with its own ``ibias`` source and trim code, and 5 fF on each ``out``. At a corner (vernier) one window with the two copies at 0.45 and 0.6 of the global range gives a power law through both points, and from it each copy's code on the 8-bit grid for 1.00 and 1.02 GHz. vernier_mc takes both codes from the calibration file instead and searches only the trims (plan review finding R7). One window at mid code gives each copy's trim guess from the trim gain (0.156% a code at the corners, the calibrated gain in vernier_mc). Runs of three windows at and beside the guesses follow, both copies stepping together, and of the nine measured pairs the one whose T_slow - T_fast comes closest to 19.6 ps is taken, with a quarter weight on the slow copy's distance from 1.00 GHz. While the best pair misses by more than 0.8 ps, the fast copy's windows move along its slope, at most three runs. The confirming run starts with ``en`` low, enables both copies together, and measures both periods over the same 50 periods after 6 settling ones. It prints t_lsb_ps, first_period_err_ps (the larger magnitude of the two copies' first period after enable against their own settled period) and each copy's signed first-period error, the codes and trims, and t_lsb_window_ps, the T_LSB that the chosen windows predicted.
+
+The search takes measured pairs because the trim's steps are not even under mismatch. In trial runs of vernier_mc on the schematic, which are not part of a committed study, a straight line through the mid-code window and a window at the guess missed the confirmed T_LSB by up to 2.7 ps, when a carry with a step of 2 or 3 LSB lay between them. From the signoff run (2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - global codes slow / fast
+     - trims slow / fast
+     - f_slow (GHz)
+     - t_lsb_ps, 17.6 to 21.6
+     - first period slow / fast (ps)
+   * - tt_27
+     - 116 / 122
+     - 64 / 64
+     - 1.0000
+     - 19.38
+     - +1.62 / +1.17
+   * - ff_m25
+     - 94 / 99
+     - 64 / 65
+     - 0.9999
+     - 19.64
+     - +5.09 / +5.11
+   * - ss_m25
+     - 170 / 178
+     - 64 / 63
+     - 0.9984
+     - 19.59
+     - +0.33 / +0.09
+   * - ss_75
+     - 140 / 147
+     - 65 / 65
+     - 1.0006
+     - 19.96
+     - -3.55 / -3.80
+   * - sf_m25
+     - 119 / 125
+     - 64 / 64
+     - 1.0002
+     - 19.35
+     - +3.58 / +3.55
+   * - sf_75
+     - 105 / 111
+     - 63 / 63
+     - 1.0006
+     - 19.78
+     - +0.32 / -0.18
+   * - fs_m25
+     - 127 / 134
+     - 65 / 63
+     - 1.0001
+     - 18.70
+     - +5.00 / +5.17
+   * - fs_75
+     - 112 / 118
+     - 64 / 64
+     - 1.0007
+     - 19.37
+     - -1.63 / -2.07
+
+In 20 samples of vernier_mc T_LSB runs from 19.08 to 20.21 ps, with a mean of 19.62 ps and a sigma of 0.37 ps. The slow copy lands within 0.6% of 1.00 GHz, the search needed 1.35 runs of three windows on average, and the first-period error reaches 4.7 ps. The window prediction agrees with the confirmed T_LSB within 0.15 ps in every sample.
+
+tests/test_vernier_bench.py runs vernier on the schematic at tt_27 and reads the confirming run again in Python: T_LSB from the falling edges agrees with the bench within 0.3 ps, so a swap of the two copies (-19.6 ps) fails it, and each first-period error read from the rising edges with an own crossing reader agrees within 0.2 ps. The first period read on falling edges is a different quantity: on the schematic it was 9.7 ps long where the rising edges read 3.5 ps, because the ring starts from ``d0`` held high and its two edges settle differently.
+
 Measured after extraction
 -------------------------
 
-All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20, the run behind this datasheet) on the layout that ``make ring-gds`` built from this sizing, with Magic's capacitance extraction. The tune bench measures f_max at the top of the bias range with bank code 0 and f_min at its bottom with code 7. The limits are row (1) of the specification.
+All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20, the run behind this datasheet, with the trim DAC) on the layout that ``make ring-gds`` built from this sizing, with Magic's capacitance extraction. The tune bench measures f_max at the top of the bias range with bank code 0 and f_min at its bottom with code 7. The limits are row (1) of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -395,45 +761,45 @@ All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20,
      - mean V(y) at I_max (V)
      - vdd - V(y) at I_max (V)
    * - tt_27
-     - 1.423
-     - 0.541
-     - 0.834
-     - 0.366
+     - 1.426
+     - 0.544
+     - 0.835
+     - 0.365
    * - ff_m25
-     - 1.529
-     - 0.574
-     - 0.802
-     - 0.518
+     - 1.540
+     - 0.581
+     - 0.803
+     - 0.517
    * - ss_m25
-     - 1.214
-     - 0.467
+     - 1.212
+     - 0.466
      - 0.881
      - 0.199
    * - ss_75
-     - 1.311
-     - 0.510
-     - 0.868
-     - 0.212
+     - 1.312
+     - 0.511
+     - 0.869
+     - 0.211
    * - sf_m25
-     - 1.413
-     - 0.533
-     - 0.854
-     - 0.466
+     - 1.419
+     - 0.537
+     - 0.855
+     - 0.465
    * - sf_75
-     - 1.456
-     - 0.569
-     - 0.808
-     - 0.272
+     - 1.464
+     - 0.576
+     - 0.810
+     - 0.270
    * - fs_m25
-     - 1.387
+     - 1.385
      - 0.514
      - 0.865
      - 0.455
    * - fs_75
-     - 1.433
-     - 0.550
-     - 0.817
-     - 0.263
+     - 1.434
+     - 0.552
+     - 0.818
+     - 0.262
 
 
 .. list-table::
@@ -443,30 +809,30 @@ All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20,
      - value
      - limit
    * - supply current at 1.00 GHz, tt_27 (power.idd_ua)
-     - 77.5 uA, at ibias = 21.50 uA
+     - 77.4 uA, at ibias = 21.42 uA
      - at most 80 uA
    * - smallest bank step (capbank.step_min_pct)
-     - 0.982% at ss_m25
+     - 0.970% at ss_m25
      - at least 0.5%
    * - area with isolation and guard ring (ring_osc.area_um2)
-     - 622.6 um2 (34.86 x 17.86 um)
+     - 843.2 um2 (47.21 x 17.86 um)
      - at most 2500 um2
    * - wiring capacitance, d0 / d1 / d2
-     - 4.86 / 4.16 / 4.41 fF
+     - 4.86 / 4.17 / 4.43 fF
      -
-   * - wiring capacitance, y
-     - 10.55 fF
+   * - wiring capacitance, y and ibias
+     - 16.16 and 17.07 fF (10.55 and 9.72 fF before the trim DAC)
      -
    * - wiring capacitance, cPK and cap0 / cap1 / cap2
      - 3.6 to 4.8 fF each, and 6.84 / 6.75 / 6.08 fF
      -
 
-The wiring capacitances are the sums of the capacitors on each net in build/extracted/ring_osc.spice, which ``signoff extract signoff/osc_domain.toml ring_osc`` writes. f_max at ss_m25 is 1.214 GHz, just above the plan's 1.21 GHz, so row (1) keeps 10% of margin there. The supply current has 2.5 uA left to row (2). It rose from 63.4 uA before the bank, because the heavier phase nodes need 21.5 uA of ``ibias`` for 1.00 GHz instead of 16.6 uA, and the 1:2 diode and M0 carry it three times. The plan's budget of 38 uA for the group is further away than before (see Open items).
+The wiring capacitances are the sums of the capacitors on each net in build/extracted/ring_osc.spice, which ``signoff extract signoff/osc_domain.toml ring_osc`` writes. f_max at ss_m25 is 1.212 GHz, just above the plan's 1.21 GHz, so row (1) keeps 10% of margin there. The trim DAC left it and the supply current where they were, because M0 and the DAC at mid code carry the same current as M0 alone did. The supply current has 2.6 uA left to row (2). It rose from 63.4 uA before the bank, because the heavier phase nodes need 21.5 uA of ``ibias`` for 1.00 GHz instead of 16.6 uA, and the 1:2 diode and M0 carry it three times. The plan's budget of 38 uA for the group is further away than before (see Open items).
 
 Schematic and extracted netlist
 -------------------------------
 
-The schematic figures come from ``signoff sim signoff/osc_domain.toml BENCH --schematic`` on the same benches (2026-12-20), the extracted ones from the signoff run above.
+This comparison was made before the trim DAC, with the bank and the keeper's PMOS at 0.7 um: the schematic figures come from ``signoff sim signoff/osc_domain.toml BENCH --schematic`` on the benches of that time (2026-12-20), the extracted ones from the signoff run of the bank's landing. It has not been run again with the trim DAC.
 
 .. list-table::
    :header-rows: 1
@@ -510,11 +876,13 @@ Extraction lowers the frequency by about 18% at the slow corners, against 14% be
 Layout
 ------
 
-The cell is drawn by censize.layout on its own SG13G2 templates and grids, and written to build/gds/ring_osc.gds by ``make ring-gds``. Every NMOS sits in one isolated p-well: nBuLay under it, an NWell ring tied to ``vdd`` through N+ taps on all four sides, and P+ taps on ``vss``. The PMOS rows share the NWell on ``vdd``. nBuLay is drawn under the whole NWell except its outer 0.4 um, because the kit's rules derive nBuLay under any wide NWell, and a drawn nBuLay that stopped short left a gap below the same-net spacing of NBL.b. A closed P+ guard ring on ``vsub`` surrounds the block. M0 is split into two halves of four fingers with the diode's four fingers between them. The keeper, its switch and the inverter of ``en`` form the three leftmost core columns, the switch column without a PMOS. ``y`` reaches the NMOS keeper through a Metal3 strap from the Metal2 track above the PMOS row to the one below it.
+The cell is drawn by censize.layout on its own SG13G2 templates and grids, and written to build/gds/ring_osc.gds by ``make ring-gds``. Every NMOS sits in one isolated p-well: nBuLay under it, an NWell ring tied to ``vdd`` through N+ taps on all four sides, and P+ taps on ``vss``. The PMOS rows share the NWell on ``vdd``. nBuLay is drawn under the whole NWell except its outer 0.4 um, because the kit's rules derive nBuLay under any wide NWell, and a drawn nBuLay that stopped short left a gap below the same-net spacing of NBL.b. A closed P+ guard ring on ``vsub`` surrounds the block. M0 is split into groups of three and four fingers with the diode's four fingers between them. The keeper, its switch and the inverter of ``en`` form the three leftmost core columns, the switch column without a PMOS. ``y`` reaches the NMOS keeper through a Metal3 strap from the Metal2 track above the PMOS row to the one below it.
 
 The bank sits right of the output buffer in the same isolated p-well, one band for each phase node, stacked from the ``vss`` tie up. A band has one poly bar on its phase node, with the capacitor islands of bit 2 above it and those of bits 0 and 1 below it, contacted at its left end. The bit switches follow to the right, and beyond the p-well's edge the pull-ups sit in NWell pockets with their sources on the frame's right side. Each ``cPK`` runs only inside its own band, and ``cap<2:0>`` run vertically across the three bands on Metal2 and Metal3. Each phase takes its own route from the core to its band: ``d1`` continues on its channel track and rises in Metal2, ``d0`` drops to Metal3 at its last gate and runs under the NMOS row, and ``d2`` leaves its track in Metal3 over the PMOS row. Metal3 keeps ``d0`` and ``d2`` off the Metal2 beside ``d1``'s track, where they added about 0.5 fF of coupling. The routes are 13.40, 8.39 and 12.94 um long (``d0``, ``d1``, ``d2``, ``make ring-gds``), so the phase wires are not of equal length. What they are meant to equal is the load, and that differs by 17% (4.86, 4.16 and 4.41 fF after extraction, see below), against 20% for the core without the bank (3.55, 2.96 and 3.24 fF) and 25% for the core alone with its tracks not evened out. In trial runs during the layout work, which are not part of a committed study, a first bank layout that ran three equal tracks of 23.6 um through the whole bank gave 9.7, 9.7 and 8.4 fF and a top frequency of 0.73 GHz at ss_m25, so the equal length was given up for the lighter load. The same trials put the cost of a stub on a phase node at about 0.25% of f_max for each 0.1 fF, so ``d1`` was not padded by the 0.3 fF that would bring the three loads within 10%.
 
-``signoff run`` passes DRC (the kit's KLayout decks) and LVS (Magic and netgen) on this cell, with ``vss`` and ``vsub`` separate. ``python -m censize.layout check build/gds/ring_osc.gds`` is the project's own check that the guard ring is closed and that every NMOS channel, the keeper's included, lies in an isolated p-well over nBuLay. tests/test_layout.py shows that it fails on a ring with a gap and on a cell without nBuLay. Each finger is one device of the extracted netlist, so the mirror is drawn with 4 and 8 fingers of 7.4 um rather than 8 and 16 of 3.7 um, which keeps the benches' CPU time down.
+The trim DAC sits left of the core, on the side opposite the bank. Its units lead the mirror row at the mirror's length and orientation: the three stacks, then one activ of 15 fingers whose last 8 are bit 6, next to M0. Their gates are about 6 um above the mirror's, because the tall switch of bit 6 would otherwise have raised the cell by about 4 um. The units' gates join a Metal2 strap of ``ibias`` with a ``vdd`` track under it as a shield, which adds 5.8 fF from ``ibias`` to ``vdd`` and keeps the coupling from ``ibias`` to the drains ``t<k>`` at 0.96 fF (3.5 fF without the shield). Below the units, one column for each bit holds its switch, its pull-up and its inverter, the inverter's NMOS in the isolated p-well on the ``vss`` tie. The switches hang from one line, so bit 6's 4 um switch needs no taller row. ``trim0`` to ``trim6`` are labelled on Metal2. The DAC made the cell 47.21 um wide (843 um2, against 622.6 um2 before) and left the phase wires and their loads as they were (4.86, 4.17 and 4.43 fF). It added 5.6 fF of wiring to ``y`` (1.5 fF of it to ``vdd`` and 3.4 fF to the drains ``t<k>``) and 7.4 fF to ``ibias``. About 1.2 um between the DAC and the core are empty, because M0 keeps its place so that the phase wires do not move.
+
+``signoff run`` passes DRC (the kit's KLayout decks) and LVS (Magic and netgen) on this cell, with ``vss`` and ``vsub`` separate. ``python -m censize.layout check build/gds/ring_osc.gds`` is the project's own check that the guard ring is closed and that every NMOS channel, the keeper's included, lies in an isolated p-well over nBuLay. tests/test_layout.py shows that it fails on a ring with a gap and on a cell without nBuLay. Each finger is one device of the extracted netlist, so the mirror is drawn with 4 and 7 fingers of 7.4 um rather than twice as many of 3.7 um, which keeps the benches' CPU time down. tests/test_layout.py also checks that every trim port is labelled, that the drawn DAC gates equal the sizing file's, that other series and parallel counts in a copy of the sizing draw their own gates, and that the DAC lies between the cell's left frame and the core.
 
 Antenna
 -------
@@ -524,7 +892,7 @@ signoff's DRC leaves the antenna rules aside, so ``make antenna`` runs the kit's
 Benches
 -------
 
-benches/ring_osc/tune.sp, power.sp, capbank.sp and startup.sp read the global bias range, the nominal codes and the bank's top code from benches/ring_osc/params.spice, which ``censize params ring_osc`` writes from the sizing. ``ibias`` comes from an ideal current source, ``cap<2:0>`` from ideal voltage sources, and ``out`` carries 5 fF. Every frequency is taken from interpolated rising crossings of ``out`` at vdd/2, over 10 whole periods after 10 settling periods from enable and 5 after a step of the bias or the bank code (the settling table below gives the reason). A ring that does not oscillate fails its measures, so the bench prints no figure and the run fails. The same happens when the first window of tune runs past the switch at 30 ns, or a code window of capbank past the next code.
+The benches under benches/ring_osc/ read the global bias range, the nominal codes and the top codes of the bank and the trim from benches/ring_osc/params.spice, which ``censize params ring_osc`` writes from the sizing, and their code sources from benches/ring_osc/codes.spice. ``ibias`` comes from an ideal current source, the codes from ideal voltage sources, and ``out`` carries 5 fF. Every frequency is taken from interpolated rising crossings of ``out`` at vdd/2, over whole periods after settling periods counted from enable or from a step (the settling tables below give the counts). A ring that does not oscillate fails its measures, so the bench prints no figure and the run fails. So does a window that runs past the next step.
 
 .. list-table::
    :header-rows: 1
@@ -535,27 +903,44 @@ benches/ring_osc/tune.sp, power.sp, capbank.sp and startup.sp read the global bi
      - windows and periods
      - step limit
    * - tune
-     - f at I_max with bank code 0, then f at I_min with code 7 after a step of both at 30 ns, in one 100 ns transient; prints f_max_ghz, f_min_ghz, vy_mean_v and vsd_m0_v
+     - f at I_max with bank code 0, then f at I_min with code 7 after a step of both at 22 ns, in one 66 ns transient; prints f_max_ghz, f_min_ghz, vy_mean_v and vsd_m0_v
      - 1
-     - 10 settling and 10 measured periods, then 5 and 10 after the step
-     - 10 ps
+     - 5 settling and 8 measured periods, then 5 and 6 after the step
+     - 19 ps
    * - capbank
-     - one 30 ns transient at code 0 and 0.4 of the bias range, the bias for 1.00 GHz from it along f proportional to ibias^0.78, then codes 0 to 7 held for 20 ns each in one 160 ns transient; prints step_min_pct (the smallest of (f_k - f_k+1) / f_k, negative where f rises with the code), f_code0_ghz to f_code7_ghz and ibias_ua
+     - one 15 ns transient at code 0 and 0.4 of the bias range, the bias for 1.00 GHz from it along f proportional to ibias^0.78, then codes 0 to 7 held for 11.5 ns each in one transient; prints step_min_pct, f_code0_ghz to f_code7_ghz and ibias_ua
      - 2
-     - 1 window of 5 settling and 10 measured periods, then 8 such windows
-     - 10 ps
+     - 5 settling and 6 measured periods, then 3 and 6 for each code
+     - 19 ps
    * - power
      - f at 0.25 and 0.4 of the bias range in one transient, interpolation to 1.00 GHz, then up to two transients with a secant step until f is within 0.2% of 1.00 GHz; averages i(vdd) over the measured periods
      - 2 or 3
      - 10 settling and 10 measured periods a window
-     - 10 ps
+     - 19 ps
+   * - trim
+     - see Trim after extraction; prints step_max_pct, step_min_pct, halfrange_low_pct, halfrange_high_pct, dlnf_dlni, f_mid_ghz, ibias_ua and the frequency of every measured code
+     - 2
+     - 5 settling and 3 measured periods for each code
+     - 15 ps
+   * - trim_mc
+     - see Trim under mismatch; the post script ``python -m censize.trim`` prints offset_over_halfrange and f_offset_pct
+     - 1
+     - 6 and 4 from enable, then 5 and 4 for each code
+     - 19 ps
+   * - vernier, vernier_mc
+     - see Vernier pair
+     - 4 to 6 at a corner, 3 to 5 in a sample
+     - 6 and 4 from enable, 5 and 4 for each code step, 6 and 50 in the confirming run
+     - 19 ps
    * - startup
-     - the same bias search, then start-up transients: ``en`` low for 5 ns, then 62 periods; the settled frequency over edges 52 to 62 after enable must be within 0.2% of 1.00 GHz, else a secant step; prints idd_off_ua, f_ghz and ibias_ua, and its post script (``python -m censize.startup``) prints period_err_ps, advance_ps and first_period_err_pct from the last transient's waveform
-     - 2 to 4
-     - search windows as power, then 51 periods read and 10 settled ones
-     - 10 ps
+     - a search transient with mid code at 0.45 and 0.6 of the bias range and codes 0 and 127 at the second bias, then start-up transients at trim codes 64, 0 and 127: ``en`` low for 5 ns, then 62 periods, each at the bias that gives 1.00 GHz at its code within 0.2% (secant steps on the settled frequency, edges 52 to 62); prints idd_off_ua, f_ghz and ibias_ua at mid code, and its post script (``python -m censize.startup``) prints period_err_ps and advance_ps, the worst of the three codes, first_period_err_pct at mid code and each code's two figures
+     - 4 to 10
+     - 5 and 5 in the search windows, then 51 periods read and 10 settled ones
+     - 19 ps
 
-The period measurement is compared with an FFT of the same waveform over the same windows (censize.measure), in tests/test_period.py for both windows of tune and in tests/test_capbank.py for the code 7 window of capbank. The tests allow 0.5%. tests/test_capbank.py also runs capbank on netlists whose bank weights fall once early in the sweep (units 2, 1, 4, so codes 1 to 2 and 5 to 6 rise) and once late (units 1, 2, 2, so code 3 to 4 rises) and checks that step_min_pct is negative and equals the smallest step, and that a code window too short for its periods fails.
+The step limit is 19 ps, not 20 ps, because at 20 ps capbank's code edges fell on the step grid and ngspice stopped there with a timestep of 2.5e-23 s at 7 of 8 corners (first signoff run with the trim DAC). The trim bench keeps 15 ps: at 20 ps single periods scatter by about 0.25 ps at 1.1 GHz, where its 3-period windows need 0.05 ps, and 15 ps left the steps within 0.004% of a 10 ps run in a schematic trial that is not part of a committed study. For tune, power, capbank and startup a 20 ps limit moved the figures by 0.05% of f or less and the start-up figures by 0.03 ps against 10 ps (ss_75, extracted, ``signoff sim`` with a copy of the bench).
+
+The period measurement is compared with an FFT of the same waveform over the same windows (censize.measure), in tests/test_period.py for both windows of tune, in tests/test_capbank.py for the code 7 window of capbank and in tests/test_trim_bench.py for the mid-code window of trim. tests/test_capbank.py also runs capbank on netlists whose bank weights fall once early in the sweep (units 2, 1, 4, so codes 1 to 2 and 5 to 6 rise) and once late (units 1, 2, 2, so code 3 to 4 rises) and checks that step_min_pct is negative and equals the smallest step, and that a code window too short for its periods fails.
 
 Start-up after enable
 ---------------------
@@ -664,68 +1049,102 @@ The first sizing misses both rows at every corner by a factor of 40 to 350. The 
 Chosen design after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the signoff run above, at every corner, with the bank at code 0. The first period is T_1 against T, negative when short. idd_off_ua is the mean supply current with ``en`` low, the keeper's current and the diode's.
+From the signoff run of this datasheet, at every corner, with the bank at code 0 and the trim at codes 64, 0 and 127, each at the bias that gives 1.00 GHz at that code. The rows take the worst code. The first period is T_1 against T at mid code, negative when short. idd_off_ua is the mean supply current with ``en`` low at mid code, the keeper's current and the diode's, and the bias is that of mid code.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - period_err_ps, at most 9.8
-     - advance_ps, at most 19.6
+     - period_err / advance (ps), code 64
+     - the same, code 0
+     - the same, code 127
      - first period (%)
      - idd_off_ua
      - ibias for 1.00 GHz (uA)
    * - tt_27
+     - 1.65 / 5.27
+     - 1.66 / 5.74
+     - 1.65 / 5.22
+     - +0.17
+     - 65.0
+     - 21.47
+   * - ff_m25
+     - 5.10 / 9.06
+     - 3.71 / 6.92
+     - 7.57 / 13.60
+     - +0.51
+     - 66.3
+     - 19.48
+   * - ss_m25
+     - 0.50 / 2.95
+     - 0.66 / 3.73
+     - 0.38 / 2.00
+     - +0.04
+     - 73.4
+     - 26.34
+   * - ss_75
+     - 3.27 / 3.67
+     - 1.59 / 1.59
+     - 6.36 / 8.01
+     - -0.33
+     - 68.2
+     - 23.68
+   * - sf_m25
+     - 3.61 / 7.41
+     - 2.70 / 6.09
+     - 5.37 / 10.13
+     - +0.36
+     - 69.1
+     - 21.74
+   * - sf_75
+     - 0.65 / 5.31
+     - 0.84 / 5.49
+     - 0.44 / 3.52
+     - +0.05
+     - 61.6
+     - 20.41
+   * - fs_m25
+     - 4.89 / 9.18
+     - 3.65 / 7.92
+     - 7.05 / 11.65
+     - +0.49
+     - 69.0
+     - 22.51
+   * - fs_75
+     - 1.58 / 1.62
+     - 0.49 / 3.53
+     - 3.89 / 4.59
+     - -0.16
+     - 62.3
+     - 21.08
+
+Both rows hold at every corner and code: the period error at most 7.57 ps (ff_m25, code 127) against 9.8 ps, and the advance at most 13.60 ps (ff_m25, code 127) against 19.6 ps. Code 127 is the worst at most corners, because the DAC's units add their gate-drain capacitance to M0's and the diode carries less current for the same I_y, so the kick at enable is larger and recovers more slowly.
+
+With the DAC in and the keeper unchanged, the startup bench on the extracted netlist (``signoff sim``, mid code only) read a period error of 10.8 ps at ss_75, against 7.2 ps before. With the keeper's PMOS at 0.8 um it read 7.5 ps at mid code but 13.1 ps at code 127. The DAC's switches and wiring add some 6 fF to ``y``, so the charge by which the keeper's voltage misses the running ring's is larger, and at the hot corners the keeper held ``y`` too high. The keeper's PMOS diode was widened to lower that voltage. In runs of the startup bench on the extracted variants (``signoff sim`` on copies of the sizing, not part of a committed study) the worst period error and advance over the codes were 8.5 and 11.0 ps at ss_75 and 6.4 and 11.4 ps at ff_m25 with 0.9 um, 4.5 and 5.4 ps at ss_75 and 8.5 and 14.5 ps at ff_m25 with 1.0 um, and 6.4 and 8.0 ps at ss_75 and 7.8 and 14.2 ps at ff_m25 with 0.95 um, the choice, which balances the hot corners against the cold ones.
+
+The tables below are from the signoff run of the bank's landing, before the trim DAC and with the keeper's PMOS at 0.7 um, at mid code. They show the shape of the start-up, which the DAC has not changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - period_err_ps
+     - advance_ps
+     - first period (%)
+   * - tt_27
      - 2.75
      - 2.84
      - -0.28
-     - 64.5
-     - 21.50
-   * - ff_m25
-     - 1.33
-     - 4.21
-     - +0.13
-     - 65.7
-     - 19.72
-   * - ss_m25
-     - 2.05
-     - 2.05
-     - -0.20
-     - 72.6
-     - 26.31
    * - ss_75
      - 7.20
      - 8.17
      - -0.72
-     - 67.4
-     - 23.66
-   * - sf_m25
-     - 0.33
-     - 2.20
-     - -0.03
-     - 68.3
-     - 21.87
-   * - sf_75
-     - 5.40
-     - 6.17
-     - -0.54
-     - 61.4
-     - 20.63
    * - fs_m25
      - 1.43
      - 4.37
      - +0.14
-     - 68.4
-     - 22.45
-   * - fs_75
-     - 6.02
-     - 6.80
-     - -0.60
-     - 61.8
-     - 21.10
 
-
-Both rows hold at every corner, the period error with 2.6 ps to spare at ss_75 and the advance with 11.4 ps there. The first period is short at every corner but ff_m25 and fs_m25, where it is long, as the keeper's voltage leaves the running ring's in one sense or the other. The period errors of the first 20 periods, T_k - T in ps, from the same runs:
+In that run the first period was short at every corner but ff_m25 and fs_m25, where it was long, as the keeper's voltage leaves the running ring's in one sense or the other. The period errors of the first 20 periods, T_k - T in ps, from the same run:
 
 .. list-table::
    :header-rows: 1

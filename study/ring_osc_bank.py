@@ -51,6 +51,7 @@ def prepare(name):
     wires = "".join(f"cwire{phase} d{phase} vss {WIRING_FF}f\n" for phase in range(3))
     (folder / "ring_osc.spice").write_text(netlist.replace(".ends", wires + ".ends"))
     writer.write("ring_osc", "params", folder / "params.spice", path)
+    (folder / "codes.spice").write_text((BENCH / "codes.spice").read_text())
     benches = [bench_name for bench_name, _ in RUNS]
     for bench_name in benches:
         deck = (BENCH / f"{bench_name}.sp").read_text().replace("../../cells/ring_osc.spice", "ring_osc.spice")

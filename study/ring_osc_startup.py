@@ -51,7 +51,7 @@ def sizing(name):
 def toml(design):
     """The sizing as a file that censize.design reads back."""
     lines = [f'cell = "{design["cell"]}"', f'kit = "{design["kit"]}"', f"vdd = {design['vdd']}"]
-    for table in ("bias", "codes", "bank"):
+    for table in ("bias", "codes", "bank", "trim"):
         if table in design:
             lines += ["", f"[{table}]"] + [f"{key} = {value}" for key, value in design[table].items()]
     for device, entry in design["device"].items():
@@ -90,10 +90,11 @@ def prepare(name):
     path.write_text(toml(design))
     writer.write("ring_osc", "netlist", folder / "ring_osc.spice", path)
     writer.write("ring_osc", "params", folder / "params.spice", path)
+    (folder / "codes.spice").write_text((ROOT / "benches/ring_osc/codes.spice").read_text())
     # every window settles for 50 periods here, as the first sizing's mirror needs them
     longer = {"power": (("rise=10", "rise=50"), ("rise=20", "rise=60"), ("t_switch=30n", "t_switch=75n"),
                         ("tran 1p 60n", "tran 1p 150n"), ("tran 1p 30n", "tran 1p 75n")),
-              "startup": (("search_settle=10", "search_settle=50"), ("t_slow=1.5n", "t_slow=2.5n"))}
+              "startup": (("search_settle=5", "search_settle=50"), ("t_slow=1.4n", "t_slow=2.5n"))}
     for bench, changes in longer.items():
         deck = (ROOT / f"benches/ring_osc/{bench}.sp").read_text().replace("../../cells/ring_osc.spice", "ring_osc.spice")
         for old, new in changes:

@@ -60,7 +60,7 @@ def test_bank_out_of_order(tmp_path, units, rising):
 
 @pytest.mark.sim
 def test_window_past_the_next_code_fails(tmp_path):
-    deck = capbank_deck(t_code="12n")
+    deck = capbank_deck(t_code="8n")
     with pytest.raises(simulate.SimulationError, match="error"):
         simulate.run(deck, tmp_path / "short", name="short")
     assert "ran past the next code" in (tmp_path / "short" / "short.log").read_text()

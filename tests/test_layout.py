@@ -1,4 +1,5 @@
 import re
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -6,13 +7,14 @@ import pytest
 
 from censize.design import load
 from censize.layout import check, export, ring_osc
-from censize.layout.templates import LayoutError
-from censize.layout.tech import LAYERS
+from censize.layout.tech import LAYERS, TAP_WIDTH, nm
+from censize.layout.templates import LayoutError, mos_active
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "ring_osc.toml"
 FIRST_SIZING = ROOT / "tests" / "cases" / "ring_osc_first_sizing.toml"
 BANK_PORTS = {"cap0", "cap1", "cap2"}
+TRIM_PORTS = set(ring_osc.TRIM_PORTS)
 
 
 @pytest.fixture(scope="module")
@@ -62,6 +64,51 @@ def phase_bars(gds):
             if activ.interacting(db.Region(bar)).count() > 1]
 
 
+def gates(gds):
+    """Counter of (kind, length, width) in nm over every drawn gate."""
+    layout, cell = check.read(gds)
+    activ, implant, poly = (check.region(layout, cell, name) for name in ("Activ", "pSD", "GatPoly"))
+    found = Counter()
+    for kind, region in (("pmos", activ & implant & poly), ("nmos", (activ - implant) & poly)):
+        found.update((kind, gate.bbox().width(), gate.bbox().height()) for gate in region.each())
+    return found
+
+
+def dac_gates(sizes):
+    """The gates that the trim table of a sizing calls for, as gates() counts them."""
+    devices, trim = sizes["device"], sizes["trim"]
+    found = Counter()
+
+    def add(entry, width, count):
+        kind = "pmos" if entry["model"] == "sg13_lv_pmos" else "nmos"
+        found[(kind, nm(entry["l_um"]), nm(width / entry["ng"]))] += count * entry["ng"]
+
+    for name, series, parallel in zip(trim["device"], trim["series"], trim["parallel"]):
+        add(devices[name], devices[name]["w_um"], series * parallel)
+        add(devices["mtrimsw"], devices["mtrimsw"]["w_um"] * parallel, 1)
+        for other in ("mtrimup", "mtrimp", "mtrimn"):
+            add(devices[other], devices[other]["w_um"], 1)
+    return found
+
+
+def with_trim(path, series, parallel):
+    """The design's sizing with other series and parallel counts, or with no trim table for series None."""
+    text = DESIGN.read_text()
+    trim = re.search(r"(?m)^\[trim\]\n(?:[^\[\n].*\n|\n)*", text)
+    assert trim
+    device = re.search(r"(?m)^device = .*\n", trim.group(0)).group(0)
+    table = f"[trim]\n{device}series = {series}\nparallel = {parallel}\n\n" if series else ""
+    path.write_text(text.replace(trim.group(0), table))
+    return path
+
+
+@pytest.fixture(scope="module")
+def untrimmed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("untrimmed")
+    design, _ = ring_osc.build(with_trim(folder / "ring_osc.toml", None, None))
+    return export.write(design, folder / "ring_osc.gds", "ring_osc")
+
+
 def with_bank(path, units):
     """The design's sizing with other bank units, or with no bank for units None."""
     text = DESIGN.read_text()
@@ -85,7 +132,7 @@ def test_each_phase_gets_the_same_bar(built, gds):
 def test_first_sizing_has_no_bank(tmp_path):
     design, report = ring_osc.build(FIRST_SIZING)
     gds = export.write(design, tmp_path / "ring_osc.gds", "ring_osc")
-    assert set(port_labels(gds)) == set(ring_osc.PORTS) - BANK_PORTS
+    assert set(port_labels(gds)) == set(ring_osc.PORTS) - BANK_PORTS - TRIM_PORTS
     assert phase_bars(gds) == []
     assert len(set(report["phase_tracks_um"].values())) == 1
 
@@ -134,6 +181,40 @@ def test_bank_refuses_a_unit_of_the_wrong_type(tmp_path, device, model, message)
     path.write_text(changed)
     with pytest.raises(LayoutError, match=message):
         ring_osc.build(path)
+
+
+def test_trim_ports_on_metal2(gds):
+    labels = port_labels(gds)
+    assert {port: labels.get(port) for port in TRIM_PORTS} == {port: "Metal2" for port in TRIM_PORTS}
+
+
+def test_dac_draws_the_sizing(gds, untrimmed):
+    assert gates(gds) - gates(untrimmed) == dac_gates(load(DESIGN))
+    assert gates(untrimmed) - gates(gds) == Counter()
+
+
+@pytest.mark.parametrize("series, parallel", [([3, 2, 1, 1, 1, 1, 1], [1, 1, 2, 2, 2, 4, 8]),
+                                              ([4, 2, 2, 1, 1, 1, 1], [1, 1, 1, 1, 3, 5, 8])])
+def test_dac_follows_series_and_parallel(tmp_path, untrimmed, series, parallel):
+    path = with_trim(tmp_path / "ring_osc.toml", series, parallel)
+    design, _ = ring_osc.build(path)
+    gds = export.write(design, tmp_path / "ring_osc.gds", "ring_osc")
+    assert gates(gds) - gates(untrimmed) == dac_gates(load(path))
+    assert set(port_labels(gds)) == set(ring_osc.PORTS)
+    assert check.faults(gds) == []
+
+
+def test_dac_between_the_frame_and_the_core(built):
+    items = dict(built[0].items())
+    spans = {name: (item.xy[0], item.xy[0] + mos_active(item.params)) for name, item in items.items()
+             if "ng" in (getattr(item, "params", None) or {})}
+    units = [name for name in spans if re.fullmatch(r"mt\d+", name)]
+    lower = [name for name in spans if re.fullmatch(r"mt[a-z]+\d", name)]
+    core = [name for pair in ring_osc.CORE for name in pair if name in spans]
+    assert len(lower) >= 3 * len(ring_osc.TRIM_PORTS) and units
+    assert max(spans[name][1] for name in lower) < min(spans[name][0] for name in core)
+    assert max(spans[name][1] for name in units) < spans["m0a"][0]
+    assert min(spans[name][0] for name in units + lower) > items["frame"].xy[0] + TAP_WIDTH
 
 
 def test_nmos_inside_isolated_pwell(gds):

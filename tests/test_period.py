@@ -84,8 +84,8 @@ def test_starved_ring_gives_no_figure(tmp_path):
 
 @pytest.mark.sim
 def test_window_past_the_switch_fails(tmp_path):
-    # 20 periods at f_max need about 11 ns on the schematic, so a switch at 8 ns cuts the first window
-    deck = simulate.bench_deck(BENCH / "tune.sp", t_switch="8n")
+    # 13 periods at f_max need about 8 ns on the schematic, so a switch at 6 ns cuts the first window
+    deck = simulate.bench_deck(BENCH / "tune.sp", t_switch="6n")
     with pytest.raises(simulate.SimulationError, match="error"):
         simulate.run(deck, tmp_path / "short", name="short")
     assert "ran past the switch" in (tmp_path / "short" / "short.log").read_text()

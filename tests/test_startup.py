@@ -145,14 +145,45 @@ def test_edges_before_enable_are_not_counted(tmp_path):
 
 # post entry point
 
-def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
-    startup_wave.write(tmp_path / "startup.txt", edges({1: -100.0, 2: -20.0}))
+def write_codes(folder, errors):
+    """One waveform for each trim code of the bench, code k's first two periods off by errors[k]."""
+    for code, (first, second) in zip(startup.TRIM_CODES, errors):
+        startup_wave.write(folder / f"startup_trim{code}.txt", edges({1: first, 2: second}))
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+
+
+@pytest.mark.parametrize("errors", [[(-100.0, -20.0), (-10.0, 0.0), (30.0, 30.0)],
+                                    [(-10.0, 0.0), (-100.0, -20.0), (30.0, 30.0)],
+                                    [(-10.0, 0.0), (30.0, 30.0), (-100.0, -20.0)]])
+def test_main_takes_the_worst_code_in_any_order(tmp_path, monkeypatch, capsys, errors):
+    write_codes(tmp_path, errors)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main([]) == 0
-    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert float(printed["period_err_ps"]) == pytest.approx(100, abs=1e-3)
-    assert float(printed["advance_ps"]) == pytest.approx(120, abs=1e-3)
-    assert float(printed["first_period_err_pct"]) == pytest.approx(-10, abs=1e-3)
+    found = printed(capsys)
+    assert found["period_err_ps"] == pytest.approx(100, abs=1e-3)
+    assert found["advance_ps"] == pytest.approx(120, abs=1e-3)
+    # the first period is that of mid code, whose waveform comes first
+    assert found["first_period_err_pct"] == pytest.approx(errors[0][0] / 10, abs=1e-3)
+    assert found[f"period_err_trim{startup.TRIM_CODES[1]}_ps"] == pytest.approx(abs(errors[1][0]), abs=1e-3)
+
+
+def test_main_fails_when_a_code_is_missing(tmp_path, monkeypatch, capsys):
+    write_codes(tmp_path, [(-10.0, 0.0), (-20.0, 0.0), (5.0, 0.0)])
+    (tmp_path / f"startup_trim{startup.TRIM_CODES[-1]}.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main([]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no such file" in captured.err
+
+
+def test_trim_codes_match_the_bench():
+    values = dict(re.findall(r"(ro_trim_nominal|ro_trim_max)=(\d+)", (ROOT / "benches" / "ring_osc" / "params.spice").read_text()))
+    assert startup.TRIM_CODES == (int(values["ro_trim_nominal"]), 0, int(values["ro_trim_max"]))
+    deck = (ROOT / "benches" / "ring_osc" / "startup.sp").read_text()
+    assert "foreach code $&trim_mid 0 $&trim_top" in deck
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):

@@ -2,13 +2,15 @@ ring_osc capacitor bank, frequency at every code at the corner's 1.00 GHz bias
 .lib cornerMOSlv.lib mos_tt
 .include ../../cells/ring_osc.spice
 .include params.spice
+.include codes.spice
 .param vdd=1.2
 
 * each code is held for t_code, settling and then measured periods counted from its start
-.param t_code=20n
-.param t_first=30n
-.param settle=5
-.param window=10
+.param t_code=11.5n
+.param t_first=15n
+.param settle_first=5
+.param settle=3
+.param window=6
 .param ib_first={ro_ibias_min+0.4*(ro_ibias_max-ro_ibias_min)}
 
 * d ln f / d ln ibias near 1.00 GHz, from trial runs of the schematic; f_code0_ghz shows where the bias lands
@@ -23,6 +25,8 @@ ring_osc capacitor bank, frequency at every code at the corner's 1.00 GHz bias
 .csparam tcode={t_code}
 .csparam tfirst={t_first}
 .csparam tsweep={(ro_cap_max+1)*t_code}
+.csparam rise_first={settle_first}
+.csparam rise_first_end={settle_first+window}
 .csparam rise_start={settle}
 .csparam rise_end={settle+window}
 .csparam n_window={window}
@@ -32,11 +36,14 @@ ring_osc capacitor bank, frequency at every code at the corner's 1.00 GHz bias
 .csparam ib_low={ro_ibias_min/2}
 .csparam ib_high={2*ro_ibias_max}
 
-xdut vdd 0 0 ibias en cap0 cap1 cap2 out ring_osc
+xdut vdd 0 0 ibias en cap0 cap1 cap2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 out ring_osc
 vvdd vdd 0 {vdd}
 ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
 ibias ibias 0 {ib_sweep}
 cload out 0 5f
+
+* trim at its nominal code
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_code code={ro_trim_nominal} high={vdd}
 
 * code k from t_sweep+k*t_code on
 vcap0 cap0 0 pulse(0 {vdd} {t_sweep+t_code} 50p 50p {t_code-50p} {2*t_code})
@@ -46,10 +53,12 @@ vcap2 cap2 0 pulse(0 {vdd} {t_sweep+4*t_code} 50p 50p {4*t_code-50p} {8*t_code})
 .control
 set num_threads=1
 
+* the step limit is 19 ps, because at 20 ps the code edges fell on the step grid and ngspice stopped there
+* with a timestep of 2.5e-23 s
 * one window at code 0, then the bias scaled to 1.00 GHz along the power law
-tran 1p $&tfirst 0 10p
-meas tran ta_start when v(out)=$&vhalf rise=$&rise_start
-meas tran ta_end when v(out)=$&vhalf rise=$&rise_end
+tran 1p $&tfirst 0 19p
+meas tran ta_start when v(out)=$&vhalf rise=$&rise_first
+meas tran ta_end when v(out)=$&vhalf rise=$&rise_first_end
 let ib_found = ib_a*(target*(ta_end-ta_start)/n_window)^exponent
 if ib_found < ib_low or ib_found > ib_high
   echo "error: the bias for 1.00 GHz lies far outside the global range"
@@ -61,7 +70,7 @@ set ib_sweep = $&ib_found
 alterparam ib_sweep = $ib_sweep
 alterparam t_sweep = 0
 reset
-tran 1p $&tsweep 0 10p
+tran 1p $&tsweep 0 19p
 let f = vector(codes)
 let k = 0
 while k < codes

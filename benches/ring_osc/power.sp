@@ -2,6 +2,7 @@ ring_osc supply current at 1.00 GHz with the nominal codes
 .lib cornerMOSlv.lib mos_tt
 .include ../../cells/ring_osc.spice
 .include params.spice
+.include codes.spice
 .param vdd=1.2
 .param t_switch=30n
 .param ib_first={ro_ibias_min+0.25*(ro_ibias_max-ro_ibias_min)}
@@ -13,23 +14,22 @@ ring_osc supply current at 1.00 GHz with the nominal codes
 .csparam ib_low={ro_ibias_min/2}
 .csparam ib_high={2*ro_ibias_max}
 
-xdut vdd 0 0 ibias en cap0 cap1 cap2 out ring_osc
+xdut vdd 0 0 ibias en cap0 cap1 cap2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 out ring_osc
 vvdd vdd 0 {vdd}
 ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
 ibias ibias 0 pwl(0 {ib_first} {t_switch} {ib_first} {t_switch+0.5n} {ib_second})
 cload out 0 5f
 
-* bank at its nominal code
-vcap0 cap0 0 {vdd*(ro_cap_nominal-2*floor(ro_cap_nominal/2))}
-vcap1 cap1 0 {vdd*(floor(ro_cap_nominal/2)-2*floor(ro_cap_nominal/4))}
-vcap2 cap2 0 {vdd*(floor(ro_cap_nominal/4)-2*floor(ro_cap_nominal/8))}
+* bank and trim at their nominal codes
+xcap cap0 cap1 cap2 cap_code code={ro_cap_nominal} high={vdd}
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_code code={ro_trim_nominal} high={vdd}
 
 .control
 set num_threads=1
 let target = 1e9
 
 * two biases in one transient, 10 settling and 10 measured periods each
-tran 1p 60n 0 10p
+tran 1p 60n 0 19p
 meas tran ta_start when v(out)=$&vhalf rise=10
 meas tran ta_end when v(out)=$&vhalf rise=20
 if ta_end > tswitch
@@ -58,7 +58,7 @@ while $tries < 2
   alterparam ib_first = $ib_try
   alterparam ib_second = $ib_try
   reset
-  tran 1p 30n 0 10p
+  tran 1p 30n 0 19p
   meas tran tc_start when v(out)=$&vhalf rise=10
   meas tran tc_end when v(out)=$&vhalf rise=20
   let f_try = 10/(tc_end-tc_start)

@@ -3,14 +3,15 @@ from dataclasses import dataclass, field
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from ..design import load
+from ..design import TRIM_BITS, load
 from .grid import PLACE_PITCH, TRACK_PITCH, WIRE, WIRE_END, metal12, metal23, on_pitch, placement
 from .tech import RING_BURIED, RING_WIDTH, RULES, TAP_METAL, TAP_WIDTH, nm, snap_down, snap_up
 from .templates import (CUT, END_GATE, GATE_PAD, HEAD, TEMPLATES, LayoutError, contact_row, draw_via1, draw_via2,
                         mos_active, mos_columns, mos_gate_x)
 
 CELL = "ring_osc"
-PORTS = ("vdd", "vss", "vsub", "ibias", "en", "cap0", "cap1", "cap2", "out")
+TRIM_PORTS = tuple(f"trim{bit}" for bit in range(TRIM_BITS))
+PORTS = ("vdd", "vss", "vsub", "ibias", "en", "cap0", "cap1", "cap2", *TRIM_PORTS, "out")
 PHASES = ("d0", "d1", "d2")
 
 # drain, gate and source of every transistor of the schematic, and the entry of the sizing file that sizes it
@@ -236,6 +237,103 @@ def bands(sizes):
     return found
 
 
+@dataclass
+class Dac:
+    """The trim DAC: the units of every bit in a row beside the mirror, and under them a column for each
+    bit with its switch to y, its pull-up and inverter pmos, and its inverter nmos in the p-well."""
+    units: list = field(default_factory=list)
+    switches: list = field(default_factory=list)
+    pmos: list = field(default_factory=list)
+    nmos: list = field(default_factory=list)
+    # nets whose columns leave each device downwards and upwards
+    ways: dict = field(default_factory=dict)
+
+    def lower(self):
+        return self.switches + [device for group in self.pmos for device in group] + self.nmos
+
+    def add(self, device, down, up):
+        self.ways[device.name] = (set(down), set(up))
+        return device
+
+
+def array(name, entry, fingers):
+    """One activ for the parallel bits {bit: fingers} of one unit device, lowest bit on the left, drain
+    columns shared by two fingers and vdd between them. A bit with an odd count needs an end of the activ
+    for its last finger, so None when more than two counts are odd."""
+    order = sorted(fingers)
+    odd = [bit for bit in order if fingers[bit] % 2]
+    if len(odd) > 2:
+        return None
+    even = [bit for bit in order if bit not in odd]
+    if len(odd) == 2 or odd and order.index(odd[0]) < len(order) / 2:
+        order = odd[:1] + even + odd[1:]
+    elif odd:
+        order = even + odd
+    nets = [f"t{order[0]}", "vdd"] if fingers[order[0]] % 2 else ["vdd"]
+    for bit in order:
+        count = fingers[bit] - (1 if nets[0] == f"t{bit}" else 0)
+        nets += [f"t{bit}", "vdd"] * (count // 2) + [f"t{bit}"] * (count % 2)
+    unit = transistor(name, entry, {"vdd"}, "bottom", len(nets) - 1, terminals=("t", "ibias", "vdd"))
+    unit.nets = nets
+    unit.params["gate"] = nets.index("vdd")
+    return unit
+
+
+def dac(sizes):
+    """The trim DAC from the sizing file, or None when it has no trim table."""
+    if "trim" not in sizes:
+        return None
+    devices, trim = sizes["device"], sizes["trim"]
+    switch, pullup, inverter = devices["mtrimsw"], devices["mtrimup"], devices["mtrimp"]
+    # the pull-up and the inverter pmos share their gate and vdd, so equal single fingers share one activ
+    shared = pullup["ng"] == inverter["ng"] == 1 and all(pullup[key] == inverter[key]
+                                                         for key in ("model", "w_um", "l_um"))
+    found, units, parallels = Dac(), {}, {}
+    drains = {f"t{bit}" for bit in range(len(trim["device"]))}
+    for bit, (name, series, parallel) in enumerate(zip(trim["device"], trim["series"], trim["parallel"])):
+        drain, inverted, control = f"t{bit}", f"tb{bit}", f"trim{bit}"
+        entry = devices[name]
+        if series > 1:
+            if entry["ng"] != 1:
+                raise LayoutError(f"trim bit {bit}: a series stack is drawn on one activ, so device.{name} "
+                                  "needs ng = 1")
+            unit = transistor(f"mt{bit}", entry, {"vdd"}, "bottom", series, terminals=(drain, "ibias", "vdd"))
+            unit.nets = [drain] + [f"{drain}s{step}" for step in range(series - 1, 0, -1)] + ["vdd"]
+            unit.params.update(gate=series, bare=tuple(range(1, series)))
+            units[bit] = unit
+        else:
+            parallels.setdefault(name, {})[bit] = entry["ng"] * parallel
+        found.switches.append(found.add(transistor(f"mts{bit}", {**switch, "w_um": switch["w_um"] * parallel}, {"y"},
+                                                   "bottom", terminals=("y", inverted, drain)), {drain}, {drain, "y"}))
+        if shared:
+            pair = transistor(f"mtup{bit}", pullup, {"vdd"}, "bottom", 2, terminals=(drain, control, "vdd"))
+            pair.nets = [drain, "vdd", inverted]
+            pair.params["gate"] = 1
+            group = [pair]
+        else:
+            group = [transistor(f"mtu{bit}", pullup, {"vdd"}, "bottom", terminals=(drain, control, "vdd")),
+                     transistor(f"mtp{bit}", inverter, {"vdd"}, "bottom", terminals=(inverted, control, "vdd"))]
+        found.pmos.append([found.add(device, {inverted}, {drain, inverted, "vdd"}) for device in group])
+        found.nmos.append(found.add(transistor(f"mtn{bit}", devices["mtrimn"], {"vss"}, "top",
+                                               terminals=(inverted, control, "vss")), {"vss"}, {inverted}))
+
+    # parallel bits of one unit device share an activ where their counts allow, else each has its own
+    for name, fingers in parallels.items():
+        merged = None
+        if len(fingers) > 1:
+            merged = array("mt" + "".join(str(bit) for bit in sorted(fingers)), devices[name], fingers)
+        for bit, count in fingers.items():
+            units[bit] = merged or transistor(f"mt{bit}", devices[name], {"vdd"}, "bottom", count,
+                                              terminals=(f"t{bit}", "ibias", "vdd"))
+    for unit in {id(unit): unit for _, unit in sorted(units.items())}.values():
+        found.units.append(found.add(unit, drains & set(unit.nets), {"vdd"}))
+    for device in found.units + found.lower():
+        kind = "nmos" if any(device is inverter for inverter in found.nmos) else "pmos"
+        if device.kind != kind:
+            raise LayoutError(f"{device.name} must be {'an' if kind == 'nmos' else 'a'} {kind} to sit in the trim dac")
+    return found
+
+
 def even_phases(found):
     """Stretch the phase tracks of a core without a bank to one length, towards the right."""
     present = [net for net in PHASES if net in found]
@@ -261,8 +359,10 @@ class Channel:
     """Metal2 tracks between two rows, reached by Metal1 columns that come down from the row above
     (top terminals) and up from the row below (bottom terminals)."""
 
-    def __init__(self, terminals, extra=(), phases=False):
+    def __init__(self, terminals, extra=(), phases=False, lead=(), trail=()):
         self.terminals = terminals
+        self.lead = [net for net in lead if net in {t.net for t in [*terminals, *extra]}]
+        self.trail = set(trail)
         self.spans = {}
         for terminal in [*terminals, *extra]:
             low, high = self.spans.get(terminal.net, (terminal.x, terminal.x))
@@ -286,13 +386,20 @@ class Channel:
         """Rows of nets from the top down: each row as full as its spans allow, every net below those it must be."""
         below = self.below()
         above = {net: {other for other in self.spans if net in below[other]} for net in self.spans}
-        rows, done = [], set()
+        rows, done, lead = [], set(), list(self.lead)
         while len(done) < len(self.spans):
             ready = sorted((net for net in self.spans if net not in done and above[net] <= done),
                            key=lambda net: self.spans[net])
             if not ready:
                 left = sorted(set(self.spans) - done)
                 raise LayoutError(f"the columns of {', '.join(left)} cross; no order of tracks suits them")
+            # leading nets take a row of their own, in their order, as soon as they are free to, and trailing
+            # ones wait for the bottom rows
+            if lead and lead[0] in ready:
+                rows.append([lead[0]])
+                done.add(lead.pop(0))
+                continue
+            ready = [net for net in ready if net not in self.trail] or ready
             # a phase track keeps one row away from another one that runs beside it
             if rows:
                 apart = [net for net in ready if net not in PHASES or not any(
@@ -375,6 +482,75 @@ class Builder:
         toward.append(Terminal((x0 + x1) // 2, device.gate, y0 if head_low else y1, "top" if head_low else "bottom",
                                GATE_PAD // 2))
         return toward, away
+
+    def leave(self, device, down, up):
+        """(towards the channel below, towards the channel above) of a placed transistor: the columns of
+        the nets in down and in up, and the gate pad on the side of its poly bar."""
+        pins, below, above = device.instance.pins, [], []
+        for k, net in enumerate(device.nets):
+            if f"sd{k}" not in pins:
+                continue
+            (x0, y0), (x1, y1) = pins[f"sd{k}"].xy
+            if net in down:
+                below.append(Terminal((x0 + x1) // 2, net, y0, "top"))
+            if net in up:
+                above.append(Terminal((x0 + x1) // 2, net, y1, "bottom"))
+        (x0, y0), (x1, y1) = pins["g"].xy
+        if device.params["head"] == "bottom":
+            below.append(Terminal((x0 + x1) // 2, device.gate, y0, "top", GATE_PAD // 2))
+        else:
+            above.append(Terminal((x0 + x1) // 2, device.gate, y1, "bottom", GATE_PAD // 2))
+        return below, above
+
+    def dac_ends(self, trim, devices, side):
+        """Terminals of the DAC devices towards the channel below them (side 0) or above them (side 1)."""
+        return [t for device in devices for t in self.leave(device, *trim.ways[device.name])[side]]
+
+    def place_dac(self, trim, left, pwell_left):
+        """x of the DAC's lower devices, a column for each bit from left: the pmos side by side, the switch
+        with its source over their t column, and the inverter nmos with its gate pad and drain under those
+        of the pmos that drives tb."""
+        cursor = {"pmos": left, "switch": left, "nmos": pwell_left}
+        for group, switch, inverter in zip(trim.pmos, trim.switches, trim.nmos):
+            x = 0
+            for device in group:
+                device.x = x
+                x = on_pitch(next_x(device))
+            holder, column = next((d, k) for d in group for k, net in enumerate(d.nets) if net == switch.nets[0])
+            switch.x = holder.x + mos_columns(holder.params)[column] - mos_columns(switch.params)[0]
+            driver = next(d for d in group if inverter.nets[1] in d.nets)
+            inverter.x = driver.x + mos_gate_x(driver.params) - mos_gate_x(inverter.params)
+            start = on_pitch(max(cursor["pmos"] - group[0].x, cursor["switch"] - switch.x, cursor["nmos"] - inverter.x))
+            for device in [*group, switch, inverter]:
+                device.x += start
+            cursor = {"pmos": next_x(group[-1]), "switch": next_x(switch), "nmos": next_x(inverter)}
+
+    def place_exact(self, device):
+        """Place a transistor at its own x, which the DAC aligns to 5 nm rather than to the placement pitch."""
+        device.instance = self.place(device.kind, device.params, snap_down(device.x, PLACE_PITCH), 0, device.name)
+        device.instance.xy = [device.x, 0]
+
+    def draw_dac(self, trim, channels, vss_y, top_strap):
+        """Wire the placed DAC. channels are its three channels from the bottom, each with the y of its lowest
+        track: inverters to pmos, pmos to switches, switches to units. Inverter sources drop to the vss tie
+        and unit sources rise to the frame. Returns {net: y} of each channel and the (trim input, Metal2 box)
+        of its track."""
+        groups = [d for group in trim.pmos for d in group]
+        ends = [self.dac_ends(trim, groups, 0) + self.dac_ends(trim, trim.nmos, 1),
+                self.dac_ends(trim, groups, 1) + self.dac_ends(trim, trim.switches, 0),
+                self.dac_ends(trim, trim.switches, 1) + self.dac_ends(trim, trim.units, 0)]
+        tracks = []
+        for (channel, first), terminals in zip(channels, ends):
+            channel.terminals = terminals
+            tracks.append(channel.draw(self, first))
+        for terminal in self.dac_ends(trim, trim.nmos, 0):
+            self.rect("Metal1", terminal.x - HALF, vss_y, terminal.x + HALF, terminal.end)
+        for terminal in self.dac_ends(trim, trim.units, 1):
+            self.rect("Metal1", terminal.x - HALF, terminal.end, terminal.x + HALF, top_strap)
+        lowest = channels[0][0]
+        pins = [(net, (low - WIRE_END, tracks[0][net] - WIRE // 2, high + WIRE_END, tracks[0][net] + WIRE // 2))
+                for net, (low, high) in sorted(lowest.spans.items()) if net.startswith("trim")]
+        return tracks, pins
 
     def over_row(self, row, kind, other):
         """Nets that only source and drain columns of this row carry, each with the window of y, from the
@@ -498,6 +674,7 @@ class Builder:
     def build(self):
         mirror, pmos, nmos = rows(self.sizes["device"])
         banks = bands(self.sizes)
+        trim = dac(self.sizes)
         tap, half_tap = TAP_WIDTH, TAP_WIDTH // 2
         head = RULES["Gat.c"] + HEAD
 
@@ -509,23 +686,69 @@ class Builder:
         hole_x = inside + RULES["NW.e"]
         iso_margin = RULES["nmosi.b"] - RING_BURIED
 
+        # the trim units lead the mirror row, biggest bit next to M0
         x = on_pitch(inside + RULES["Act.b"])
-        for device in mirror:
+        for device in (trim.units if trim else []) + mirror:
             device.x = on_pitch(x)
             x = next_x(device)
-        x = on_pitch(max(hole_x + iso_margin, inside + RULES["Act.b"]))
-        core_left = x
-        for pair in zip(pmos, nmos):
-            pair = [device for device in pair if device]
-            if not pair:
-                continue
-            for device in pair:
-                device.x = on_pitch(x)
-            x = max(next_x(device) for device in pair)
+        pwell_left = core_left = on_pitch(max(hole_x + iso_margin, inside + RULES["Act.b"]))
+        links = []
+        if trim:
+            # DAC columns left of the core, their channels packed at once
+            self.place_dac(trim, on_pitch(inside + RULES["Act.b"]), pwell_left)
+            for device in trim.lower():
+                self.place_exact(device)
+            groups = [d for group in trim.pmos for d in group]
+            inverter_channel = Channel(self.dac_ends(trim, groups, 0) + self.dac_ends(trim, trim.nmos, 1))
+            switch_channel = Channel(self.dac_ends(trim, groups, 1) + self.dac_ends(trim, trim.switches, 0))
+
+            # a Metal1 jumper right of the DAC joins its vdd track to the one over the core
+            edge = max(d.x + max(reach(d), mos_gate_x(d.params) + GATE_PAD // 2) for d in trim.lower())
+            track_edge = WIRE_END + max(high for channel in (inverter_channel, switch_channel)
+                                        for net, (_, high) in channel.spans.items() if net != "vdd")
+            jumper = snap_up(max(edge + RULES["M1.b"] + VIA_HALF, track_edge + RULES["Mn.b"] + WIRE_END))
+            switch_channel = Channel(switch_channel.terminals, extra=[Terminal(frame_x + half_tap, "vdd", 0, "bottom"),
+                                                                      Terminal(jumper, "vdd", 0, "bottom")])
+            links.append(Terminal(jumper, "vdd", 0, "bottom"))
+            # the core's first gate pad and its shortest tracks reach left of its first column
+            core_left = on_pitch(max(core_left, jumper + VIA_HALF + RULES["M1.b"] + GATE_PAD // 2,
+                                     track_edge + RULES["Mn.b"] + MIN_TRACK // 2 + WIRE_END))
+
+            # the units' ibias strap drops in Metal3 to the mirror's, between the last unit and M0
+            ibias_x = snap_down((trim.units[-1].x + mos_gate_x(trim.units[-1].params) + mirror[0].x
+                                 + mos_gate_x(mirror[0].params)) // 2)
+            links.append(Terminal(ibias_x, "ibias", 0, "top"))
+        columns = list(zip(pmos, nmos))
+
+        def place_core(x):
+            for pair in columns:
+                pair = [device for device in pair if device]
+                if not pair:
+                    continue
+                for device in pair:
+                    device.x = on_pitch(x)
+                x = max(next_x(device) for device in pair)
+
         pmos, nmos = [device for device in pmos if device], [device for device in nmos if device]
+        if trim:
+            # the mirror, pushed right by the units, ends within the core's poly and rail columns, so that the
+            # phase wires to the bank keep their length
+            place_core(0)
+            rails = [d.x + mos_columns(d.params)[k] for d in pmos for k, net in enumerate(d.nets)
+                     if net in RAILS["pmos"]]
+            mirror_columns = [d.x + column for d in mirror for column in mos_columns(d.params)]
+            core_left = on_pitch(max(core_left, max(mirror_columns) - max(rails),
+                                     max(d.x + reach(d) for d in mirror) - max(d.x + reach(d) for d in pmos + nmos)))
+            # M0's drains keep clear of the vdd columns under them, so that y keeps the lowest track over the pmos row
+            supplies = [d.x + mos_columns(d.params)[k] for d in pmos for k, net in enumerate(d.nets) if net == "vdd"]
+            drains = [d.x + mos_columns(d.params)[k] for d in mirror for k, net in enumerate(d.nets) if net == "y"]
+            while any(abs(drain - core_left - supply) < 2 * VIA_HALF + RULES["M1.b"]
+                      for drain in drains for supply in supplies):
+                core_left += PLACE_PITCH
+        place_core(core_left)
 
         # the channels' columns depend on x alone, so their tracks are packed before the rows get their y
-        for row in (nmos, pmos, mirror):
+        for row in (nmos, pmos, mirror, trim.units if trim else []):
             for device in row:
                 device.instance = self.place(device.kind, device.params, device.x, 0, device.name)
 
@@ -543,10 +766,24 @@ class Builder:
 
         def upper_channel(ties):
             return Channel(ends(mirror, "mirror")[0] + ends(pmos, "pmos")[1],
-                           extra=[Terminal(x, "vdd", 0, "bottom") for x in ties] + feed)
+                           extra=[Terminal(x, "vdd", 0, "bottom") for x in ties] + feed + links)
+
+        # with a DAC the vdd track over the core reaches the frame through the jumper, not on its own
+        left_ties = [] if trim else [frame_x + half_tap]
+        if trim:
+            # y leaves the core in the Metal3 strap of the nmos keeper, or in one of its own left of the core
+            rise = feed[0].x if feed else snap_up(core_left, TRACK_PITCH)
+            # the units' ibias strap takes the top track and a vdd track under it shields it from the drains,
+            # while y keeps to the bottom one next to the switches
+            unit_channel = Channel(self.dac_ends(trim, trim.switches, 1) + self.dac_ends(trim, trim.units, 0),
+                                   extra=[Terminal(rise, "y", 0, "bottom"), Terminal(ibias_x, "ibias", 0, "top"),
+                                          Terminal(frame_x + half_tap, "vdd", 0, "top"),
+                                          Terminal(ibias_x, "vdd", 0, "top")], lead=("ibias", "vdd"), trail=("y",))
+            if not feed:
+                links.append(Terminal(rise, "y", 0, "bottom"))
 
         core_right = max(device.x + mos_active(device.params) for device in pmos + nmos)
-        vss_left, vss_right = core_left, on_pitch(core_right)
+        vss_left, vss_right = pwell_left, on_pitch(core_right)
         if banks:
             ends_at = {net: max(t.x for t in middle_ends() if t.net == net) for net in PHASES}
             # the phase whose track ends furthest right goes on in its row to the middle band, the others
@@ -555,7 +792,7 @@ class Builder:
             through = max(PHASES, key=lambda net: ends_at[net])
 
             # the vdd track stays over the core, as the pull-ups reach the frame's right side
-            upper = upper_channel([frame_x + half_tap])
+            upper = upper_channel(left_ties)
 
             # the phase wires meet the bands' poly bars on their left, clear of the core's poly and pads, and
             # rise there clear of the tracks that end short of the bank
@@ -592,10 +829,8 @@ class Builder:
                         max((d.x + reach(d) + RULES["Act.b"] for d in banks[0].pullups), default=0))
         frame_right = on_pitch(right + tap)
         hole_right = frame_right - tap - RULES["NW.e"]
-        frame_ties = (frame_x + half_tap, frame_right - half_tap)
-        if banks:
-            frame_ties = frame_ties[:1]
-        else:
+        frame_ties = left_ties + ([] if banks else [frame_right - half_tap])
+        if not banks:
             upper = upper_channel(frame_ties)
 
         # y from the bottom of the frame up
@@ -616,6 +851,26 @@ class Builder:
         for row, y in ((nmos, nmos_top), (pmos, pmos_bottom), (mirror, mirror_bottom)):
             for device in row:
                 device.instance.xy = [device.x, y]
+        pmos_low, pmos_high = pmos_bottom, mirror_top
+        if trim:
+            # the DAC's rows from its inverters on the nmos row up: pmos, switches, units
+            group_bottom = on_pitch(max(middle_first + inverter_channel.height() + TRACK_CLEAR,
+                                        hole_top + RULES["NW.c"], nmos_top + 2 * head + RULES["Gat.b"]))
+            group_top = group_bottom + max(d.params["w"] for group in trim.pmos for d in group)
+            switch_bottom = on_pitch(max(group_top + TRACK_CLEAR + switch_channel.height() + TRACK_CLEAR,
+                                         group_top + RULES["Gat.c"] + head + RULES["Gat.b"]))
+            switch_top = switch_bottom + max(d.params["w"] for d in trim.switches)
+            units_bottom = on_pitch(max(switch_top + TRACK_CLEAR + unit_channel.height() + TRACK_CLEAR,
+                                        switch_top + RULES["Gat.c"] + head + RULES["Gat.b"]))
+            units_top = units_bottom + max(d.params["w"] for d in trim.units)
+            frame_top = max(frame_top, on_pitch(units_top + RULES["pSD.i"] + RULES["pSD.d1"] + tap))
+            for row, y in ((trim.nmos, nmos_top), (groups, group_bottom), (trim.units, units_bottom)):
+                for device in row:
+                    device.instance.xy = [device.x, y]
+            # the switches hang from one line, which keeps their y and t columns up to the units short
+            for device in trim.switches:
+                device.instance.xy = [device.x, switch_top - device.params["w"]]
+            pmos_low, pmos_high = min(pmos_low, group_bottom), max(pmos_high, units_top)
 
         if banks:
             # bands from the vss tie up, the bottom one's switches on the tie itself
@@ -630,10 +885,11 @@ class Builder:
             if banks[0].pullups:
                 hole_right = pocket_edge(switch_right)
 
-        # one pSD over both pmos rows, which leaves no notch between devices of different width
-        pmos_right = max(d.x + mos_active(d.params) for d in pmos + mirror)
-        self.rect("pSD", min(pmos[0].x, mirror[0].x) - RULES["pSD.c"], pmos_bottom - RULES["pSD.i"],
-                  pmos_right + RULES["pSD.c"], mirror_top + RULES["pSD.i"])
+        # one pSD over all pmos rows, which leaves no notch between devices of different width
+        every = pmos + mirror + ([d for d in trim.lower() + trim.units if d.kind == "pmos"] if trim else [])
+        pmos_right = max(d.x + mos_active(d.params) for d in every)
+        self.rect("pSD", min(d.x for d in every) - RULES["pSD.c"], pmos_low - RULES["pSD.i"],
+                  pmos_right + RULES["pSD.c"], pmos_high + RULES["pSD.i"])
 
         # vdd tie frame, the isolated p-well in it, and the guard ring around the NWell
         self.place("nring", {"width": frame_right - frame_x, "height": frame_top - frame_y}, frame_x, frame_y, "frame")
@@ -680,11 +936,32 @@ class Builder:
         upper_tracks = upper.draw(self, upper_first)
         for x in frame_ties:
             metal12(upper_tracks["vdd"]).via(self.design, x, 0)
+        trim_pins = []
+        if trim:
+            (_, switch_tracks, units_tracks), trim_pins = self.draw_dac(
+                trim, [(inverter_channel, middle_first), (switch_channel, group_top + TRACK_CLEAR),
+                       (unit_channel, switch_top + TRACK_CLEAR)], vss_y, top_strap)
+            for tracks in (switch_tracks, units_tracks):
+                metal12(tracks["vdd"]).via(self.design, frame_x + half_tap, 0)
+            for y in (switch_tracks["vdd"], upper_tracks["vdd"]):
+                self.via(draw_via1, jumper, y)
+            self.rect("Metal1", jumper - HALF, switch_tracks["vdd"], jumper + HALF, upper_tracks["vdd"])
+            for y in (upper_tracks["ibias"], units_tracks["ibias"]):
+                self.via(draw_via2, ibias_x, y)
+            self.rect("Metal3", ibias_x - WIRE // 2, upper_tracks["ibias"] - WIRE_END, ibias_x + WIRE // 2,
+                      units_tracks["ibias"] + WIRE_END)
+            if not feed:
+                for y in (upper_tracks["y"], units_tracks["y"]):
+                    self.via(draw_via2, rise, y)
+                self.rect("Metal3", rise - WIRE // 2, upper_tracks["y"] - WIRE_END, rise + WIRE // 2,
+                          units_tracks["y"] + WIRE_END)
         for terminal in feed:
-            low, high = middle_tracks["y"], upper_tracks["y"]
-            for y in (low, high):
+            # with a DAC the strap goes on up to the switches' y track
+            spots = [middle_tracks["y"], upper_tracks["y"]] + ([units_tracks["y"]] if trim else [])
+            for y in spots:
                 metal23(y).via(self.design, terminal.x, 0)
-            self.rect("Metal3", terminal.x - WIRE // 2, low - WIRE_END, terminal.x + WIRE // 2, high + WIRE_END)
+            self.rect("Metal3", terminal.x - WIRE // 2, spots[0] - WIRE_END, terminal.x + WIRE // 2,
+                      spots[-1] + WIRE_END)
 
         lengths = {net: middle.spans[net][1] - middle.spans[net][0] for net in PHASES}
         control_pins = []
@@ -761,7 +1038,7 @@ class Builder:
             low, high = channel.spans[net]
             y = tracks[net]
             self.pin(net, "Metal2", (low - WIRE_END, y - RULES["Mn.a"] // 2, high + WIRE_END, y + RULES["Mn.a"] // 2))
-        for net, box in control_pins:
+        for net, box in control_pins + trim_pins:
             self.pin(net, "Metal2", box)
 
         implant = 2 * RULES["pSD.c1"]

@@ -93,7 +93,8 @@ def draw_mos(params):
     the gate contact sit) and gate (index of the source column above which the gate contact sits, or
     None for a contact beyond the last column). Pins sd0 .. sdN are the columns, g is the gate pad.
     With contact False the bar has neither contact nor pad, for a caller that joins several bars, neck
-    sets the bar's distance from the activ (default Gat.c) and bar its height (default HEAD).
+    sets the bar's distance from the activ (default Gat.c) and bar its height (default HEAD). Columns
+    listed in bare get neither contacts nor metal, for the inner nodes of a series stack.
     """
     width, length, fingers = params["w"], params["l"], params["ng"]
     if width < CUT + 2 * RULES["Cnt.c"]:
@@ -105,6 +106,8 @@ def draw_mos(params):
     # source and drain columns
     rows = contact_row(0, width, RULES["Cnt.c"])
     for k, x in enumerate(columns):
+        if k in params.get("bare", ()):
+            continue
         shapes += [cut("Cont", x, y + HALF_CUT) for y in rows]
         box = (x - HALF_CUT, rows[0] - RULES["M1.c1"], x + HALF_CUT, rows[-1] + CUT + RULES["M1.c1"])
         shapes.append(("Metal1", "drawing", *box))

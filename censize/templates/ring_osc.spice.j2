@@ -2,10 +2,27 @@
 x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w_um|um }} l={{ dev.l_um|um }} ng={{ dev.ng }}
 {%- endmacro -%}
 * {{ header }}
-.subckt ring_osc vdd vss vsub ibias en cap0 cap1 cap2 out
+.subckt ring_osc vdd vss vsub ibias en cap0 cap1 cap2 {% if trim is defined %}{% for bit in range(trim.device|length) %}trim{{ bit }} {% endfor %}{% endif %}out
 * starving mirror
 {{ mos("mdiode", "ibias", "ibias", "vdd", "vdd", device.mdiode) }}
 {{ mos("m0", "y", "ibias", "vdd", "vdd", device.m0) }}
+{%- if trim is defined %}
+* trim dac, bit k feeds y from t<k> through its switch while trim<k> is high, and its pull-up holds t<k> at vdd
+* while the bit is off
+{%- for name in trim.device %}
+{%- set bit = loop.index0 %}
+{%- set series = trim.series[bit] %}
+{%- for step in range(series) %}
+{%- set low = "vdd" if step == 0 else "t%ds%d" % (bit, step) %}
+{%- set high = "t%d" % bit if step == series - 1 else "t%ds%d" % (bit, step + 1) %}
+{{ mos("mt%d" % bit if series == 1 else "mt%d_%d" % (bit, step), high, "ibias", low, "vdd", unit(device[name], trim.parallel[bit])) }}
+{%- endfor %}
+{{ mos("mts%d" % bit, "y", "tb%d" % bit, "t%d" % bit, "vdd", wide(device.mtrimsw, trim.parallel[bit])) }}
+{{ mos("mtu%d" % bit, "t%d" % bit, "trim%d" % bit, "vdd", "vdd", device.mtrimup) }}
+{{ mos("mtp%d" % bit, "tb%d" % bit, "trim%d" % bit, "vdd", "vdd", device.mtrimp) }}
+{{ mos("mtn%d" % bit, "tb%d" % bit, "trim%d" % bit, "vss", "vss", device.mtrimn) }}
+{%- endfor %}
+{%- endif %}
 * nand stage
 {{ mos("mpa", "d0", "d2", "y", "vdd", device.mpa) }}
 {{ mos("mpb", "d0", "en", "y", "vdd", device.mpb) }}
