@@ -41,7 +41,7 @@ The plan review (censize architecture, plan review table) raised ten findings be
      - The benches as first planned needed 146 to 418 CPU-minutes against 80.
      - high
      - Codes come from a few windows of one transient, full sweeps run at tt_27 only, vernier_mc has 20 samples, and the period counts and step limits come from a timed run on the first extraction.
-     - ``make timing`` (study/bench_timing.py) times each bench on the extracted netlist, and ``make test`` runs the whole ``signoff run`` in CI. The timing table and the budget are in the ring_osc datasheet.
+     - ``make timing`` (study/bench_timing.py) times each bench on the extracted netlist, and ``make test`` runs the whole ``signoff run`` in CI. With the trim DAC, the trim sweep runs every code at tt_27 only, the Vernier benches search on measured windows of three codes, and vernier_mc has 20 samples. The whole signoff run took 80.5 CPU-minutes on 8 cores against the plan's 80, and the timing table, the budget and the CI run on 2 cores are in the ring_osc datasheet (Simulation time).
    * - R7
      - vernier_mc searched its own global code in every sample, which absorbs the mismatch that the trim must cover.
      - high

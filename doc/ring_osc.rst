@@ -135,7 +135,7 @@ The mirror was chosen by the start-up study below, with M0 at 8 fingers (59.2 um
 Headroom
 --------
 
-The first sizing rule is the plan's headroom rule: 1.21 GHz at ss_m25 at the top of the global bias range, with V(y) at most vdd - Vdsat(M0) - 50 mV, so that M0 stays saturated (plan review finding R2). The core is made strong against its fixed load, and M0 is wide (W/L = 197) so that its Vdsat stays near 0.12 V. The table was made on the schematic by ``make headroom`` (study/ring_osc_sizing.py headroom, 2026-12-20) with the present mirror and the bank at code 0, once without wiring and once with a wiring allowance of 3 fF on each phase node. Vdsat is the PSP model's vdss of M0, averaged over the measured periods. tests/test_headroom.py compares vdss with 2 ID / gm at one point near M0's operating point (0.142 V against 0.127 V at 70 uA, tt_27). The margin is vdd - Vdsat - 50 mV - V(y).
+The first sizing rule is the plan's headroom rule: 1.21 GHz at ss_m25 at the top of the global bias range, with V(y) at most vdd - Vdsat(M0) - 50 mV, so that M0 stays saturated (plan review finding R2). The core is made strong against its fixed load, and M0 is wide (W/L = 197, now shared between M0 and the trim DAC at mid code) so that its Vdsat stays near 0.12 V. The table was made on the schematic by ``make headroom`` (study/ring_osc_sizing.py headroom, 2026-12-20) with the mirror before the trim DAC and the bank at code 0, once without wiring and once with a wiring allowance of 3 fF on each phase node. Vdsat is the PSP model's vdss of M0, averaged over the measured periods. tests/test_headroom.py compares vdss with 2 ID / gm at one point near M0's operating point (0.142 V against 0.127 V at 70 uA, tt_27). The margin is vdd - Vdsat - 50 mV - V(y).
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ signoff's LVS compares the bank capacitors as devices. In a copy of the project 
 Trim DAC
 --------
 
-The trim DAC is a binary-weighted PMOS current DAC in parallel with M0 on the same diode, so that one LSB is a fixed share of the current into ``y`` at every bias (plan review finding R4). Bit k feeds ``y`` from its drain node ``t<k>`` through a PMOS switch whose gate is the inverse of ``trim<k>`` from a small inverter. While the bit is off, a PMOS pull-up (gate ``trim<k>``) holds ``t<k>`` at ``vdd``, so the bit's units carry no current. At mid code 64 only bit 6 is on, and M0 (7 fingers of 7.4/0.3 um) and bit 6 carry the current that M0 carried alone before the DAC. One LSB is then 0.20% of that current (bit 6 is 1.031 fingers of M0 at tt_27, ``make trim-study``), and the code runs the current from 87.5% to 112.3% of it. The trim gain measured on the extracted netlist at tt_27 is 0.162% of the frequency a code (``make calibrate``, the mean of d ln f per code between codes 0 and 127).
+The trim DAC is a binary-weighted PMOS current DAC in parallel with M0 on the same diode, so that one LSB is a fixed share of the current into ``y`` at every bias (plan review finding R4). Bit k feeds ``y`` from its drain node ``t<k>`` through a PMOS switch whose gate is the inverse of ``trim<k>`` from a small inverter. While the bit is off, a PMOS pull-up (gate ``trim<k>``) holds ``t<k>`` at ``vdd``, so the bit's units carry no current. At mid code 64 only bit 6 is on, and M0 (7 fingers of 7.4/0.3 um) and bit 6 carry the current that M0 carried alone before the DAC. One LSB is then 0.20% of that current (bit 6 is 1.031 fingers of M0 at tt_27, ``make trim-study``), and the code runs the current from 87.2% to 112.6% of it. The trim gain measured on the extracted netlist at tt_27 is 0.162% of the frequency a code (``make calibrate``, the mean of d ln f per code between codes 0 and 127).
 
 .. list-table::
    :header-rows: 1
@@ -1202,7 +1202,7 @@ The second reading of the start-up (tests/test_startup_twin.py, on the schematic
 Settling of the benches
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The settling counts of every bench come from the table, which gives the error of single periods against the settled period, in %, after enable, after a step of ``ibias`` across the whole global range with and without a step of the bank from code 0 to 7, and after that bank step alone at the middle of the range, on the extracted netlist with the bank at tt_27 (study/ring_osc_startup.py settling, 2026-12-20).
+The settling counts of the benches other than trim, trim_mc and the Vernier benches come from the table, which was made before the trim DAC, and those of the code steps of the trim DAC from the settling study under Trim DAC. The table gives the error of single periods against the settled period, in %, after enable, after a step of ``ibias`` across the whole global range with and without a step of the bank from code 0 to 7, and after that bank step alone at the middle of the range, on the extracted netlist with the bank at tt_27 (study/ring_osc_startup.py settling, 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -1285,121 +1285,73 @@ The settling counts of every bench come from the table, which gives the error of
      - -0.000
      - -0.001
 
-After enable every period from the fifth is within 0.03%. After a full-range bias step every period from the fifth is within 0.035%, and from the tenth within 0.01%. A step of the bank code alone is within 0.012% from the third period. The benches therefore settle 10 periods after enable and 5 after a step of the bias or the code, and measure the next 10. The error left in a window is 0.01% or less after enable and about 0.01% in tune's bottom window, whose limit (0.90 GHz) is 35% away. The start-up bench's settled window begins at edge 52, where the error is about 0.004%.
+After enable every period from the fifth is within 0.03%. After a full-range bias step every period from the fifth is within 0.035%, and from the tenth within 0.01%. A step of the bank code alone is within 0.012% from the third period. The benches therefore settled 10 periods after enable and 5 after a step of the bias or the code, and measured the next 10. To fit the trim DAC's benches into the CPU budget, tune and capbank now settle 5 periods after enable, capbank 3 after a step of the bank code, and both measure 6 to 8 periods, which leaves errors of 0.03% or less, against row margins of 10% or more. The error left in a window is 0.01% or less after enable and about 0.01% in tune's bottom window, whose limit (0.90 GHz) is 35% away. The start-up bench's settled window begins at edge 52, where the error is about 0.004%.
 
 Simulation time
 ---------------
 
-``make timing`` (study/bench_timing.py) runs each bench once at tt_27 on the extracted netlist with a single ngspice thread and reads the processor time of ngspice, the bench's own operating points and search transients included (2026-12-20).
+``make timing`` (study/bench_timing.py, 2026-12-20) runs each bench once at tt_27 on the extracted netlist with a single ngspice thread and reads the processor time of ngspice, the bench's own searches included. The trim bench is timed twice, with every code as at tt_27 and with the listed codes as at the other corners. Its CPU time per simulated ns of tune's transient at three step limits is 0.354 s at 10 ps, 0.280 s at 15 ps and 0.195 s at 20 ps. The trim DAC took the extracted netlist from 91 to 141 devices, and every device costs time at every step, which is why the benches moved from 10 ps to 19 ps and to shorter windows.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - transients
-     - simulated (ns)
-     - step limit
-     - CPU (s)
-     - CPU per simulated ns (s)
+     - transients at tt_27
+     - CPU a run (s)
+     - runs in a signoff run
+     - CPU-minutes
    * - tune
      - 1
-     - 100
-     - 10 ps
-     - 23.1
-     - 0.231
+     - 12.6
+     - 8 corners and 8 of the fault starve_half_width
+     - 3.4
    * - power
      - 2
-     - 90
-     - 10 ps
-     - 20.6
-     - 0.229
-   * - capbank
-     - 2
-     - 190
-     - 10 ps
-     - 50.7
-     - 0.267
-   * - startup
-     - 2
-     - 140
-     - 10 ps
-     - 26.9
-     - 0.192
-
-The bank doubled the CPU time per simulated ns (0.127 s for tune before it), because every finger of the layout is one device of the extracted netlist and the bank adds 51 devices to the core's 40. A 10 ps step limit moved f_max by 0.025% against 5 ps on the first sizing, and a 20 ps limit by 0.14%, so the benches keep 10 ps. For the start-up figures, a run with a 0.5 ps limit on an earlier keeper candidate (M0 25.6/0.13 um) moved the period errors by 0.4 ps or less.
-
-The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 36.6 CPU-minutes (9 min 13 s on 8 cores, with two studies running beside it), extraction, DRC, LVS and the four faults included. The spec section took 282 s and the faults 269 s of the wall time. The plan allows 80 CPU-minutes for a signoff run with its faults. The table below sums the benches over corners and samples. Rows of benches that are not built yet are estimates: windows of 20 periods at about 1 GHz, 0.23 s per simulated ns for one copy of the ring and twice that for the two copies of the Vernier pair, before the trim DAC adds its own devices.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - simulated per run (ns)
-     - runs
-     - CPU-minutes
-     - status
-   * - tune
-     - 100
-     - 8 corners
-     - 3.1
-     - measured at tt_27
-   * - power
-     - 90
+     - 19.4
      - tt_27
-     - 0.35
-     - measured
+     - 0.3
    * - capbank
-     - 190
-     - 8 corners
-     - 6.8
-     - measured at tt_27
-   * - startup
-     - 140 (up to 225 where a third transient is needed)
-     - 8 corners
-     - 3.6
-     - measured at tt_27
-   * - faults starve_half_width and capbank_weight_swap
-     - tune and capbank again
-     - 8 corners each
-     - 9.9
-     - from the rows above
+     - 2
+     - 27.5
+     - 8 corners and 8 of the fault capbank_weight_swap
+     - 7.3
    * - trim
-     - 2600 at tt_27 (128 windows), 280 elsewhere
-     - 8 corners
-     - 17.6
-     - estimate
-   * - trim_mc
-     - 70 (3 windows)
-     - 40 samples
-     - 10.7
-     - estimate
-   * - vernier
-     - 200, two copies
-     - 8 corners
+     - 2
+     - 366.8 with every code, 54.1 with the listed codes
+     - tt_27 and 7 corners
      - 12.4
-     - estimate
-   * - vernier_mc
-     - 150, two copies
-     - 20 samples
-     - 23
-     - estimate
-   * - jitter (stretch)
-     - 250 with noise sources
+   * - trim_mc
+     - 1
+     - 8.1
+     - 40 samples
+     - 5.4
+   * - vernier
+     - 4
+     - 63.1
      - 8 corners
-     - 7.8
-     - estimate
+     - 8.4
+   * - vernier_mc
+     - 3
+     - 63.7, and about 12 more for each further run of windows (1.35 runs on average in the signoff run)
+     - 20 samples
+     - 22.7
+   * - startup
+     - 4
+     - 63.8 (4.6 transients on average over the corners)
+     - 8 corners
+     - 9.3
    * - sum
-     - 
-     - 
-     - 95
-     - 
+     -
+     -
+     -
+     - 69.2
 
-The sum is 95 CPU-minutes against 80, so the trim issue has to cut simulation time before its benches go in, for example with fewer measured periods in the trim sweep, or a merged netlist for the bank's fingers if the extraction can give one.
+The sum leaves out the extraction, DRC and LVS, the builds of the two spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` with the trim DAC took 80.5 CPU-minutes (12 min 37 s on 8 cores, with a study and pytest beside it), the faults included, against the plan's 80. ``bash .ci/run`` on a fresh clone, held to two cores with taskset (2026-12-20), took 47 min 38 s and 85.4 CPU-minutes in all: pytest 5 min 11 s, the signoff run's spec section 35 min 21 s and its faults 4 min 21 s. That leaves about 12 minutes of the hour that CI may take on two cores.
 
 Faults
 ------
 
-signoff/osc_domain.toml lists four faults. signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The two spec faults patch design/ring_osc.toml, and their build (``make update ring-gds``) writes the committed netlist, the bench parameters and the layout again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet.
+signoff/osc_domain.toml lists four faults. signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The two spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet, except where the table names the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1411,34 +1363,34 @@ signoff/osc_domain.toml lists four faults. signoff plants each in a copy of the 
    * - capbank_weight_swap
      - unit counts of bits 0 and 1 exchanged (2, 1, 4)
      - spec:capbank_step
-     - caught: step_min_pct -1.06 to -1.33% at all 8 corners
+     - caught: step_min_pct -1.05 to -1.33% at all 8 corners
    * - starve_half_width
-     - M0 at 29.6 um instead of 59.2 um, bias range unchanged
+     - M0 at 25.9 um instead of 51.8 um, trim DAC and bias range unchanged, so M0 and the DAC at mid code give 56% of the current
      - spec:tuning_high
-     - caught: f_max 0.713 GHz at ss_m25, and 0.71 to 0.90 GHz at all 8 corners
+     - caught, in the CI run of this change: f_max 0.780 GHz at ss_m25, and 0.78 to 1.00 GHz at all 8 corners
    * - bank_switch_short
      - the layout generator straps the source and drain of the switch ms00 in Metal1
      - lvs
-     - caught: ``c00`` merged into ``vss``, 25 nets in the layout against 26
+     - caught: ``c00`` merged into ``vss``, 51 nets in the layout against 52
    * - cut_spacing
      - the layout generator draws two contacts 0.16 um apart in the NWell over the bank
      - drc
      - caught: Cnt.b (0.18 um), one error
 
-The M0 fault first gave no figure at six corners, because the tune bench's bottom window did not fit the slower ring. The bottom window was then shortened to 5 settling periods and the transient lengthened to 100 ns, so that the fault is caught by the frequency itself.
+The M0 fault gave no figure at six corners in the first signoff run with the shortened tune bench, because its top window did not fit the slower ring before the switch at 14 ns. The switch moved to 22 ns and the transient to 66 ns, which leaves room for 0.6 and 0.28 GHz. A run of tune on the extracted netlist of the faulted sizing (``signoff sim`` on a copy, not part of a committed study) then read f_max of 0.780 GHz at ss_m25 and 0.78 to 1.00 GHz at all 8 corners, with f_min down to 0.289 GHz. The calibration of the faulted copy notes that 1.00 GHz needs 37.7 uA, above the global range, and writes the end code, so that the build goes on to the row.
 
 Open items
 ----------
 
-- The trim DAC, its benches and the Vernier benches are not built, so rows (4) and (5) stand on signoff/pending.
 - The extraction gives one finger of each bank node the node's Metal1 area as source and drain diffusion (pending row ring_osc:pex_bank_sd, reason 'tool:'). ``make bank-pex`` stands in (see Extraction of the bank).
 - The phase wires are not of equal length, and their loads differ by 17% (see Layout).
-- The supply current is 77.5 uA at 1.00 GHz and 64.5 uA with ``en`` low after extraction at tt_27, against the plan's group budget of 38 uA for each (plan section 2.3, review finding R13). Row (2) (80 uA) is met with 2.5 uA to spare, which the trim DAC's own current must fit in. Five rings of a group would draw about 390 uA against the LDO's 200 uA. The 1:2 diode, M0 and the keeper all scale with the bias for 1.00 GHz, which the bank raised from 16.6 to 21.5 uA, and the buffer takes about 14 uA. No candidate of the start-up study met the budget at 1.00 GHz.
-- f_max at ss_m25 is 1.214 GHz, at the plan's 1.21 GHz, and the top of the bias range is set by the headroom rule at ss_75. A trim DAC at its top code adds current to ``y`` and will need that headroom too.
-- The start-up rows are measured without mismatch. The keeper's devices are small (0.7/0.13 and 0.3/0.5 um), so their threshold spread of several mV moves the held V(y). The corner runs of the start-up study show about 0.5 ps of advance per mV of keeper error. A Monte Carlo run of the startup bench has not been made. The period error at ss_75 is 7.2 ps after extraction against 9.8 ps, and 9.6 ps on the schematic.
-- The start-up rows must also hold with the trim at both ends once the trim DAC is built, because its units sit on ``y``. A trim LSB of 0.2% of I_y is a W/L of 0.39 at the mirror's length of 0.3 um, below one minimum-width device, so the trim issue has to draw its small units as series stacks or in another way that keeps the ratio.
-- The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 0.98% against the row's 0.5%.
-- The sum of the bench time over corners, samples and faults is estimated at 95 CPU-minutes against 80 (see Simulation time).
+- The supply current is 77.4 uA at 1.00 GHz and 65.0 uA with ``en`` low after extraction at tt_27, against the plan's group budget of 38 uA for each (plan section 2.3, review finding R13). Row (2) (80 uA) is met with 2.6 uA to spare. Five rings of a group would draw about 390 uA against the LDO's 200 uA. The 1:2 diode, M0 and the keeper all scale with the bias for 1.00 GHz, and the buffer takes about 14 uA. No candidate of the start-up study met the budget at 1.00 GHz.
+- f_max at ss_m25 is 1.212 GHz, at the plan's 1.21 GHz, and the top of the bias range is set by the headroom rule at ss_75. The tune bench runs at mid trim code. A ring trimmed up to code 127 at the top of the range draws 12% more current through M0 and the DAC, which the headroom table above does not cover.
+- The trim's largest step is 0.225% at sf_75 (0 to 1) and 0.224% at fs_m25 (15 to 16) against 0.25%. The small bits are narrow stacks whose strength against the unit drifts with the PMOS corner by about 7%, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
+- Under mismatch the trim's steps at the carries reach 2 to 3 LSB, which is why the Vernier benches search measured pairs. No bench measures the trim's step under mismatch, and no row asks for it.
+- The start-up rows are measured without mismatch. The keeper's devices are small (0.95/0.13 and 0.3/0.5 um), so their threshold spread of several mV moves the held V(y), and a Monte Carlo run of the startup bench has not been made. vernier_mc's confirming run starts both copies from enable in every sample, and its first-period error reaches 4.7 ps there, against 5.2 ps without mismatch at the corners.
+- The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 0.97% against the row's 0.5%.
 - The second reading of the start-up no longer agrees with the bench within its 1 ps floor on the chosen design (listed miss in tests/test_startup_twin.py, see Chosen design after extraction).
 - The stretch row of period jitter has no bench yet (pending row ring_osc:jitter).
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
+- The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC and have not been made again.
