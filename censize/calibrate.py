@@ -77,14 +77,14 @@ def calibrate(netlist=NETLIST, output=OUTPUT, design_path="design/ring_osc.toml"
 
     # a target out of the global range still calibrates, at the end code, so that the build of a faulted
     # design goes on to the row that has to catch it; the note says so
-    notes = []
+    notes, codes = [], []
     for name, current in (("1.00 GHz", ibias), ("1.02 GHz", ibias_fast)):
         try:
-            grid_code(current, bias)
-        except CalibrationError:
-            notes.append(f"note: the bias for {name}, {current * 1e6:.3f} uA, lies outside the global range "
-                         f"{bias['min_ua']} to {bias['max_ua']} uA, so its global code is the end code")
-    slow, fast = grid_code(ibias, bias, clamp=True), grid_code(ibias_fast, bias, clamp=True)
+            codes.append(grid_code(current, bias))
+        except CalibrationError as error:
+            codes.append(grid_code(current, bias, clamp=True))
+            notes.append(f"note: the bias for {name}: {error}, so its global code is the end code")
+    slow, fast = codes
 
     # f_ref is the trim_mc bench's own mid-code reading at the calibrated bias, so that a sample without
     # mismatch reads an offset of zero

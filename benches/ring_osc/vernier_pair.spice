@@ -15,7 +15,6 @@
 .param settle_pair=6
 .param t_lsb_periods=50
 .param t_lsb_target=19.6p
-.param sensitivity=0.78
 
 * global DAC grid, first guesses of the two biases, and the trim codes of the three windows
 .param ib_step={(ro_ibias_max-ro_ibias_min)/(2**ro_dac_bits-1)}
