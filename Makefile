@@ -6,7 +6,7 @@ CELLS := ring_osc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params update ring-gds calibrate headroom startup bank trim-study timing test pytest antenna signoff bank-pex pending clean
+.PHONY: all setup netlists params update ring-gds calibrate headroom startup startup-mismatch bank trim-study timing test pytest antenna signoff bank-pex pending clean
 
 all: setup netlists params ring-gds
 
@@ -48,6 +48,11 @@ headroom: setup
 
 startup: all
 	$(BIN)/python study/ring_osc_startup.py candidates --jobs 2
+
+# start-up under mismatch at the calibrated corner and at the worst corner and code of the startup rows
+startup-mismatch: all
+	$(BIN)/python study/ring_osc_startup.py mismatch --jobs 2
+	$(BIN)/python study/ring_osc_startup.py mismatch --corner ff_m25 --code 127 --jobs 2
 
 bank: all
 	$(BIN)/python study/ring_osc_bank.py candidates --jobs 2

@@ -97,13 +97,15 @@ def bench_deck(path, cell=None, corner=None, includes=None, **params):
     return text
 
 
-def signoff_sim(config, bench, corner, out, root=None):
-    """Figures that `signoff sim CONFIG BENCH --schematic`, run from the project's root, printed at one corner;
-    a range is left out."""
-    run = subprocess.run(["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--out", str(out)],
-                         cwd=root, capture_output=True, text=True)
+def signoff_sim(config, bench, corner, out, root=None, schematic=True, missed=False):
+    """Figures that `signoff sim CONFIG BENCH`, run from the project's root, printed at one corner without mismatch
+    on the schematic or the extracted netlist; a range is left out. With missed, a row that the figures miss
+    (exit code 1) is a result and not a failure."""
+    view = ["--schematic"] if schematic else []
+    run = subprocess.run(["signoff", "sim", str(config), bench, *view, "--corner", corner, "--samples", "0",
+                          "--out", str(out)], cwd=root, capture_output=True, text=True)
     line = next((line for line in run.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), None)
-    if run.returncode or line is None:
+    if run.returncode not in ((0, 1) if missed else (0,)) or line is None:
         raise SimulationError(f"{bench} at {corner} failed in `signoff sim {config}`, see {out}")
     figures = {}
     for word in line.split(":", 1)[1].split(", "):

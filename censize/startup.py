@@ -1,6 +1,6 @@
 """Period error and advance of a ring oscillator after enable.
 
-Post script of the startup bench: python -m censize.startup [WAVEFORM ...]
+Post script of the startup and startup_mc benches: python -m censize.startup [--codes CODE ...] [WAVEFORM ...]
 """
 
 import argparse
@@ -104,10 +104,12 @@ def from_waveform(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m censize.startup", description="start-up figures of the startup bench")
     parser.add_argument("waveforms", nargs="*", help="wrdata files, mid code first; default the bench's "
-                        "startup_trimCODE.txt in $SIGNOFF_DIR for each code of TRIM_CODES")
+                        "startup_trimCODE.txt in $SIGNOFF_DIR for each code")
+    parser.add_argument("--codes", type=int, nargs="+", default=list(TRIM_CODES), metavar="CODE",
+                        help="trim codes of the default files, mid code first (default %(default)s)")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    paths = args.waveforms or [folder / f"startup_trim{code}.txt" for code in TRIM_CODES]
+    paths = args.waveforms or [folder / f"startup_trim{code}.txt" for code in args.codes]
     try:
         results = [from_waveform(path) for path in paths]
     except StartupError as error:
@@ -118,7 +120,7 @@ def main(argv=None):
     print(f"advance_ps = {max(result['advance_max'] for result in results) * 1e12:.3f}")
     print(f"first_period_err_pct = {100 * first['period_error'][0] / first['period']:.3f}")
     if not args.waveforms:
-        for code, result in zip(TRIM_CODES, results):
+        for code, result in zip(args.codes, results):
             print(f"period_err_trim{code}_ps = {result['period_err'] * 1e12:.3f}")
             print(f"advance_trim{code}_ps = {result['advance_max'] * 1e12:.3f}")
     return 0

@@ -1,6 +1,7 @@
-"""Trim offset of one Monte Carlo sample, (f_mid - f_ref) / h_min.
+"""Trim figures computed after the trim and trim_mc benches.
 
-Post script of the trim_mc bench: python -m censize.trim [RUN_LOG]
+Post scripts: python -m censize.trim steps [RUN_LOG] for the trim bench, and
+python -m censize.trim offset [RUN_LOG] for trim_mc.
 
 The trim is ratioed to the mirror, so its half range scales with f_mid and f_mid / h would cancel the
 mismatch. The offset is therefore taken against f_ref, the mismatch-free mid-code frequency at the same
@@ -10,56 +11,128 @@ calibrated bias, and divided by the sample's smaller half range.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from .simulate import SimulationError, values
 
 FIELDS = ("f_low_ghz", "f_mid_ghz", "f_high_ghz", "f_ref_ghz")
+WINDOW = re.compile(r"f_code(\d+)_ghz$")
+
+# away from the nominal supply the bench measures the carries into the three top bits
+TOP_BITS = 3
 
 
 class TrimError(Exception):
     pass
 
 
+def _frequency(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise TrimError(f"{name} = {value!r} is not a positive frequency")
+
+
 def offset_over_halfrange(f_low, f_mid, f_high, f_ref):
     """(f_mid - f_ref) / min(f_mid - f_low, f_high - f_mid), frequencies of codes 0, mid and max."""
     for name, value in zip(FIELDS, (f_low, f_mid, f_high, f_ref)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise TrimError(f"{name} = {value!r} is not a positive frequency")
+        _frequency(name, value)
     if not f_low < f_mid < f_high:
         raise TrimError(f"the trim does not rise through codes 0, mid and max ({f_low:g}, {f_mid:g}, {f_high:g})")
     return (f_mid - f_ref) / min(f_mid - f_low, f_high - f_mid)
 
 
-def from_log(path):
-    """The four frequencies that the trim_mc deck printed into its log, in GHz."""
+def listed_codes(top):
+    """Codes of the trim bench away from the nominal supply: 0 and 1, both sides of each carry into
+    the top three bits, and the two top codes."""
+    bits = top.bit_length()
+    if top < 2 ** TOP_BITS or top != 2 ** bits - 1:
+        raise TrimError(f"top code {top} is not that of a binary trim of more than {TOP_BITS} bits")
+    carry = 2 ** (bits - TOP_BITS)
+    codes = {0, 1, top - 1, top}
+    for code in range(carry, top, carry):
+        codes |= {code - 1, code}
+    return sorted(codes)
+
+
+def steps(windows, full_sweep, top):
+    """Steps between adjacent codes, in % of the lower code's frequency, from {code: frequency}.
+
+    Every code 0 to top must be there in a full sweep, and exactly the listed codes otherwise.
+    Returns the largest |step| with its lower code, and the smallest signed step.
+    """
+    expected = list(range(top + 1)) if full_sweep else listed_codes(top)
+    missing = [code for code in expected if code not in windows]
+    if missing:
+        raise TrimError(f"no window for code {', '.join(map(str, missing))}")
+    extra = sorted(set(windows) - set(expected))
+    if extra:
+        raise TrimError(f"windows for code {', '.join(map(str, extra))}, which the sweep does not measure")
+    for code in expected:
+        _frequency(f"f_code{code}", windows[code])
+
+    measured = set(expected)
+    step = {code: 100 * (windows[code + 1] - windows[code]) / windows[code]
+            for code in expected if code + 1 in measured}
+    largest = max(step, key=lambda code: abs(step[code]))
+    return {"step_max_pct": abs(step[largest]), "step_max_code": largest, "step_min_pct": min(step.values()),
+            "steps": step}
+
+
+def _log(path):
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path}: no such file")
     try:
-        found = values(path.read_text(errors="replace"))
+        return values(path.read_text(errors="replace"))
     except SimulationError as error:
         raise TrimError(f"{path}: {error}") from None
+
+
+def offset_from_log(path):
+    """The four frequencies that the trim_mc deck printed into its log, in GHz."""
+    found = _log(path)
     missing = [name for name in FIELDS if name not in found]
     if missing:
         raise TrimError(f"{path}: the run printed no {', '.join(missing)}")
     return [found[name] for name in FIELDS]
 
 
+def steps_from_log(path):
+    """Step figures from the windows, the sweep's kind and the top code that the trim deck printed."""
+    found = _log(path)
+    for name in ("full_sweep", "trim_top"):
+        if name not in found:
+            raise TrimError(f"{path}: the run printed no {name}")
+    windows = {int(match[1]): value for name, value in found.items() if (match := WINDOW.match(name))}
+    top = found["trim_top"]
+    if top != int(top) or found["full_sweep"] not in (0, 1):
+        raise TrimError(f"{path}: trim_top = {top:g} and full_sweep = {found['full_sweep']:g} are not a code and a flag")
+    try:
+        return steps(windows, found["full_sweep"] == 1, int(top))
+    except TrimError as error:
+        raise TrimError(f"{path}: {error}") from None
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m censize.trim", description="trim offset of the trim_mc bench")
+    parser = argparse.ArgumentParser(prog="python -m censize.trim", description="figures of the trim and trim_mc benches")
+    parser.add_argument("figure", choices=("steps", "offset"), help="steps of the trim bench, offset of trim_mc")
     parser.add_argument("log", nargs="?", help="ngspice output, default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
     path = args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        f_low, f_mid, f_high, f_ref = from_log(path)
-        offset = offset_over_halfrange(f_low, f_mid, f_high, f_ref)
+        if args.figure == "steps":
+            found = steps_from_log(path)
+            lines = [f"step_max_pct = {found['step_max_pct']:.4f}", f"step_max_code = {found['step_max_code']}",
+                     f"step_min_pct = {found['step_min_pct']:.4f}"]
+        else:
+            f_low, f_mid, f_high, f_ref = offset_from_log(path)
+            offset = offset_over_halfrange(f_low, f_mid, f_high, f_ref)
+            lines = [f"offset_over_halfrange = {offset:.5f}", f"f_offset_pct = {100 * (f_mid - f_ref) / f_ref:.4f}"]
     except TrimError as error:
         print(f"censize.trim: {error}", file=sys.stderr)
         return 1
-    print(f"offset_over_halfrange = {offset:.5f}")
-    print(f"f_offset_pct = {100 * (f_mid - f_ref) / f_ref:.4f}")
+    print("\n".join(lines))
     return 0
 
 

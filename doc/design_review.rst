@@ -102,3 +102,43 @@ The change review of the start-up (censize architecture, section "Start-up after
      - medium
      - The chosen design settles in a few periods, so the settling counts of every bench are set again from the measured settling.
      - ``make timing`` (study/bench_timing.py) on the extracted netlist, tabled in the ring_osc datasheet, and the CPU time of the whole ``signoff run`` given there.
+
+Change review: sizing by censize ring
+-------------------------------------
+
+The change review of the sizing by ``censize ring`` (censize architecture, section "Sizing by censize ring", and its change review table) also covered the start-up rows under mismatch and the trim step as a magnitude. It raised five findings. Three concern the search, which is not built yet, and name the issue that brings their tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R16
+     - The search checked the start-up at tt_27, ff_m25 and fs_m25 only, but the keeper's PMOS width trades ss_75 against ff_m25, so a narrow keeper would pass the search and fail 9.8 ps at ss_75. The wiring allowance covered only the phase nodes, and the search runs no mismatch.
+     - high
+     - The search checks the start-up at tt_27, ff_m25, fs_m25 and ss_75, its wiring allowance covers ``y`` and the mirror gate, and the keeper's devices keep at least today's gate areas.
+     - The startup_mc bench (benches/ring_osc/startup_mc.sp) runs the start-up at mid code and the calibrated bias in 20 samples on the extracted netlist in ``signoff run``, with the own rows startup_period_err_mc and startup_advance_mc, and ``make startup-mismatch`` (study/ring_osc_startup.py mismatch) splits the spread on the schematic between the keeper, the mirror and the core. Both are tabled in the ring_osc datasheet (Start-up under mismatch). The search's constraint tests come with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford".
+   * - R17
+     - The trim DAC stayed fixed while the search moved the mirror that it is ratioed to, so a trial at 1:4 would have half the trim range it needs, and the range constraint used the model's need rather than the trial's own range.
+     - high
+     - Every trial builds its trim DAC from its own mirror, takes the half range from its own devices, scales the model's sigma_f by the last trim_mc ratio, and the three best trials run the trim bench at sf_75 and fs_m25 before layout.
+     - Part not built: the search's tests come with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford". The trim and trim_mc benches run in ``signoff run`` on whatever design/ring_osc.toml holds.
+   * - R18
+     - The 38 uA budget was taken at tt_27 only, but at ss_m25 the ring needs 23% more bias for 1.00 GHz, so a group of five would draw 217 to 225 uA against 200 uA.
+     - medium
+     - The objective takes both currents at tt_27 and at the model's highest-current corner.
+     - Part not built: the group current table at tt_27 and at the highest-current corner comes with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford".
+   * - R19
+     - The planted trim fault took a unit from bit 5, which also makes a forward step of 9 LSB that the signed maximum already fails, so it could not show the repair of the step figure.
+     - medium
+     - ``trim.step_max_pct`` is the largest magnitude of a step, computed from the bench's windows by ``python -m censize.trim steps``. The fault takes one unit from bit 6, whose only defect is a backward step of 7 LSB at 63 to 64.
+     - tests/test_trim_steps.py on synthetic window lists: a backward step just past 0.25%, which a signed maximum passes in the same test, a forward one, steps just inside, unequal steps in both orders, and missing, dead or extra windows and bad logs, which fail. The fault trim_weak_bit (tests/faults/trim_weak_bit.patch) in the faults section of ``signoff run``, tabled in the ring_osc datasheet (Faults).
+   * - R20
+     - The new fault (about 12 CPU-minutes of trim at 8 corners), startup_mc (about 5), the prediction and a two-trial search push CI past 60 minutes on two cores.
+     - medium
+     - The CI budget is 75 minutes on two cores. The full trim sweep at tt_27 stays, because it is the one every-code check of row (4). Every new bench and fault enters the timing table before it lands.
+     - The timing table of the ring_osc datasheet (Simulation time) has startup_mc and the fault trim_weak_bit, with the CPU time of the whole ``signoff run`` and a CI run on two cores. The prediction and the search enter it with their issues.

@@ -531,61 +531,70 @@ tests/test_calibrate.py calibrates the schematic and checks it against a second 
 Trim after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-The trim bench (benches/ring_osc/trim.sp) finds the corner's 1.00 GHz bias at mid code from one window, then steps the code in windows of 9.5 ns, 5 settling and 3 measured periods each, in one transient: every code at tt_27, the only corner at the nominal supply, and elsewhere codes 0 and 1, each carry into bit 4, 5 or 6 (15 to 16 up to 111 to 112) and codes 126 and 127. A last window at mid code with ``ibias`` 2% up gives d ln f / d ln I_y, because the mirror carries ``ibias`` into ``y``. From the signoff run (2026-12-20):
+The trim bench (benches/ring_osc/trim.sp) finds the corner's 1.00 GHz bias at mid code from one window, then steps the code in windows of 9.5 ns, 5 settling and 3 measured periods each, in one transient: every code at tt_27, the only corner at the nominal supply, and elsewhere codes 0 and 1, each carry into bit 4, 5 or 6 (15 to 16 up to 111 to 112) and codes 126 and 127. A last window at mid code with ``ibias`` 2% up gives d ln f / d ln I_y, because the mirror carries ``ibias`` into ``y``. The bench prints the frequency of every window, and its post script (``python -m censize.trim steps``) takes the steps between adjacent measured codes in % of the lower code's frequency. Row (4) reads the largest magnitude, so a step back counts as much as a step forward (plan review finding R19). The script fails when a window of the sweep is missing or one lies outside it. From the signoff run of this datasheet (2026-12-20):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - largest step (%), at most 0.25
-     - smallest step (%)
+     - largest step in magnitude (%), at most 0.25
+     - lower code of that step
+     - smallest signed step (%)
      - half range below / above mid (% of f)
      - d ln f / d ln I_y
      - bias (uA)
    * - tt_27
      - 0.209
+     - 1
      - 0.107
      - 10.46 / 9.97
      - 0.777
      - 21.48
    * - ff_m25
      - 0.215
+     - 0
      - 0.144
      - 11.12 / 10.60
      - 0.793
      - 19.47
    * - ss_m25
      - 0.178
+     - 0
      - 0.110
      - 9.89 / 9.39
      - 0.771
      - 26.42
    * - ss_75
      - 0.189
+     - 0
      - 0.089
      - 10.05 / 9.56
      - 0.765
      - 23.62
    * - sf_m25
      - 0.200
+     - 0
      - 0.132
      - 10.80 / 10.29
      - 0.792
      - 21.76
    * - sf_75
      - 0.225
+     - 0
      - 0.055
      - 10.70 / 10.22
      - 0.762
      - 20.44
    * - fs_m25
      - 0.224
+     - 15
      - 0.125
      - 10.25 / 9.75
      - 0.801
      - 22.57
    * - fs_75
      - 0.188
+     - 0
      - 0.104
      - 10.26 / 9.75
      - 0.771
@@ -635,12 +644,12 @@ The trim is monotonic at every corner. The largest steps come from the small bit
      - 1.0993
      - 1.1005
 
-The 127 steps at tt_27 average 0.162%. Their largest is 0.209% and their smallest 0.107% (106 to 107). The carries into 16, 32, 48, 64, 80, 96 and 112 are 0.154, 0.149, 0.140, 0.123, 0.137, 0.123 and 0.108%, each below its neighbours, so bits 0 to 2 run a little strong at tt_27 after extraction. tests/test_trim_bench.py compares the mid-code window of the bench with an FFT of the same waveform on the schematic (within 0.2%), checks the codes of the listed windows from the bench's own code node, and shows that a window too short for its periods fails.
+The 127 steps at tt_27 average 0.162%. Their largest is 0.209% and their smallest 0.107% (106 to 107). The carries into 16, 32, 48, 64, 80, 96 and 112 are 0.154, 0.149, 0.140, 0.123, 0.137, 0.123 and 0.108%, each below its neighbours, so bits 0 to 2 run a little strong at tt_27 after extraction. tests/test_trim_bench.py compares the mid-code window of the bench with an FFT of the same waveform on the schematic (within 0.2%), checks the codes of the listed windows from the bench's own code node, and shows that a window too short for its periods fails. tests/test_trim_steps.py checks the step figure on synthetic window lists: a step back just past 0.25%, which a signed maximum passes in the same test, a step forward just past it, steps just inside, unequal steps in both orders, only adjacent codes in the listed sweep, and a missing, dead or extra window, which must fail. The post script reads a hand case (0.999 GHz at code 63 and 0.992 GHz at code 64 give 0.7007%) and fails on a garbled log, a log without the top code and a log whose windows do not make the sweep it names.
 
 Trim under mismatch
 ~~~~~~~~~~~~~~~~~~~
 
-trim_mc (benches/ring_osc/trim_mc.sp) runs 40 samples of the kit's mismatch models at tt_27 at the calibrated bias of 21.467 uA, the same in every sample. It measures f at mid code (6 settling and 4 measured periods after enable), then at code 0 and at code 127 (5 settling and 4 measured periods each). Its post script (``python -m censize.trim``) prints offset_over_halfrange = (f_mid - f_ref) / h_min, with h_min the smaller half range of the sample (plan review finding R1), and f_offset_pct = (f_mid - f_ref) / f_ref. From the signoff run (2026-12-20):
+trim_mc (benches/ring_osc/trim_mc.sp) runs 40 samples of the kit's mismatch models at tt_27 at the calibrated bias of 21.467 uA, the same in every sample. It measures f at mid code (6 settling and 4 measured periods after enable), then at code 0 and at code 127 (5 settling and 4 measured periods each). Its post script (``python -m censize.trim offset``) prints offset_over_halfrange = (f_mid - f_ref) / h_min, with h_min the smaller half range of the sample (plan review finding R1), and f_offset_pct = (f_mid - f_ref) / f_ref. From the signoff run (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -918,12 +927,12 @@ The benches under benches/ring_osc/ read the global bias range, the nominal code
      - 10 settling and 10 measured periods a window
      - 19 ps
    * - trim
-     - see Trim after extraction; prints step_max_pct, step_min_pct, halfrange_low_pct, halfrange_high_pct, dlnf_dlni, f_mid_ghz, ibias_ua and the frequency of every measured code
+     - see Trim after extraction; prints halfrange_low_pct, halfrange_high_pct, dlnf_dlni, f_mid_ghz, ibias_ua and the frequency of every measured code, and its post script (``python -m censize.trim steps``) prints step_max_pct, the largest magnitude of a step, with step_max_code, the lower code of that step, and step_min_pct, the smallest signed step
      - 2
      - 5 settling and 3 measured periods for each code
      - 15 ps
    * - trim_mc
-     - see Trim under mismatch; the post script ``python -m censize.trim`` prints offset_over_halfrange and f_offset_pct
+     - see Trim under mismatch; the post script ``python -m censize.trim offset`` prints offset_over_halfrange and f_offset_pct
      - 1
      - 6 and 4 from enable, then 5 and 4 for each code
      - 19 ps
@@ -936,6 +945,11 @@ The benches under benches/ring_osc/ read the global bias range, the nominal code
      - a search transient with mid code at 0.45 and 0.6 of the bias range and codes 0 and 127 at the second bias, then start-up transients at trim codes 64, 0 and 127: ``en`` low for 5 ns, then 62 periods, each at the bias that gives 1.00 GHz at its code within 0.2% (secant steps on the settled frequency, edges 52 to 62); prints idd_off_ua, f_ghz and ibias_ua at mid code, and its post script (``python -m censize.startup``) prints period_err_ps and advance_ps, the worst of the three codes, first_period_err_pct at mid code and each code's two figures
      - 4 to 10
      - 5 and 5 in the search windows, then 51 periods read and 10 settled ones
+     - 19 ps
+   * - startup_mc
+     - the start-up transient of the startup bench at trim code 64 and the calibrated bias of build/ring_osc/calibration.spice, with no bias search, in every sample; prints idd_off_ua and f_ghz, and ``python -m censize.startup --codes 64`` prints period_err_ps and advance_ps
+     - 1
+     - 51 periods read and 10 settled ones
      - 19 ps
 
 The step limit is 19 ps, not 20 ps, because at 20 ps capbank's code edges fell on the step grid and ngspice stopped there with a timestep of 2.5e-23 s at 7 of 8 corners (first signoff run with the trim DAC). The trim bench keeps 15 ps: at 20 ps single periods scatter by about 0.25 ps at 1.1 GHz, where its 3-period windows need 0.05 ps, and 15 ps left the steps within 0.004% of a 10 ps run in a schematic trial that is not part of a committed study. For tune, power, capbank and startup a 20 ps limit moved the figures by 0.05% of f or less and the start-up figures by 0.03 ps against 10 ps (ss_75, extracted, ``signoff sim`` with a copy of the bench).
@@ -1197,7 +1211,235 @@ In that run the first period was short at every corner but ff_m25 and fs_m25, wh
 
 After the first few periods a tail of 0.03 to 0.1 ps a period remains, which is the mirror gate settling from the last of the kick.
 
-The second reading of the start-up (tests/test_startup_twin.py, on the schematic at tt_27) places a twin copy that has run at the same bias for 100 periods in the same deck as the started ring, and reads A(k) from the started ring's falling edges against the twin's. The two readings must agree within 10% plus 1 ps, with the same sense. On the chosen design with the bank both are small, and they no longer agree within that floor: A(51) reads 1.62 ps in the bench and 0.27 ps against the twin. A longer run of the same deck (240 periods, not part of the tests) shows why. The started ring's period is still 0.013 ps above its final value over edges 52 to 62, the bench's settled window, and 0.004 ps above it over edges 100 to 150, so the bench's reference and the twin's differ by about 0.01 ps. Over 51 periods that is some 0.7 ps, the order of the 1.35 ps between the two readings. The case stays in the test as a listed miss (xfail). The test also runs the first sizing (tests/cases/ring_osc_first_sizing.toml), where A(51) reads 5458 ps in the bench and 5357 ps against the twin, and the largest period error 526.6 and 522.8 ps, so that a factor of 2 or a swapped sense in either reading fails it.
+The second reading of the start-up (tests/test_startup_twin.py, on the schematic at tt_27) places a twin copy that has run at the same bias for 100 periods in the same deck as the started ring, and reads A(k) from the started ring's falling edges against the twin's. The two readings must agree within 10% plus 1 ps, with the same sense. With the bank and before the trim DAC, A(51) read 1.62 ps in the bench and 0.27 ps against the twin, because the started ring's period was still 0.013 ps above its final value over edges 52 to 62, the bench's settled window, and the case was listed as an expected failure. When the trim DAC added seven ports to the cell, the test's decks still instantiated it without them, so ngspice stopped before any reading, and the expected failure hid the broken decks. The decks now take the ports from the cell's netlist, with the bank at code 0 and the trim at mid code. On the design with the trim DAC, A(51) reads -7.46 ps in the bench and -6.84 ps against the twin, and the largest period error 3.61 and 2.93 ps, so both agree, and the case is no longer an expected failure (run of the test's functions on 2026-12-20). The test also runs the first sizing (tests/cases/ring_osc_first_sizing.toml), where A(51) reads 5458 ps in the bench and 5357 ps against the twin, and the largest period error 526.6 and 522.8 ps, so that a factor of 2 or a swapped sense in either reading fails it.
+
+Start-up under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The keeper's devices are small (0.95/0.13 um PMOS and 0.3/0.5 um NMOS), so their threshold spread moves the voltage at which ``y`` is held while ``en`` is low, and the core's spread moves the voltage at which the running ring settles. The startup_mc bench (benches/ring_osc/startup_mc.sp) runs the start-up transient of the startup bench at trim code 64 and bank code 0 in each of 20 samples of the kit's mismatch models at tt_27. Every sample runs at the calibrated bias of build/ring_osc/calibration.spice (21.467 uA), with no bias search, as in vernier_mc, so each sample runs within about 2% of 1.00 GHz and its figures are taken against its own settled period. The own rows startup_period_err_mc and startup_advance_mc hold every sample to 9.8 ps and 19.6 ps. From the signoff run of this datasheet (2026-12-20, extracted netlist, seeds 1 to 20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - period_err_ps
+     - advance_ps
+     - first period (%)
+     - f (GHz)
+   * - 1
+     - 0.964
+     - 4.562
+     - +0.096
+     - 0.99869
+   * - 2
+     - 2.115
+     - 5.766
+     - +0.211
+     - 0.99798
+   * - 3
+     - 2.278
+     - 6.084
+     - +0.227
+     - 0.99551
+   * - 4
+     - 1.419
+     - 4.798
+     - +0.143
+     - 1.01108
+   * - 5
+     - 2.318
+     - 6.420
+     - +0.228
+     - 0.98567
+   * - 6
+     - 0.553
+     - 2.294
+     - -0.054
+     - 0.98484
+   * - 7
+     - 0.535
+     - 3.487
+     - +0.003
+     - 0.98573
+   * - 8
+     - 2.960
+     - 7.179
+     - +0.290
+     - 0.98037
+   * - 9
+     - 2.245
+     - 6.696
+     - +0.220
+     - 0.97853
+   * - 10
+     - 0.722
+     - 4.115
+     - +0.066
+     - 0.98423
+   * - 11
+     - 0.445
+     - 3.357
+     - -0.002
+     - 0.99250
+   * - 12
+     - 2.448
+     - 6.481
+     - +0.249
+     - 1.01620
+   * - 13
+     - 0.703
+     - 4.061
+     - +0.071
+     - 1.00523
+   * - 14
+     - 4.024
+     - 8.752
+     - +0.406
+     - 1.00817
+   * - 15
+     - 0.461
+     - 2.759
+     - -0.047
+     - 1.01594
+   * - 16
+     - 1.963
+     - 6.099
+     - +0.199
+     - 1.01454
+   * - 17
+     - 0.501
+     - 3.733
+     - -0.004
+     - 1.00968
+   * - 18
+     - 3.430
+     - 7.391
+     - +0.342
+     - 0.99848
+   * - 19
+     - 2.380
+     - 6.543
+     - +0.240
+     - 1.00800
+   * - 20
+     - 0.568
+     - 2.313
+     - -0.057
+     - 1.00497
+
+Both rows hold in every sample. The period error is at most 4.02 ps and the advance at most 8.75 ps, both in sample 14, against 9.8 and 19.6 ps. Over the 20 samples the period error has a mean of 1.65 ps and a sigma of 1.11 ps, and the advance a mean of 5.14 ps and a sigma of 1.84 ps. Without mismatch the same corner and code read 1.65 and 5.27 ps (table above). Where the period error exceeds 1 ps it is that of the first period, which runs long by 0.1 to 0.4%. The current with ``en`` low spreads from 63.9 to 65.8 uA over the samples. tests/test_startup_mc.py runs the bench on the schematic at the schematic's own calibrated bias without mismatch: it must run within 0.2% of 1.00 GHz, read the same start-up as the startup bench at code 64 (within 10% plus 0.3 ps), and fail with a ring too slow to reach the settled window or without its calibration file.
+
+``make startup-mismatch`` (study/ring_osc_startup.py mismatch, 2026-12-20) splits the spread between the devices. It finds the bias for 1.00 GHz with the startup bench (``signoff sim``, the bias that the bench's search reaches at the chosen code), then runs startup_mc at that bias without mismatch and in 20 samples, on the extracted netlist with every device's mismatch and on the schematic once with every device's and once with each group's alone. The other instances of the schematic have their mismatch switched off (the kit's mm_ok=0). The groups are the keeper with its switch and the inverter of ``en`` (mkeep, mkeepn, mswitch, mpinv, mninv), the mirror with the trim units (mdiode, m0, mt*), and the core (mpa, mpb, mna, mnb, mp1, mn1, mp2, mn2). At tt_27 and code 64:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist and devices with mismatch at tt_27, code 64
+     - period error: worst / mean / sigma (ps)
+     - samples above 9.8 ps
+     - advance: worst / mean / sigma (ps)
+     - samples above 19.6 ps
+     - sample of the worst advance
+   * - extracted, no mismatch (21.470 uA, 1.0003 GHz)
+     - 1.66
+     -
+     - 5.64
+     -
+     -
+   * - extracted, every device
+     - 4.02 / 1.65 / 1.11
+     - 0
+     - 8.67 / 5.20 / 1.69
+     - 0
+     - 14
+   * - schematic, no mismatch (16.968 uA, 1.0007 GHz)
+     - 3.67
+     -
+     - 7.71
+     -
+     -
+   * - schematic, every device
+     - 6.15 / 4.22 / 1.49
+     - 0
+     - 11.57 / 8.37 / 2.29
+     - 0
+     - 19
+   * - schematic, keeper and its switch
+     - 5.22 / 3.50 / 1.02
+     - 0
+     - 9.80 / 7.39 / 1.43
+     - 0
+     - 20
+   * - schematic, mirror and trim units
+     - 3.96 / 3.66 / 0.19
+     - 0
+     - 8.31 / 7.50 / 0.41
+     - 0
+     - 14
+   * - schematic, core
+     - 4.84 / 3.78 / 0.66
+     - 0
+     - 9.18 / 7.91 / 0.90
+     - 0
+     - 15
+
+The keeper sets most of the spread (sigma 1.02 ps of period error and 1.43 ps of advance alone), the core follows (0.66 and 0.90 ps), and the mirror with the trim units adds little (0.19 and 0.41 ps). Most of the mirror's mismatch moves the frequency of the whole sample, which the sample's own settled period takes out. The three groups add in quadrature to 1.23 and 1.74 ps against 1.49 and 2.29 ps with every device, and the rest comes from the devices that no group holds (the bank, the buffer and the trim switches). Without mismatch the extracted netlist reads an advance of 5.64 ps in startup_mc and 5.27 ps in the startup bench at the same bias (21.470 uA). The two decks differ only in how they drive the trim code, so about 0.4 ps of the advance, a sum over 51 periods, is numerical spread of the simulation. Runs of startup_mc at ff_m25 and code 127 at 17.152 and 17.160 uA (the second with ``signoff sim`` on a copy, not part of a committed study) read 12.79 and 13.52 ps, a spread of the same size.
+
+The rows ask for the start-up under mismatch at tt_27 only, where the specification's Monte Carlo rows sit. The corner rows' worst case is ff_m25 at code 127 (7.57 and 13.60 ps without mismatch), so the same study was run there at the bias that the startup bench finds for code 127:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist and devices with mismatch at ff_m25, code 127
+     - period error: worst / mean / sigma (ps)
+     - samples above 9.8 ps
+     - advance: worst / mean / sigma (ps)
+     - samples above 19.6 ps
+     - sample of the worst advance
+   * - extracted, no mismatch (17.152 uA, 1.0004 GHz)
+     - 7.56
+     -
+     - 12.79
+     -
+     -
+   * - extracted, every device
+     - 10.98 / 7.39 / 1.96
+     - 2
+     - 17.78 / 13.21 / 2.67
+     - 0
+     - 14
+   * - schematic, no mismatch (13.790 uA, 1.0000 GHz)
+     - 11.33
+     -
+     - 19.55
+     -
+     -
+   * - schematic, every device
+     - 15.10 / 12.17 / 1.89
+     - 19
+     - 24.91 / 20.09 / 2.85
+     - 12
+     - 19
+   * - schematic, keeper and its switch
+     - 13.67 / 11.30 / 1.34
+     - 17
+     - 22.66 / 19.09 / 1.99
+     - 5
+     - 20
+   * - schematic, mirror and trim units
+     - 11.94 / 11.51 / 0.25
+     - 20
+     - 20.32 / 19.25 / 0.53
+     - 5
+     - 16
+   * - schematic, core
+     - 13.02 / 11.72 / 0.84
+     - 20
+     - 21.20 / 19.46 / 1.21
+     - 11
+     - 4
+
+On the extracted netlist 2 of the 20 samples read a period error above 9.8 ps (at most 10.98 ps, sample 14, which is also the worst sample at tt_27), and every advance stays below 19.6 ps (at most 17.78 ps). The spread is larger than at tt_27 (sigma 1.96 ps of period error against 1.11 ps), on top of a figure without mismatch that already takes 77% of the row. The schematic misses the period-error row at ff_m25 even without mismatch (11.33 ps), so its groups show the shares of the spread rather than a pass or fail. There again the keeper sets most of the spread (sigma 1.34 ps of period error and 1.99 ps of advance alone, against 1.89 and 2.85 ps with every device), the core follows (0.84 and 1.21 ps), and the mirror with the trim units adds 0.25 and 0.53 ps. The samples of the schematic and of the extracted netlist do not correspond one to one, because the two netlists list their devices in another order and draw their mismatch in that order. No row asks for the start-up under mismatch away from tt_27, and the design is not changed here (see Open items).
 
 Settling of the benches
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1290,7 +1532,7 @@ After enable every period from the fifth is within 0.03%. After a full-range bia
 Simulation time
 ---------------
 
-``make timing`` (study/bench_timing.py, 2026-12-20) runs each bench once at tt_27 on the extracted netlist with a single ngspice thread and reads the processor time of ngspice, the bench's own searches included. The trim bench is timed twice, with every code as at tt_27 and with the listed codes as at the other corners. Its CPU time per simulated ns of tune's transient at three step limits is 0.354 s at 10 ps, 0.280 s at 15 ps and 0.195 s at 20 ps. The trim DAC took the extracted netlist from 91 to 141 devices, and every device costs time at every step, which is why the benches moved from 10 ps to 19 ps and to shorter windows.
+``make timing`` (study/bench_timing.py, 2026-12-20) runs each bench once at tt_27 on the extracted netlist with a single ngspice thread and reads the processor time of ngspice, the bench's own searches included. The trim bench is timed twice, with every code as at tt_27 and with the listed codes as at the other corners. Its CPU time per simulated ns of tune's transient at three step limits is 0.225 s at 10 ps, 0.157 s at 15 ps and 0.138 s at 20 ps. The trim DAC took the extracted netlist from 91 to 141 devices, and every device costs time at every step, which is why the benches moved from 10 ps to 19 ps and to shorter windows. The count of transients in a signoff run is read from the run's logs, and a bench whose searches vary is charged its mean CPU time a transient.
 
 .. list-table::
    :header-rows: 1
@@ -1302,56 +1544,66 @@ Simulation time
      - CPU-minutes
    * - tune
      - 1
-     - 12.6
+     - 10.4
      - 8 corners and 8 of the fault starve_half_width
-     - 3.4
+     - 2.8
    * - power
      - 2
-     - 19.4
+     - 15.3
      - tt_27
      - 0.3
    * - capbank
      - 2
-     - 27.5
+     - 17.5
      - 8 corners and 8 of the fault capbank_weight_swap
-     - 7.3
+     - 4.7
    * - trim
      - 2
-     - 366.8 with every code, 54.1 with the listed codes
+     - 192.7 with every code, 38.4 with the listed codes
      - tt_27 and 7 corners
-     - 12.4
+     - 7.7
+   * - trim, fault trim_weak_bit
+     - 2
+     - as trim
+     - tt_27 and 7 corners
+     - 7.7
    * - trim_mc
      - 1
-     - 8.1
+     - 7.1
      - 40 samples
-     - 5.4
+     - 4.7
    * - vernier
      - 4
-     - 63.1
-     - 8 corners
-     - 8.4
+     - 44.8
+     - 8 corners, 32 transients
+     - 6.0
    * - vernier_mc
      - 3
-     - 63.7, and about 12 more for each further run of windows (1.35 runs on average in the signoff run)
-     - 20 samples
-     - 22.7
+     - 44.7, about 14.9 a transient
+     - 20 samples, 67 transients
+     - 16.6
    * - startup
      - 4
-     - 63.8 (4.6 transients on average over the corners)
-     - 8 corners
-     - 9.3
+     - 51.9, about 13.0 a transient
+     - 8 corners, 37 transients
+     - 8.0
+   * - startup_mc
+     - 1
+     - 12.6
+     - 20 samples
+     - 4.2
    * - sum
      -
      -
      -
-     - 69.2
+     - 62.6
 
-The sum leaves out the extraction, DRC and LVS, the builds of the two spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` with the trim DAC took 80.5 CPU-minutes (12 min 37 s on 8 cores, with a study and pytest beside it), the faults included, against the plan's 80. ``bash .ci/run`` on a fresh clone, held to two cores with taskset (2026-12-20), took 47 min 38 s and 85.4 CPU-minutes in all: pytest 5 min 11 s, the signoff run's spec section 35 min 21 s and its faults 4 min 21 s. That leaves about 12 minutes of the hour that CI may take on two cores.
+The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches.
 
 Faults
 ------
 
-signoff/osc_domain.toml lists four faults. signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The two spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet, except where the table names the CI run.
+signoff/osc_domain.toml lists five faults. signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -1367,7 +1619,11 @@ signoff/osc_domain.toml lists four faults. signoff plants each in a copy of the 
    * - starve_half_width
      - M0 at 25.9 um instead of 51.8 um, trim DAC and bias range unchanged, so M0 and the DAC at mid code give 56% of the current
      - spec:tuning_high
-     - caught, in the CI run of this change: f_max 0.780 GHz at ss_m25, and 0.78 to 1.00 GHz at all 8 corners
+     - caught: f_max 0.780 GHz at ss_m25, and 0.78 to 1.00 GHz at all 8 corners
+   * - trim_weak_bit
+     - bit 6 of the trim DAC with 7 of its 8 parallel units (6.09 um in 7 fingers, switch 3.5 um)
+     - spec:trim_step
+     - caught: step_max_pct 1.07 to 1.25% at all 8 corners, each the step back from code 63 to 64. The largest forward step of the same runs is 0.177 to 0.227%, which the signed figure of the earlier bench would have passed (plan review finding R19)
    * - bank_switch_short
      - the layout generator straps the source and drain of the switch ms00 in Metal1
      - lvs
@@ -1388,9 +1644,8 @@ Open items
 - f_max at ss_m25 is 1.212 GHz, at the plan's 1.21 GHz, and the top of the bias range is set by the headroom rule at ss_75. The tune bench runs at mid trim code. A ring trimmed up to code 127 at the top of the range draws 12% more current through M0 and the DAC, which the headroom table above does not cover.
 - The trim's largest step is 0.225% at sf_75 (0 to 1) and 0.224% at fs_m25 (15 to 16) against 0.25%. The small bits are narrow stacks whose strength against the unit drifts with the PMOS corner by about 7%, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
 - Under mismatch the trim's steps at the carries reach 2 to 3 LSB, which is why the Vernier benches search measured pairs. No bench measures the trim's step under mismatch, and no row asks for it.
-- The start-up rows are measured without mismatch. The keeper's devices are small (0.95/0.13 and 0.3/0.5 um), so their threshold spread of several mV moves the held V(y), and a Monte Carlo run of the startup bench has not been made. vernier_mc's confirming run starts both copies from enable in every sample, and its first-period error reaches 4.7 ps there, against 5.2 ps without mismatch at the corners.
+- The start-up under mismatch holds at tt_27 and mid code, where its rows ask for it (at most 4.02 and 8.75 ps), but not at the corner rows' worst case. At ff_m25 and code 127, 2 of 20 samples read a period error above 9.8 ps (at most 10.98 ps, see Start-up under mismatch). No row asks for that case, and the design is not changed here. Its sigma of 1.96 ps is 20% of the row, so a start-up margin of 80% of the rows without mismatch, as the sizing search plans, does not cover it at the worst corner.
 - The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 0.97% against the row's 0.5%.
-- The second reading of the start-up no longer agrees with the bench within its 1 ps floor on the chosen design (listed miss in tests/test_startup_twin.py, see Chosen design after extraction).
 - The stretch row of period jitter has no bench yet (pending row ring_osc:jitter).
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
 - The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC and have not been made again.

@@ -24,6 +24,7 @@ RUNS = {
     "vernier": ("vernier", {}),
     "vernier_mc": ("vernier_mc", {}),
     "startup": ("startup", {}),
+    "startup_mc": ("startup_mc", {}),
 }
 STEPS = ("10p", "15p", "20p")
 

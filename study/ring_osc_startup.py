@@ -6,7 +6,11 @@ the candidate's netlist and bench parameters, so the figures come from the same 
 """
 
 import argparse
+import csv
+import re
+import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,6 +27,16 @@ KEEPER = ("mkeep", "mkeepn", "mswitch", "mpinv", "mninv")
 SEEDS = range(1000, 1040)
 SENSITIVITY = 0.73
 SETTLING = (1, 2, 3, 5, 10, 15, 20, 30, 50)
+SAMPLES = 20
+LIMITS = {"period_err_ps": 9.8, "advance_ps": 19.6}
+
+# instances that keep their mismatch in each startup_mc run on the schematic, the others drawn without it
+MISMATCH = {
+    "every device": r"x",
+    "keeper and its switch": rf"x({'|'.join(KEEPER)}) ",
+    "mirror and trim units": r"x(mdiode|m0|mt\d)",
+    "core": r"x(mpa|mpb|mna|mnb|mp1|mn1|mp2|mn2) ",
+}
 
 # name: (diode w, l, ng), (m0 w, l, ng), keeper, global bias range in uA
 CANDIDATES = {
@@ -60,22 +74,26 @@ def toml(design):
     return "\n".join(lines) + "\n"
 
 
-def configure(folder, benches):
-    """study.toml in folder: the signoff configuration of its ring_osc.spice and its copies of the benches."""
+def configure(folder, benches, posts=None, rows="", layout=False):
+    """study.toml in folder: the signoff configuration of its ring_osc.spice, or of the committed layout beside it,
+    its copies of the benches with their post scripts, and more spec rows."""
     relative = folder.relative_to(ROOT)
+    posts = posts or {"startup": ".venv/bin/python -m censize.startup"}
+    ports = tomllib.loads((ROOT / "signoff/osc_domain.toml").read_text())["cell"][0]["ports"]
+    placed = 'layout = "build/gds/ring_osc.gds"\n' if layout else ""
     entries = "".join(f"""
 [[bench]]
 name = "{bench}"
 deck = "{relative}/{bench}.sp"
 cell = ["ring_osc"]
-""" + ('post = ".venv/bin/python -m censize.startup"\n' if bench == "startup" else "") for bench in benches)
+""" + (f'post = "{posts[bench]}"\n' if bench in posts else "") for bench in benches)
     (folder / "study.toml").write_text(f"""include = "signoff/osc_domain.limits.toml"
 
 [[cell]]
 name = "ring_osc"
-schematic = "{relative}/ring_osc.spice"
-ports = "vdd vss vsub ibias en cap0 cap1 cap2 out"
-{entries}
+{placed}schematic = "{relative}/ring_osc.spice"
+ports = "{ports}"
+{entries}{rows}
 [spice]
 init = ["set num_threads=1"]
 """)
@@ -113,10 +131,15 @@ def bench(folder, name, corner):
     return simulate.signoff_sim(folder / "study.toml", name, corner, folder / f"sim_{name}_{corner}", ROOT)
 
 
+def keep_mismatch(netlist, pattern):
+    """The netlist with mm_ok=0 on every instance whose line does not match pattern."""
+    return "\n".join(line + " mm_ok=0" if line.startswith("x") and not re.match(pattern, line) else line
+                     for line in netlist.splitlines()) + "\n"
+
+
 def mismatch_deck(netlist, bias_ua, seed, mirror_only):
     if mirror_only:
-        netlist = "\n".join(line + " mm_ok=0" if line.startswith("x") and not line.startswith(("xmdiode ", "xm0 ")) else line
-                            for line in netlist.splitlines())
+        netlist = keep_mismatch(netlist, r"x(mdiode|m0) ")
     return f"""ring_osc frequency of one mismatch sample
 .lib cornerMOSlv.lib mos_tt_mismatch
 .option seed={seed}
@@ -233,6 +256,107 @@ def settling(args):
     return 0
 
 
+def mismatch_rows():
+    return "".join(f"""
+[[spec]]
+cell = "ring_osc"
+name = "{figure}"
+figure = "startup_mc.{figure}"
+max = {limit}
+samples = {SAMPLES}
+""" for figure, limit in LIMITS.items())
+
+
+def mismatch_folder(folder, deck, bias_ua, netlist, layout=False):
+    """Folder with a netlist, a copy of startup_mc at bias_ua and its signoff configuration, on the committed
+    layout where layout is set."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ring_osc.spice").write_text(netlist)
+    (folder / "startup_mc.sp").write_text(deck)
+    for name in ("params.spice", "codes.spice"):
+        (folder / name).write_text((ROOT / "benches/ring_osc" / name).read_text())
+    (folder / "calibration.spice").write_text(f".param cal_ibias={bias_ua:.5f}u\n")
+    code = re.search(r"(?m)^\.csparam trim_mid=(\d+)$", deck)[1]
+    configure(folder, ("startup_mc",), {"startup_mc": f".venv/bin/python -m censize.startup --codes {code}"},
+              mismatch_rows(), layout)
+    return folder
+
+
+def samples(folder, corner, jobs, schematic=True):
+    """{figure: {sample: value}} from `signoff sim --samples` of the folder's startup_mc at one corner."""
+    out = folder / "sim"
+    view = ["--schematic"] if schematic else []
+    run = subprocess.run(["signoff", "sim", str(folder / "study.toml"), "startup_mc", *view, "--corner", corner,
+                          "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    # a missed row ends signoff sim with exit code 1, which is a result here, not a failed run
+    values, table = out / "spec" / "values.csv", out / "spec" / "table.md"
+    statuses = []
+    if table.is_file():
+        statuses = [line.split("|")[-2].split()[0] for line in table.read_text().splitlines()[2:]]
+    if run.returncode not in (0, 1) or not values.is_file() or not statuses or set(statuses) - {"met", "missed"}:
+        raise simulate.SimulationError(f"startup_mc failed in `signoff sim {folder / 'study.toml'}`, see {out}")
+    found = {figure: {} for figure in LIMITS}
+    with open(values) as table:
+        for entry in csv.DictReader(table):
+            found[entry["row"]][int(entry["where"].split()[-1])] = float(entry["value"])
+    for figure, by_sample in found.items():
+        if sorted(by_sample) != list(range(1, SAMPLES + 1)):
+            raise simulate.SimulationError(f"{values}: {len(by_sample)} samples of {figure}, {SAMPLES} expected")
+    return found
+
+
+def spread(label, found):
+    cells = []
+    for figure, limit in LIMITS.items():
+        values = np.array(list(found[figure].values()))
+        cells.append(f"{values.max():.2f} / {values.mean():.2f} / {values.std(ddof=1):.2f} | {np.sum(values > limit)}")
+    worst = max(found["advance_ps"], key=found["advance_ps"].get)
+    return f"| {label} | {cells[0]} | {cells[1]} | {worst} |"
+
+
+def mismatch(args):
+    """startup_mc at one corner and trim code, at the bias that the startup bench finds for 1.00 GHz there: on the
+    extracted netlist with the mismatch of every device, and on the schematic without mismatch and with the
+    mismatch of one group of devices at a time."""
+    if args.corner not in CORNERS:
+        print(f"ring_osc_startup: no corner {args.corner}", file=sys.stderr)
+        return 2
+    base = ROOT / "build/study/startup_mc" / f"{args.corner}_code{args.code}"
+    deck = (ROOT / "benches/ring_osc/startup_mc.sp").read_text()
+    for old, new in (("../../cells/ring_osc.spice", "ring_osc.spice"), ("../../build/ring_osc/calibration.spice", "calibration.spice"),
+                     ("trim_code code={ro_trim_nominal}", f"trim_code code={args.code}"),
+                     (".csparam trim_mid={ro_trim_nominal}", f".csparam trim_mid={args.code}")):
+        if old not in deck:
+            print(f"ring_osc_startup: benches/ring_osc/startup_mc.sp has no {old}", file=sys.stderr)
+            return 1
+        deck = deck.replace(old, new)
+    schematic = (ROOT / "cells/ring_osc.spice").read_text()
+
+    print(f"| netlist and devices with mismatch at {args.corner}, code {args.code} | period error: worst / mean / sigma (ps) "
+          f"| samples above 9.8 ps | advance: worst / mean / sigma (ps) | samples above 19.6 ps | sample of the worst advance |")
+    print("|---|---|---|---|---|---|")
+    try:
+        for view in ("extracted", "schematic"):
+            on_schematic = view == "schematic"
+            found = simulate.signoff_sim(ROOT / "signoff/osc_domain.toml", "startup", args.corner, base / f"bias_{view}",
+                                         ROOT, schematic=on_schematic, missed=True)
+            bias = found[f"ibias_trim{args.code}_ua"]
+            groups = MISMATCH if on_schematic else {"every device": MISMATCH["every device"]}
+            for group, pattern in groups.items():
+                folder = mismatch_folder(base / f"{view}_{group.replace(' ', '_')}", deck, bias,
+                                         keep_mismatch(schematic, pattern), layout=not on_schematic)
+                if group == "every device":
+                    plain = simulate.signoff_sim(folder / "study.toml", "startup_mc", args.corner, folder / "plain", ROOT,
+                                                 schematic=on_schematic, missed=True)
+                    print(f"| {view}, no mismatch ({bias:.3f} uA, {plain['f_ghz']:.4f} GHz) | {plain['period_err_ps']:.2f} | | "
+                          f"{plain['advance_ps']:.2f} | | |", flush=True)
+                print(spread(f"{view}, {group}", samples(folder, args.corner, args.jobs, on_schematic)), flush=True)
+    except (simulate.SimulationError, KeyError) as error:
+        print(f"ring_osc_startup: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def candidates(args):
     """Start-up, currents, mismatch, headroom and area of each candidate."""
     unknown = set(args.candidates) - set(CANDIDATES)
@@ -268,6 +392,12 @@ def main(argv=None):
     steps = commands.add_parser("settling", help="settling after enable and after bias steps, for the benches' counts")
     steps.add_argument("--netlist", default=str(ROOT / "build/extracted/ring_osc.spice"))
     steps.set_defaults(run=settling)
+    groups = commands.add_parser("mismatch", help="startup_mc at one corner and code, extracted and with the mismatch "
+                                 "of one device group at a time on the schematic")
+    groups.add_argument("--corner", default="tt_27")
+    groups.add_argument("--code", type=int, default=64)
+    groups.add_argument("--jobs", type=int, default=2)
+    groups.set_defaults(run=mismatch)
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,16 @@ PARAMS = ROOT / "benches" / "ring_osc" / "params.spice"
 T_ENABLE = 100e-9
 
 
+def instance(cell, name, ibias, en, out):
+    """An instance line of the cell with the bank at code 0 and the trim, where the cell has one, at mid code."""
+    ports = re.search(r"(?m)^\.subckt ring_osc (.+)$", Path(cell).read_text())[1].split()
+    trim = sorted((port for port in ports if port.startswith("trim")), key=lambda port: int(port[4:]))
+    nodes = {"vdd": "vdd", "vss": "0", "vsub": "0", "ibias": ibias, "en": en, "out": out}
+    nodes |= {port: "0" for port in ports if port.startswith("cap")}
+    nodes |= {port: "vdd" if port == trim[-1] else "0" for port in trim}
+    return f"x{name} " + " ".join(nodes[port] for port in ports) + " ring_osc"
+
+
 def bias_deck(cell, params):
     return f"""ring_osc bias for 1.00 GHz, two windows of 20 settling and 20 measured periods
 .lib cornerMOSlv.lib mos_tt
@@ -24,7 +35,7 @@ def bias_deck(cell, params):
 .param ib_second={{ro_ibias_min+0.1*(ro_ibias_max-ro_ibias_min)}}
 .csparam ib_a={{ib_first}}
 .csparam ib_b={{ib_second}}
-xdut vdd 0 0 ibias en 0 0 0 out ring_osc
+{instance(cell, "dut", "ibias", "en", "out")}
 vvdd vdd 0 1.2
 ven en 0 pwl(0 0 0.2n 0 0.25n 1.2)
 ibias ibias 0 pwl(0 {{ib_first}} 60n {{ib_first}} 60.5n {{ib_second}})
@@ -51,8 +62,8 @@ def twin_deck(cell, ibias):
     return f"""ring_osc started against a settled twin at the same bias
 .lib cornerMOSlv.lib mos_tt
 .include {cell}
-xtwin vdd 0 0 ib_twin en_twin 0 0 0 out_twin ring_osc
-xstarted vdd 0 0 ib_started en_started 0 0 0 out_started ring_osc
+{instance(cell, "twin", "ib_twin", "en_twin", "out_twin")}
+{instance(cell, "started", "ib_started", "en_started", "out_started")}
 vvdd vdd 0 1.2
 ven_twin en_twin 0 pwl(0 0 50p 1.2)
 ven_started en_started 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} 1.2)
@@ -133,14 +144,8 @@ def first_sizing(folder):
     return cell, params
 
 
-# listed miss: with the bank the ring's period still creeps by about 0.01 ps a period past edge 52, so the
-# bench's settled window and the twin's settled period put A(51) about 1.4 ps apart, past the 1 ps floor
-CREEP = pytest.mark.xfail(strict=False, reason="a settling tail of about 0.01 ps a period moves A(51) by more than "
-                                               "the 1 ps floor between the two readings")
-
-
 @pytest.mark.sim
-@pytest.mark.parametrize("case", [pytest.param("design", marks=CREEP), "first_sizing"])
+@pytest.mark.parametrize("case", ["design", "first_sizing"])
 def test_startup_matches_twin(tmp_path, case):
     cells = (CELL, PARAMS) if case == "design" else first_sizing(tmp_path / "case")
     bench, advance, error, twin_period = compare(tmp_path, *cells)

@@ -4,12 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from censize import measure, simulate
+from censize import measure, simulate, trim
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "ring_osc"
-
-# the carries and ends that the bench measures away from the nominal supply
-LISTED = [0, 1, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 126, 127]
+LISTED = trim.listed_codes(127)
 
 
 def trim_deck(**params):
@@ -21,7 +19,9 @@ def trim_deck(**params):
 @pytest.fixture(scope="module")
 def listed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("trim") / "listed"
-    found = simulate.values(simulate.run(trim_deck(every_code="0"), folder, name="trim"))
+    text = simulate.run(trim_deck(every_code="0"), folder, name="trim")
+    (folder / "run.log").write_text(text)
+    found = simulate.values(text) | trim.steps_from_log(folder / "run.log")
     time, out, _, code = np.loadtxt(folder / "out.txt", unpack=True)
     return found, time, out, code
 

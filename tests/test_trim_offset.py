@@ -74,7 +74,7 @@ def test_a_trim_that_does_not_rise_fails(values):
 
 
 def run(log):
-    return subprocess.run([sys.executable, "-m", "censize.trim", str(log)], cwd=ROOT, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "censize.trim", "offset", str(log)], cwd=ROOT, capture_output=True, text=True)
 
 
 def test_post_script_reads_a_log():

@@ -163,6 +163,8 @@ foreach code $&trim_mid 0 $&trim_top
     quit 1
   end
   wrdata startup_trim{$code}.txt v(out) v(en) v(vdd)
+  let ibias_trim{$code}_ua = $ib_try / 1e-6
+  print ibias_trim{$code}_ua
   if $code = $&trim_mid
     meas tran idd_off avg i(vvdd) from=1n to=$&tenable
     let idd_off_ua = -idd_off/1e-6

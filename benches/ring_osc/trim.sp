@@ -44,6 +44,7 @@ ring_osc trim steps at the corner's 1.00 GHz bias, every code at the nominal sup
 .csparam step_up={bias_step}
 .csparam mid={ro_trim_nominal}
 .csparam top={ro_trim_max}
+.csparam sweep_every_code={every_code}
 
 xdut vdd 0 0 ibias en cap0 cap1 cap2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 out ring_osc
 vvdd vdd 0 {vdd}
@@ -63,6 +64,7 @@ xbits trim0 trim1 trim2 trim3 trim4 trim5 trim6 code trim_bits high={vdd}
 
 .control
 set num_threads=1
+set numdgt=9
 
 * one window at mid code, then the bias scaled to 1.00 GHz along the power law
 tran 1p $&tfirst 0 15p
@@ -102,23 +104,6 @@ while k <= n_windows
   let k = k+1
 end
 
-* steps between adjacent codes: consecutive windows in the full sweep, window pairs elsewhere
-let step_max_pct = -100
-let step_min_pct = 100
-let k = 0
-while k < n_windows-1
-  if abs(codes[k+1]-codes[k]-1) < 0.5
-    let step = 100*(f[k+1]-f[k])/f[k]
-    if step > step_max_pct
-      let step_max_pct = step
-    end
-    if step < step_min_pct
-      let step_min_pct = step
-    end
-  end
-  let k = k+1
-end
-
 * half ranges against mid code, and the sensitivity from the bias window
 let k = 0
 while k < n_windows
@@ -138,7 +123,11 @@ let halfrange_high_pct = 100*(f_high-f_mid)/f_mid
 let dlnf_dlni = ln(f[n_windows]/f_mid)/ln(step_up)
 let f_mid_ghz = f_mid/1e9
 let ibias_ua = $ib_sweep/1e-6
-print step_max_pct step_min_pct halfrange_low_pct halfrange_high_pct dlnf_dlni f_mid_ghz ibias_ua
+
+* the windows by code, whose steps python -m censize.trim steps reads from the log
+let trim_top = top
+let full_sweep = sweep_every_code
+print full_sweep trim_top halfrange_low_pct halfrange_high_pct dlnf_dlni f_mid_ghz ibias_ua
 let k = 0
 while k < n_windows
   let label = floor(codes[k]+0.5)

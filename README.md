@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
 | `make` | creates the virtual environment .venv, installs censize into it, and builds the netlists, the bench parameter files and the layouts from design/*.toml into build/ |
 | `make test` | the test command: `make`, then pytest, then `make antenna`, then `make calibrate`, `signoff run signoff/osc_domain.toml` and signoff/pending, then `make bank-pex` |
 
-`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make calibrate` extracts the oscillator (`signoff extract`) and runs `censize calibrate`, which writes build/ring_osc/calibration.spice: the bias for 1.00 GHz at the nominal codes, the mid-code frequency at that bias, the trim's gain and the global codes of a Vernier pair at 1.00 and 1.02 GHz, all at tt_27 without mismatch. The Monte Carlo benches trim_mc and vernier_mc read it. `make ring-gds` builds only build/gds/ring_osc.gds. `make antenna` runs the kit's antenna deck, which `signoff` leaves aside, on every built GDS and fails on any violation. `make bank-pex` runs the capacitor bank's capbank bench on the extracted netlist with and without the extraction's misread of the bank's diffusion, and fails when the two steps differ by more than 5%; it stands in for a signoff item that stays open (signoff/pending). `make headroom`, `make startup`, `make bank`, `make trim-study` and `make timing` run the studies behind the sizing and the bench settings, which the ring_osc datasheet tables.
+`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make calibrate` extracts the oscillator (`signoff extract`) and runs `censize calibrate`, which writes build/ring_osc/calibration.spice: the bias for 1.00 GHz at the nominal codes, the mid-code frequency at that bias, the trim's gain and the global codes of a Vernier pair at 1.00 and 1.02 GHz, all at tt_27 without mismatch. The Monte Carlo benches trim_mc, vernier_mc and startup_mc read it. `make ring-gds` builds only build/gds/ring_osc.gds. `make antenna` runs the kit's antenna deck, which `signoff` leaves aside, on every built GDS and fails on any violation. `make bank-pex` runs the capacitor bank's capbank bench on the extracted netlist with and without the extraction's misread of the bank's diffusion, and fails when the two steps differ by more than 5%; it stands in for a signoff item that stays open (signoff/pending). `make headroom`, `make startup`, `make startup-mismatch`, `make bank`, `make trim-study` and `make timing` run the studies behind the sizing and the bench settings, which the ring_osc datasheet tables.
 
 ## Tools
 
