@@ -121,7 +121,7 @@ The change review of the sizing by ``censize ring`` (censize architecture, secti
      - The search checked the start-up at tt_27, ff_m25 and fs_m25 only, but the keeper's PMOS width trades ss_75 against ff_m25, so a narrow keeper would pass the search and fail 9.8 ps at ss_75. The wiring allowance covered only the phase nodes, and the search runs no mismatch.
      - high
      - The search checks the start-up at tt_27, ff_m25, fs_m25 and ss_75, its wiring allowance covers ``y`` and the mirror gate, and the keeper's devices keep at least today's gate areas.
-     - The startup_mc bench (benches/ring_osc/startup_mc.sp) runs the start-up at mid code and the calibrated bias in 20 samples on the extracted netlist in ``signoff run``, with the own rows startup_period_err_mc and startup_advance_mc, and ``make startup-mismatch`` (study/ring_osc_startup.py mismatch) splits the spread on the schematic between the keeper, the mirror and the core. Both are tabled in the ring_osc datasheet (Start-up under mismatch). The search's constraint tests come with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford".
+     - The startup_mc bench (benches/ring_osc/startup_mc.sp) runs the start-up at mid code and the calibrated bias in 20 samples on the extracted netlist in ``signoff run``, with the own rows startup_period_err_mc and startup_advance_mc, and ``make startup-mismatch`` (study/ring_osc_startup.py mismatch) splits the spread on the schematic between the keeper, the mirror and the core. At tt_27 every sample holds (at most 4.02 and 8.75 ps). The same study at ff_m25 and trim code 127, where no row asks for mismatch, finds 2 of 20 samples above 9.8 ps on the extracted netlist (at most 10.98 ps), with the keeper as the largest share of the spread, so a start-up margin of 80% without mismatch does not cover the worst corner. Both are tabled in the ring_osc datasheet (Start-up under mismatch), and the second stands among its open items. The search's constraint tests come with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford".
    * - R17
      - The trim DAC stayed fixed while the search moved the mirror that it is ratioed to, so a trial at 1:4 would have half the trim range it needs, and the range constraint used the model's need rather than the trial's own range.
      - high

@@ -1598,7 +1598,7 @@ Simulation time
      -
      - 62.6
 
-The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches.
+The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. ``bash .ci/run`` on a fresh clone of 61c5aa8, held to two cores with taskset (2026-12-20), ended with SIGNOFF PASS and exit code 0 in 42 min 37 s and 68.5 CPU-minutes in all: pytest 6 min 53 s (217 passed), the signoff run's spec section 22 min 17 s and its faults 11 min 22 s. That leaves about 32 minutes of the 75 that CI may take on two cores. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
 
 Faults
 ------
