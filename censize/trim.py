@@ -98,18 +98,23 @@ def offset_from_log(path):
     return [found[name] for name in FIELDS]
 
 
-def steps_from_log(path):
-    """Step figures from the windows, the sweep's kind and the top code that the trim deck printed."""
-    found = _log(path)
+def steps_from_values(found):
+    """Step figures from the windows, the sweep's kind and the top code that the trim deck printed, as
+    {name: value}."""
     for name in ("full_sweep", "trim_top"):
         if name not in found:
-            raise TrimError(f"{path}: the run printed no {name}")
+            raise TrimError(f"the run printed no {name}")
     windows = {int(match[1]): value for name, value in found.items() if (match := WINDOW.match(name))}
     top = found["trim_top"]
     if top != int(top) or found["full_sweep"] not in (0, 1):
-        raise TrimError(f"{path}: trim_top = {top:g} and full_sweep = {found['full_sweep']:g} are not a code and a flag")
+        raise TrimError(f"trim_top = {top:g} and full_sweep = {found['full_sweep']:g} are not a code and a flag")
+    return steps(windows, found["full_sweep"] == 1, int(top))
+
+
+def steps_from_log(path):
+    found = _log(path)
     try:
-        return steps(windows, found["full_sweep"] == 1, int(top))
+        return steps_from_values(found)
     except TrimError as error:
         raise TrimError(f"{path}: {error}") from None
 

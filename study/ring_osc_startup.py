@@ -288,12 +288,9 @@ def samples(folder, corner, jobs, schematic=True):
     view = ["--schematic"] if schematic else []
     run = subprocess.run(["signoff", "sim", str(folder / "study.toml"), "startup_mc", *view, "--corner", corner,
                           "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    # a missed row ends signoff sim with exit code 1, which is a result here, not a failed run
-    values, table = out / "spec" / "values.csv", out / "spec" / "table.md"
-    statuses = []
-    if table.is_file():
-        statuses = [line.split("|")[-2].split()[0] for line in table.read_text().splitlines()[2:]]
-    if run.returncode not in (0, 1) or not values.is_file() or not statuses or set(statuses) - {"met", "missed"}:
+    # a missed row ends signoff sim with exit code 1, which is a result here; a sample that failed to run has no value
+    values = out / "spec" / "values.csv"
+    if run.returncode not in (0, 1) or not values.is_file():
         raise simulate.SimulationError(f"startup_mc failed in `signoff sim {folder / 'study.toml'}`, see {out}")
     found = {figure: {} for figure in LIMITS}
     with open(values) as table:

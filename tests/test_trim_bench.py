@@ -19,9 +19,8 @@ def trim_deck(**params):
 @pytest.fixture(scope="module")
 def listed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("trim") / "listed"
-    text = simulate.run(trim_deck(every_code="0"), folder, name="trim")
-    (folder / "run.log").write_text(text)
-    found = simulate.values(text) | trim.steps_from_log(folder / "run.log")
+    found = simulate.values(simulate.run(trim_deck(every_code="0"), folder, name="trim"))
+    found |= trim.steps_from_values(found)
     time, out, _, code = np.loadtxt(folder / "out.txt", unpack=True)
     return found, time, out, code
 
