@@ -6,7 +6,7 @@ CELLS := ring_osc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params update ring-gds calibrate headroom startup startup-mismatch bank trim-study timing test pytest antenna signoff bank-pex pending clean
+.PHONY: all setup netlists params update ring-gds calibrate headroom startup startup-mismatch bank trim-study timing lut-checks test pytest antenna signoff bank-pex pending clean
 
 all: setup netlists params ring-gds
 
@@ -64,6 +64,10 @@ trim-study: setup
 
 timing: calibrate
 	$(BIN)/python study/bench_timing.py
+
+# the gm/ID tables of the ring's devices at tt_27 against second runs of the same device
+lut-checks: setup
+	$(BIN)/python study/lut_checks.py
 
 test: all pytest antenna signoff bank-pex
 

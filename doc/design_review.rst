@@ -56,7 +56,7 @@ The plan review (censize architecture, plan review table) raised ten findings be
      - LUT files named DEVICE_CORNER overwrite each other across temperatures.
      - medium
      - LUT files are named DEVICE_CORNER_TEMP.
-     - Part not built: the issue "censize vernier and censize lut" brings the pytest in which two temperatures give two files with different gm/ID at one bias.
+     - pytest ``tests/test_lut.py::test_two_temperatures_give_two_tables`` builds sg13_lv_nmos at mos_tt for 27 and 75 C into two files and finds gm/ID at L = 1 um, VDS = 0.6 V, VGS = 0.3 V more than 5% apart. ``test_names_carry_the_temperature`` checks the names, m25 for -25 C included.
    * - R10
      - The LDO undershoot row needs 200 uA from the loop within 15 ns to hold 60 mV on 50 pF, which looks out of reach at 5 uA of quiescent current.
      - stretch, no fix

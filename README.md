@@ -13,6 +13,8 @@ On a fresh machine, from the repository's root:
 
 `make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make calibrate` extracts the oscillator (`signoff extract`) and runs `censize calibrate`, which writes build/ring_osc/calibration.spice: the bias for 1.00 GHz at the nominal codes, the mid-code frequency at that bias, the trim's gain and the global codes of a Vernier pair at 1.00 and 1.02 GHz, all at tt_27 without mismatch. The Monte Carlo benches trim_mc, vernier_mc and startup_mc read it. `make ring-gds` builds only build/gds/ring_osc.gds. `make antenna` runs the kit's antenna deck, which `signoff` leaves aside, on every built GDS and fails on any violation. `make bank-pex` runs the capacitor bank's capbank bench on the extracted netlist with and without the extraction's misread of the bank's diffusion, and fails when the two steps differ by more than 5%; it stands in for a signoff item that stays open (signoff/pending). `make headroom`, `make startup`, `make startup-mismatch`, `make bank`, `make trim-study` and `make timing` run the studies behind the sizing and the bench settings, which the ring_osc datasheet tables.
 
+`censize vernier --f-slow HZ --f-fast HZ --coarse-bits BITS` prints the resolution, conversion time, counter length, range and ToT resolution of a Vernier pair (doc/vernier.rst). `censize lut --device DEVICE --corner CORNER [--temp C]` sweeps one kit device in ngspice and writes its gm/ID table to build/lut/DEVICE_CORNER_TEMP.npz (doc/lut.rst), and `make lut-checks` compares the tables of the ring's devices at tt_27 with second runs of the same devices.
+
 ## Tools
 
 The project needs these on PATH: `signoff` (the sign-off command of this machine), ngspice, Magic, netgen and KLayout, with PDK_ROOT naming the folder that holds ihp-sg13g2. `signoff run` prints its verdict on the last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the list of figures and parts that are not met or not built yet.
