@@ -1603,7 +1603,7 @@ The sum leaves out the extraction, DRC and LVS, the builds of the three spec fau
 Faults
 ------
 
-signoff/osc_domain.toml lists five faults. signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet.
+signoff/osc_domain.toml lists five faults of the oscillator, and a sixth, vernier_swap, which plants a swap of the two periods in censize/vernier.py and is caught by the table tests of censize vernier (see the vernier reference). signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet.
 
 .. list-table::
    :header-rows: 1

@@ -159,7 +159,7 @@ The six rows of Table 1 were computed with a coarse counter of 13 bits by the co
      - 250
      - 250
 
-tests/test_vernier.py reproduces every row from tests/fixtures/prototype_table1.tsv, a copy of Table 1 that tests/fixtures/prototype_table1.command cuts out of the paper's text. The fault vernier_swap in signoff/osc_domain.toml exchanges T_slow and T_fast in censize/vernier.py and must fail those table tests.
+tests/test_vernier.py reproduces every row from tests/fixtures/prototype_table1.tsv, a copy of Table 1 that tests/fixtures/prototype_table1.command cuts out of the paper's text. The fault vernier_swap in signoff/osc_domain.toml exchanges T_slow and T_fast in censize/vernier.py and runs those table tests as its own command, which must fail. In ``bash .ci/run`` on a fresh clone of 1e6778e (2026-12-20) signoff reported it caught: the command exited with 1 and printed 'failed', because every row then gives a negative T_LSB and is refused.
 
 The 5 ps example
 ----------------
