@@ -6,9 +6,9 @@ CELLS := ring_osc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params update ring-gds calibrate headroom startup startup-mismatch bank trim-study timing lut-checks test pytest antenna signoff bank-pex pending clean
+.PHONY: all setup netlists params luts update ring-gds calibrate predict headroom startup startup-mismatch bank trim-study timing lut-checks test pytest antenna check signoff bank-pex pending clean
 
-all: setup netlists params ring-gds
+all: setup netlists params ring-gds luts
 
 setup: $(VENV)/.installed
 
@@ -38,9 +38,17 @@ ring-gds: setup
 	$(BIN)/python -m censize.layout gds ring_osc --design design/ring_osc.toml -o build/gds/ring_osc.gds
 
 # bias, f_ref, trim gain and global codes of the extracted oscillator at tt_27, read by trim_mc and vernier_mc
-calibrate: all
+calibrate: setup netlists params ring-gds
 	signoff extract signoff/osc_domain.toml ring_osc
 	$(CENSIZE) calibrate
+
+# gm/ID tables of the ring's devices at the specification's corners, those not built yet
+luts: setup
+	$(BIN)/python -m censize.predict --tables --jobs 2
+
+# the sizing model against the tune and power benches on the schematic at every corner
+predict: all
+	$(BIN)/python -m censize.predict --jobs 2
 
 # studies behind the sizing and the bench settings, run while designing
 headroom: setup
@@ -69,7 +77,7 @@ timing: calibrate
 lut-checks: setup
 	$(BIN)/python study/lut_checks.py
 
-test: all pytest antenna signoff bank-pex
+test: all pytest antenna predict check signoff bank-pex
 
 pytest: setup
 	$(BIN)/python -m pytest -q
@@ -78,6 +86,10 @@ pytest: setup
 antenna: setup
 	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "antenna: no GDS was built in build/gds" >&2; exit 1; }
 	$(BIN)/python -m censize.layout antenna build/gds/*.gds
+
+# guard ring and isolation of every built GDS, and the sizing model's prediction table
+check: ring-gds
+	$(CENSIZE) check
 
 signoff: calibrate
 	signoff run signoff/osc_domain.toml; status=$$?; \

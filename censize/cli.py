@@ -1,11 +1,14 @@
 import argparse
 import sys
+from pathlib import Path
 
 from .calibrate import CalibrationError
 from .design import DesignError
 from .kit import KitError
 from .lut import LutError
+from .ring import ModelError
 from .simulate import SimulationError
+from .sizing import SizingError
 from .vernier import VernierError
 
 
@@ -46,6 +49,55 @@ def _lut(args):
     print(lut.build(args.device, args.corner, args.temp, args.out, args.kit))
 
 
+def _check(args):
+    from . import check
+    rows = check.layout_rows(args.gds)
+    if not args.layout:
+        rows += check.prediction_rows(args.prediction, args.pending, args.limits)
+    failed = sum(not row.passed for row in rows)
+    print(check.table(rows))
+    print(f"{len(rows) - failed} of {len(rows)} rows pass")
+    return 1 if failed else 0
+
+
+def _ring(args):
+    from . import kit, predict, ring, sizing
+    kit.folder(args.kit)
+    f_low, f_high = sizing.frequency_range(args.f)
+    corners = predict.corners(args.limits)
+    if args.wiring_ff is None:
+        wiring, source = sizing.wiring(args.design, corners["tt_27"], args.calibration, args.luts)
+    else:
+        wiring, source = args.wiring_ff * 1e-15, "--wiring-ff"
+    print(f"wiring {wiring * 1e15:.2f} fF on each phase node, from {source}")
+    design, report = sizing.size(args.design, f_low, f_high, args.vdd, corners, args.luts, wiring)
+    command = f"censize ring --f {args.f} --vdd {args.vdd:g}"
+    path = sizing.write(args.design, design, Path(args.out) / "ring_osc.toml", command)
+    print(f"{path}: bias {design['bias']['min_ua']:.1f} to {design['bias']['max_ua']:.1f} uA, mirror "
+          f"x{report['mirror_scale']:.3f}, bank unit {report['unit_um']:.3f} um, {report['trim_bits']} trim bits")
+    lines = [f"# prediction of `{command}` for {path}, by the model with {wiring * 1e15:.2f} fF of wiring on each "
+             f"phase node ({source})"]
+    for name, corner in sizing.corners_at(corners, args.vdd).items():
+        figures = ring.predict(design, corner, args.luts, wiring)
+        line = f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
+        print(line)
+        lines.append(line)
+    lines += [f"{key}: {_plain(value)}" for key, value in report.items()]
+    report_path = Path(args.out) / "report.txt"
+    report_path.write_text("\n".join(lines) + "\n")
+    print(report_path)
+
+
+def _plain(value):
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    if isinstance(value, dict):
+        return ", ".join(f"{key} {_plain(item)}" for key, item in value.items())
+    if isinstance(value, list):
+        return " ".join(_plain(item) for item in value)
+    return str(value)
+
+
 def _one_line(message):
     print(f"censize: {message}", file=sys.stderr)
     sys.exit(2)
@@ -81,6 +133,27 @@ def parser():
     command.add_argument("--out", default="build/lut", metavar="FOLDER", help="default build/lut")
     command.set_defaults(run=_lut)
 
+    command = commands.add_parser("ring", help="analytic sizes of ring_osc from the gm/ID tables, written to build/ring")
+    command.add_argument("--f", required=True, metavar="F1:F2", help="frequency range in Hz, e.g. 0.9e9:1.1e9")
+    command.add_argument("--vdd", type=float, required=True, metavar="V", help="nominal supply, 1.0 to 1.4")
+    command.add_argument("--design", default="design/ring_osc.toml", help="the design whose core is kept")
+    command.add_argument("--out", default="build/ring", metavar="FOLDER")
+    command.add_argument("--luts", default="build/lut", metavar="FOLDER")
+    command.add_argument("--limits", default="signoff/osc_domain.limits.toml", metavar="FILE", help="the corners")
+    command.add_argument("--wiring-ff", type=float, metavar="FF", help="wiring on each phase node, default from the "
+                         "last extraction's calibration or else 30%% of the node")
+    command.add_argument("--calibration", default="build/ring_osc/calibration.spice", metavar="FILE")
+    command.add_argument("--kit", default="ihp-sg13g2")
+    command.set_defaults(run=_ring)
+
+    command = commands.add_parser("check", help="guard ring and isolation of built GDS files, and the sizing model's prediction table")
+    command.add_argument("--gds", nargs="+", metavar="FILE", help="GDS files, default build/gds/*.gds")
+    command.add_argument("--layout", action="store_true", help="the GDS files alone")
+    command.add_argument("--prediction", default="build/ring/prediction.csv", metavar="FILE")
+    command.add_argument("--pending", default="signoff/pending", metavar="FILE")
+    command.add_argument("--limits", default="signoff/osc_domain.limits.toml", metavar="FILE", help="the corners")
+    command.set_defaults(run=_check)
+
     # argparse prints a usage line above its error, and takes -1e9 for an option, so its errors become one
     # line like the others
     for each in (top, *commands.choices.values()):
@@ -91,11 +164,12 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        args.run(args)
-    except (DesignError, KitError, CalibrationError, VernierError, LutError, SimulationError) as error:
+        status = args.run(args)
+    except (DesignError, KitError, CalibrationError, VernierError, LutError, SimulationError, ModelError,
+            SizingError) as error:
         print(f"censize: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
+import bisect
 import math
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from . import kit, simulate
 from .netlist import environment
@@ -15,11 +15,11 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 # sweep grids of the two device families: lengths in um, gate and drain voltages in V
 GRIDS = {
     "lv": {"lengths": (0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0),
-           "vgs": (1.2, 0.01), "vds": (0.025, 1.2, 0.025)},
+           "vgs": (1.4, 0.01), "vds": (0.025, 1.4, 0.025)},
     "hv": {"lengths": (0.45, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
            "vgs": (3.3, 0.025), "vds": (0.05, 3.3, 0.05)},
 }
-MEASURED = ("id", "gm", "gds", "cgg")
+MEASURED = ("id", "gm", "gds", "cgg", "cdd", "cjd", "vdsat", "vth")
 DERIVED = ("gm_id", "ft", "gain", "id_w")
 
 
@@ -149,7 +149,7 @@ class Table:
         self.corner = str(self.data["corner"])
         self.temp = float(self.data["temp"])
         self.l_um, self.vds, self.vgs = self.data["l_um"], self.data["vds"], self.data["vgs"]
-        self._interpolators = {}
+        self._axes = [axis.tolist() for axis in (self.l_um, self.vds, self.vgs)]
 
     @classmethod
     def open(cls, device, corner, temp=27.0, folder="build/lut"):
@@ -159,17 +159,44 @@ class Table:
         return cls(source)
 
     def _inside(self, l_um, vds):
-        if not self.l_um[0] <= l_um <= self.l_um[-1]:
+        if not np.all((self.l_um[0] <= l_um) & (l_um <= self.l_um[-1])):
             raise LutError(f"L = {l_um} um is outside the table ({self.l_um[0]:g} to {self.l_um[-1]:g} um)")
-        if not self.vds[0] <= vds <= self.vds[-1]:
+        if not np.all((self.vds[0] <= vds) & (vds <= self.vds[-1])):
             raise LutError(f"VDS = {vds} V is outside the table ({self.vds[0]:g} to {self.vds[-1]:g} V)")
 
     def at(self, name, l_um, vds, vgs):
-        """One quantity at a bias, linear between the table's points."""
+        """One quantity at a bias, linear between the table's points in each of L, VDS and VGS."""
         self._inside(l_um, vds)
-        if name not in self._interpolators:
-            self._interpolators[name] = RegularGridInterpolator((self.l_um, self.vds, self.vgs), self.data[name])
-        return self._interpolators[name](np.column_stack(np.broadcast_arrays(l_um, vds, vgs)))
+        if not np.all((self.vgs[0] <= np.asarray(vgs)) & (np.asarray(vgs) <= self.vgs[-1])):
+            raise LutError(f"VGS = {vgs} V is outside the table ({self.vgs[0]:g} to {self.vgs[-1]:g} V)")
+        values = self.data[name]
+        if np.ndim(l_um) == np.ndim(vds) == np.ndim(vgs) == 0:
+            return np.array([self._point(values, float(l_um), float(vds), float(vgs))])
+        points = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float)) for value in (l_um, vds, vgs)))
+        corners, weights = [], []
+        for axis, point in zip((self.l_um, self.vds, self.vgs), points):
+            low = np.clip(np.searchsorted(axis, point, side="right") - 1, 0, len(axis) - 2)
+            corners.append(low)
+            weights.append((point - axis[low]) / (axis[low + 1] - axis[low]))
+        result = 0.0
+        for step in np.ndindex(2, 2, 2):
+            weight = 1.0
+            for axis, offset in enumerate(step):
+                weight = weight * (weights[axis] if offset else 1 - weights[axis])
+            result = result + weight * values[corners[0] + step[0], corners[1] + step[1], corners[2] + step[2]]
+        return result
+
+    def _point(self, values, *point):
+        found = []
+        for axis, value in zip(self._axes, point):
+            low = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            found.append((low, (value - axis[low]) / (axis[low + 1] - axis[low])))
+        (i, a), (j, b), (k, c) = found
+        cube = values[i:i + 2, j:j + 2, k:k + 2].tolist()
+        return ((1 - a) * ((1 - b) * ((1 - c) * cube[0][0][0] + c * cube[0][0][1])
+                           + b * ((1 - c) * cube[0][1][0] + c * cube[0][1][1]))
+                + a * ((1 - b) * ((1 - c) * cube[1][0][0] + c * cube[1][0][1])
+                       + b * ((1 - c) * cube[1][1][0] + c * cube[1][1][1])))
 
     def curve(self, name, l_um, vds):
         return self.at(name, l_um, vds, self.vgs)
@@ -227,15 +254,43 @@ def finite_gm(table, l_um, vds, vgs):
             "difference": float((current[index + 1] - current[index - 1]) / step)}
 
 
+def _ac_figure(table, name, l_um, vds, vgs, folder, kit_name):
+    sign = polarity(table.device)
+    text = deck(name, device=table.device, corner=table.corner, temp=f"{table.temp:g}", l_um=f"{l_um:g}",
+                vds=f"{sign * vds:g}", vgs=f"{sign * vgs:g}")
+    found = simulate.values(simulate.run(text, folder, name, kit_name))
+    if name not in found:
+        raise LutError(f"{folder}: the {name} run printed no {name}")
+    return found[name]
+
+
 def ac_ft(table, l_um, vds, vgs, folder, kit_name=kit.KIT):
     """fT where the AC current gain of the device at the bias falls through 1."""
-    sign = polarity(table.device)
-    text = deck("ft", device=table.device, corner=table.corner, temp=f"{table.temp:g}", l_um=f"{l_um:g}",
-                vds=f"{sign * vds:g}", vgs=f"{sign * vgs:g}")
-    found = simulate.values(simulate.run(text, folder, "ft", kit_name))
-    if "ft" not in found:
-        raise LutError(f"{folder}: the current gain did not fall through 1")
-    return found["ft"]
+    return _ac_figure(table, "ft", l_um, vds, vgs, folder, kit_name)
+
+
+def ac_cdd(table, l_um, vds, vgs, folder, kit_name=kit.KIT):
+    """Drain capacitance from the AC drain current at 1 MHz, with gate, source and bulk held."""
+    return _ac_figure(table, "cdd", l_um, vds, vgs, folder, kit_name)
+
+
+def extrapolated_vth(table, l_um, vds):
+    """The table's threshold and the linear extrapolation of ID to zero from the point of largest gm, at a small
+    VDS: V_T = VGS - ID / gm - VDS / 2 there."""
+    gm = table.curve("gm", l_um, vds)
+    peak = int(np.argmax(gm))
+    if not 0 < peak < len(gm) - 1:
+        raise LutError(f"gm of {table.device} has no peak inside the sweep at L = {l_um} um, VDS = {vds} V")
+    vgs = float(table.vgs[peak])
+    current = float(table.at("id", l_um, vds, vgs)[0])
+    return {"vgs": vgs, "vth": float(table.at("vth", l_um, vds, vgs)[0]),
+            "extrapolated": vgs - current / float(gm[peak]) - vds / 2}
+
+
+def square_law_vdsat(table, l_um, vds, vgs):
+    """The table's saturation voltage and 2 ID / gm at one bias, which agree in strong inversion."""
+    return {"vdsat": float(table.at("vdsat", l_um, vds, vgs)[0]),
+            "square_law": float(2 / table.at("gm_id", l_um, vds, vgs)[0])}
 
 
 def ac_gain(table, l_um, vds, vgs, folder, kit_name=kit.KIT):

@@ -110,6 +110,10 @@ def signoff_sim(config, bench, corner, out, root=None, schematic=True, missed=Fa
     figures = {}
     for word in line.split(":", 1)[1].split(", "):
         key, _, value = word.partition("=")
-        if ".." not in value:
+        if ".." in value:
+            continue
+        try:
             figures[key.strip()] = float(value)
+        except ValueError:
+            raise SimulationError(f"{bench} at {corner}: {line.split(':', 1)[1].strip()}") from None
     return figures

@@ -141,4 +141,28 @@ The change review of the sizing by ``censize ring`` (censize architecture, secti
      - The new fault (about 12 CPU-minutes of trim at 8 corners), startup_mc (about 5), the prediction and a two-trial search push CI past 60 minutes on two cores.
      - medium
      - The CI budget is 75 minutes on two cores. The full trim sweep at tt_27 stays, because it is the one every-code check of row (4). Every new bench and fault enters the timing table before it lands.
-     - The timing table of the ring_osc datasheet (Simulation time) has startup_mc and the fault trim_weak_bit, with the CPU time of the whole ``signoff run`` and a CI run on two cores. The prediction and the search enter it with their issues.
+     - The timing table of the ring_osc datasheet (Simulation time) has startup_mc and the fault trim_weak_bit, with the CPU time of the whole ``signoff run`` and a CI run on two cores. The gm/ID tables and ``make predict`` are timed beside it (1.9 and 3.7 CPU-minutes). The search enters it with its issue.
+
+The sizing model behind the search (censize.ring) is compared with second methods at one point each, and with schematic ngspice at every corner. The ring_osc datasheet tables the results (Sizing model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second method
+     - test or run
+   * - f = I_y / (3 C_n V_sw)
+     - a hand calculation with known I_y, C_n and V_sw
+     - tests/test_ring.py::test_charge_equation_against_a_hand_calculation
+   * - mirror current into ``y``
+     - a DC ngspice run of the mirror alone at three codes
+     - tests/test_ring.py::test_mirror_current_against_a_dc_run
+   * - sigma_f
+     - the trim_mc spread of the last signoff run (1.36%), within a factor of 1.5 either way
+     - tests/test_ring.py::test_sigma_f_against_the_last_trim_mc_run
+   * - f at both ends of the bias range, the 1.00 GHz bias and the supply current there
+     - ``signoff sim --schematic`` of tune and power at the 8 corners, within 15%
+     - ``make predict`` and ``censize check`` in CI; misses stand on signoff/pending as ``censize:predict:FIGURE:CORNER``
+   * - drain capacitance, threshold and Vdsat of the tables, which the model added
+     - an AC run of the device, the extrapolation from the largest gm, and 2 ID / gm
+     - tests/test_lut.py::test_ac_run_against_the_table and ::test_table_against_its_sweep

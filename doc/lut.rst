@@ -37,8 +37,8 @@ Grids
      - VDS (V)
    * - sg13_lv_nmos, sg13_lv_pmos
      - 0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75, 1, 1.5, 2, 3, 5
-     - 0 to 1.2 in 10 mV
-     - 0.025 to 1.2 in 25 mV
+     - 0 to 1.4 in 10 mV
+     - 0.025 to 1.4 in 25 mV
    * - sg13_hv_nmos, sg13_hv_pmos
      - 0.45, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 5, 10
      - 0 to 3.3 in 25 mV
@@ -66,6 +66,15 @@ Every quantity is an array over L, VDS and VGS, in that order.
    * - cgg
      - F
      - gate capacitance, the model's intrinsic cgg plus the gate-source and gate-drain overlap capacitances
+   * - cdd
+     - F
+     - drain capacitance, the model's intrinsic cdd plus the gate-drain overlap and the drain junction of one finger
+   * - cjd
+     - F
+     - the drain junction alone, so that a user can scale it to a device of more fingers, whose shared drains are smaller
+   * - vdsat, vth
+     - V
+     - the model's saturation voltage and threshold
    * - gm_id
      - 1/V
      - gm / ID
@@ -129,6 +138,30 @@ Each quantity is compared at one point with a second run of the same device. The
      - 23.86
      - 1.000
      - AC run of a common-source stage on an ideal current load equal to the table's ID (VDS settles at 0.6000 V), 3%
+   * - sg13_lv_nmos
+     - cdd (fF)
+     - 0.13
+     - 0.600
+     - 0.9497
+     - 0.9614
+     - 1.012
+     - AC run, drain current at 1 MHz with gate, source and bulk held, 5%
+   * - sg13_lv_nmos
+     - vth (V)
+     - 1
+     - 0.590
+     - 0.2548
+     - 0.2912
+     - 1.143
+     - VGS - ID / gm - VDS / 2 at the largest gm of the sweep at VDS = 0.05 V, 20%
+   * - sg13_lv_nmos
+     - vdsat (V)
+     - 0.13
+     - 0.700
+     - 0.2372
+     - 0.2649
+     - 1.117
+     - 2 ID / gm, 15%
    * - sg13_lv_pmos
      - gm/ID (1/V)
      - 1
@@ -161,7 +194,31 @@ Each quantity is compared at one point with a second run of the same device. The
      - 73.66
      - 1.000
      - AC common-source stage (VDS 0.6000 V), 3%
+   * - sg13_lv_pmos
+     - cdd (fF)
+     - 0.13
+     - 0.600
+     - 0.7918
+     - 0.7921
+     - 1.000
+     - AC drain current, 5%
+   * - sg13_lv_pmos
+     - vth (V)
+     - 1
+     - 0.620
+     - 0.3517
+     - 0.3636
+     - 1.034
+     - extrapolated threshold, 20%
+   * - sg13_lv_pmos
+     - vdsat (V)
+     - 0.13
+     - 0.700
+     - 0.2719
+     - 0.3040
+     - 1.118
+     - 2 ID / gm, 15%
 
-The AC current gain falls through 1 about 12% above gm / (2 pi cgg), because the drain current also carries the current of the gate-drain capacitance, which at fT is about 40% of gm at L = 0.13 um. Leaving the overlap capacitances out of cgg would raise the table's fT by a factor of about 4 at this length, and that is what the 15% tolerance is there to catch.
+The AC current gain falls through 1 about 12% above gm / (2 pi cgg), because the drain current also carries the current of the gate-drain capacitance, which at fT is about 40% of gm at L = 0.13 um. Leaving the overlap capacitances out of cgg would raise the table's fT by a factor of about 4 at this length, and that is what the 15% tolerance is there to catch. The extrapolated threshold reads above the model's, by 14% for the NMOS, because mobility degradation bends the ID curve below the largest gm. 2 ID / gm is the square-law value of Vdsat, which velocity saturation at 0.13 um lowers in the model by about 11%.
 
 pytest also builds sg13_lv_nmos at mos_tt for 27 and 75 C and finds gm/ID at L = 1 um, VDS = 0.6 V and VGS = 0.3 V more than 5% higher at 27 C, and it builds sg13_hv_nmos at mos_ss and -25 C to run the high-voltage grid.

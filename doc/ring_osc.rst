@@ -1529,6 +1529,242 @@ The settling counts of the benches other than trim, trim_mc and the Vernier benc
 
 After enable every period from the fifth is within 0.03%. After a full-range bias step every period from the fifth is within 0.035%, and from the tenth within 0.01%. A step of the bank code alone is within 0.012% from the third period. The benches therefore settled 10 periods after enable and 5 after a step of the bias or the code, and measured the next 10. To fit the trim DAC's benches into the CPU budget, tune and capbank now settle 5 periods after enable, capbank 3 after a step of the bank code, and both measure 6 to 8 periods, which leaves errors of 0.03% or less, against row margins of 10% or more. The error left in a window is 0.01% or less after enable and about 0.01% in tune's bottom window, whose limit (0.90 GHz) is 35% away. The start-up bench's settled window begins at edge 52, where the error is about 0.004%.
 
+Sizing model
+------------
+
+censize.ring works the oscillator out from the gm/ID tables of ``censize lut`` (lut reference), without ngspice, for any design file of the form of design/ring_osc.toml and any corner of the specification. It is the model that ``censize ring`` sizes with and that ``make predict`` compares with the schematic.
+
+The mirror's current into ``y`` follows from ``ibias``: the diode's VSG is the one at which the diode carries ``ibias`` with its drain on its gate, and M0 and every trim bit that is on carry their table current at that VSG and at the V_SD of ``y``, so the output conductance of M0 comes from the table. A stack of trim units counts as one unit of the stack's length. Each phase node takes the charge of the gates on it, integrated along the table's cgg over the node's swing, the charge of the drains on it, integrated along cdd with the junction scaled from one finger to the device's finger count (a shared drain between two fingers has 0.19 um of diffusion per um of width, one finger 0.34 um), the bank at its code, and a wiring allowance. A bank unit that is off takes the gate capacitance of the table at VGS = 0, one that is on the table's gate charge from 0 to V(y) with source and drain at ``vss``. The hand value of censize.bank, C_ox W L_eff (V - V_T), was tried first: it put the bank steps at ss_m25 at 1.54 to 1.70%, with the extraction's wiring, against 0.97% measured on the extracted netlist (Frequency against code), and f at code 7 3 to 9% low, so the model takes the unit from the table instead.
+
+V(y) is where the core's own period equals the time the mirror's current takes to charge the three nodes. The period is the sum, over the nodes, of the rise from ``vss`` to the trip point of the stage it drives, through its pull-up at VSG = V(y), and of the fall from V(y) to that trip point, through its pull-down. Every fall is driven by the slow rise of the node before it, and every rise starts while the node before it is still falling. The model takes each pair of edges to overlap by half: the pull-down's gate stands half way between the trip point and V(y), and a gate-drain overlap capacitance of the core carries 2.5 C V a period, half way between the 2 C V of edges that do not overlap and the 3 C V of edges that do. The frequency is then f = I_y / (3 C_n V_sw), with 3 C_n V_sw the charge of the three nodes over their swing from ``vss`` to V(y).
+
+The supply current at a bias is I_y, the diode's ``ibias`` and the buffer. The buffer's two nodes swing to ``vdd`` every period (the gates of the second stage, the drains of both stages and the 5 fF load), and its first PMOS conducts at VSG = vdd - V(y) while ``d2`` is high, half of each period. With ``en`` low the keeper's two diodes and its switch carry the mirror's current, at the V(y) where they balance, and the buffer's first PMOS conducts all the time. sigma_f combines the mirror and the core. The mirror's current spreads with (gm/ID of M0) x sigma_Vt of the diode, of M0 and of every trim bit that is on, each by its share of I_y, and with the current factor (the kit's factuo term and the width and length deltas of 4 and 2 nm per instance, taken against the finger's width and the channel length less the model's overlap, and averaged over the fingers that the layout draws as separate instances). The model's own d ln f / d ln I_y (0.82 to 0.88) takes that to frequency. The core adds sigma_Vt of each stage's NMOS against its trip point, divided by the square root of 3. The headroom margin is vdd - Vdsat(M0) - 50 mV - V(y), with Vdsat from the table.
+
+The overlap of one half is a choice made against this section's first table, so that table is not blind. The model with the pull-down's gate at V(y) read every f 27 to 45% high. With the gate half way and gate-drain overlaps of 2 C V or 3 C V a period, f_max read 5 to 11% high or 5 to 11% low. The analytic design of ``censize ring`` was first simulated after these choices (second table).
+
+Prediction for the committed design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make predict`` (``python -m censize.predict``) runs the model without wiring and ``signoff sim --schematic`` of the tune and power benches at the 8 corners, and writes build/ring/prediction.csv: f at the top of the bias range with bank code 0, f at the bottom with code 7, the bias for 1.00 GHz and the supply current there, each predicted and simulated. Every figure must land within 15% of the simulation. ``censize check`` reads the file and fails on a miss that is not on signoff/pending as ``censize:predict:FIGURE:CORNER``, or on a listed miss that no longer is one. The table is from ``make predict`` on 2026-12-20. No figure misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f_max model / ngspice (GHz)
+     - error
+     - f_min model / ngspice (GHz)
+     - error
+     - ibias model / ngspice (uA)
+     - error
+     - supply model / ngspice (uA)
+     - error
+   * - tt_27
+     - 1.726 / 1.708
+     - +1.1%
+     - 0.645 / 0.640
+     - +0.7%
+     - 17.04 / 16.96
+     - +0.5%
+     - 61.03 / 62.33
+     - -2.1%
+   * - ff_m25
+     - 1.852 / 1.814
+     - +2.1%
+     - 0.687 / 0.671
+     - +2.4%
+     - 15.65 / 15.63
+     - +0.1%
+     - 61.73 / 63.35
+     - -2.6%
+   * - ss_m25
+     - 1.422 / 1.476
+     - -3.7%
+     - 0.531 / 0.557
+     - -4.7%
+     - 21.61 / 20.40
+     - +5.9%
+     - 68.51 / 67.34
+     - +1.7%
+   * - ss_75
+     - 1.590 / 1.596
+     - -0.4%
+     - 0.604 / 0.612
+     - -1.2%
+     - 18.58 / 18.24
+     - +1.9%
+     - 62.51 / 63.02
+     - -0.8%
+   * - sf_m25
+     - 1.684 / 1.692
+     - -0.5%
+     - 0.619 / 0.632
+     - -2.0%
+     - 17.84 / 17.30
+     - +3.2%
+     - 65.70 / 66.03
+     - -0.5%
+   * - sf_75
+     - 1.772 / 1.752
+     - +1.1%
+     - 0.680 / 0.679
+     - +0.2%
+     - 16.23 / 16.05
+     - +1.1%
+     - 57.37 / 58.40
+     - -1.8%
+   * - fs_m25
+     - 1.681 / 1.658
+     - +1.3%
+     - 0.613 / 0.603
+     - +1.7%
+     - 17.81 / 17.86
+     - -0.3%
+     - 64.83 / 66.54
+     - -2.6%
+   * - fs_75
+     - 1.761 / 1.722
+     - +2.3%
+     - 0.669 / 0.649
+     - +3.0%
+     - 16.26 / 16.53
+     - -1.6%
+     - 56.99 / 59.04
+     - -3.5%
+
+With ``en`` low the model gives 53.0 uA at the tt_27 bias for 1.00 GHz on the schematic, and the startup bench on the schematic at tt_27 reads 52.29 uA (``signoff sim --schematic``, not part of a committed study).
+
+Analytic design
+~~~~~~~~~~~~~~~
+
+``censize ring --f 0.9e9:1.1e9 --vdd 1.2`` keeps the committed core and works out what the equations decide. The top of the bias range must reach 1.10 GHz with a 10% margin (1.21 GHz) at ss_m25 with bank code 0, and the bottom 0.88 GHz at the fastest corner with code 7. The mirror's two devices and the trim units scale together, so the mirror ratio and the trim LSB (0.2% of I_y) stay, and the smallest scale is taken that gives a sigma_f of at most 2.0% at tt_27 and keeps the headroom margin at the top of the range at ss_m25 and ss_75. The trim needs a half range of 4 sigma_f / 0.73 in current, which sets its bits, and the bank unit is the narrowest on the 5 nm grid whose every step at ss_m25 is at least 0.7% at the corner's 1.00 GHz bias. The model runs with a wiring allowance on each phase node: the one that makes the model run at the calibration's f_ref at the calibrated bias of the last extraction (3.07 fF with today's layout), or, without a calibration file, 30% of the schematic's node capacitance at 1.00 GHz, as the plan allows until extraction replaces it. The command writes build/ring/ring_osc.toml, headed by the command, and build/ring/report.txt with the model's figures at every corner. design/ring_osc.toml is not written. Its output from a fresh clone after ``make`` (RING_RUN):
+
+.. code-block:: text
+
+RING_OUTPUT
+
+With the committed core no mirror keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (the margin is -50 mV at the sized mirror and -15 mV at 4.5 times it), so the command keeps the smallest mirror in the sigma_f budget and says so. This is the reason the next sizing step moves the core with the mirror.
+
+The same comparison for this design ran once on a copy of the project whose netlist and bench parameters were written from build/ring/ring_osc.toml (``python study/ring_osc_predict.py``, 2026-12-20). The model runs without wiring, as the schematic has none. The power bench found no bias within 0.2% of 1.00 GHz at ff_m25, sf_75 and fs_75, where the 1.00 GHz bias of the schematic (14.4 to 14.9 uA by the model) lies below the design's global range of 18.3 to 37.0 uA, so those two figures are missing there. Every other figure lands within 6%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f_max model / ngspice (GHz)
+     - error
+     - f_min model / ngspice (GHz)
+     - error
+     - ibias model / ngspice (uA)
+     - error
+     - supply model / ngspice (uA)
+     - error
+   * - tt_27
+     - 1.967 / 1.901
+     - +3.5%
+     - 1.062 / 1.023
+     - +3.8%
+     - 15.69 / 16.05
+     - -2.3%
+     - 56.97 / 59.46
+     - -4.2%
+   * - ff_m25
+     - 2.108 / 2.018
+     - +4.4%
+     - 1.134 / 1.077
+     - +5.3%
+     - 14.41 / no figure
+     -
+     - 58.00 / no figure
+     -
+   * - ss_m25
+     - 1.612 / 1.643
+     - -1.9%
+     - 0.878 / 0.894
+     - -1.9%
+     - 19.91 / 19.32
+     - +3.0%
+     - 63.79 / 64.08
+     - -0.5%
+   * - ss_75
+     - 1.800 / 1.769
+     - +1.7%
+     - 0.991 / 0.975
+     - +1.6%
+     - 17.11 / 17.24
+     - -0.8%
+     - 58.16 / 59.86
+     - -2.8%
+   * - sf_m25
+     - 1.919 / 1.884
+     - +1.9%
+     - 1.028 / 1.014
+     - +1.4%
+     - 16.48 / 16.39
+     - +0.6%
+     - 61.59 / 63.20
+     - -2.5%
+   * - sf_75
+     - 2.010 / 1.948
+     - +3.2%
+     - 1.108 / 1.074
+     - +3.2%
+     - 14.95 / no figure
+     -
+     - 53.49 / no figure
+     -
+   * - fs_m25
+     - 1.919 / 1.847
+     - +3.9%
+     - 1.019 / 0.974
+     - +4.7%
+     - 16.41 / 16.95
+     - -3.2%
+     - 60.62 / 63.59
+     - -4.7%
+   * - fs_75
+     - 2.001 / 1.913
+     - +4.6%
+     - 1.093 / 1.035
+     - +5.6%
+     - 14.93 / no figure
+     -
+     - 52.99 / no figure
+     -
+
+Cross-checks of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second method
+     - result
+     - test or run
+   * - f = I_y / (3 C_n V_sw)
+     - hand calculation: 34 uA, C_n = 15 fF, V_sw = 0.75 V give 1.00741 GHz
+     - equal to 1e-6
+     - tests/test_ring.py::test_charge_equation_against_a_hand_calculation
+   * - mirror current into ``y``
+     - DC ngspice run of the diode, M0 and the trim bits that are on with their switches, ``y`` held by a source (censize.ring.mirror_run)
+     - 31.05 / 31.12, 33.26 / 33.55 and 37.42 / 37.80 uA at codes 0, 64 and 127 and V(y) of 0.6, 0.85 and 0.85 V, tt_27, 17 uA, within 1.1%
+     - tests/test_ring.py::test_mirror_current_against_a_dc_run, 5%
+   * - sigma_f
+     - sigma of f_offset_pct of trim_mc over 40 samples in the signoff run of 2026-12-20 (1.36%), on the extracted netlist at its calibrated bias of 21.467 uA
+     - 1.96% by the model at the same bias, 1.44 times the run, so the model reads high
+     - tests/test_ring.py::test_sigma_f_against_the_last_trim_mc_run, within a factor of 1.5 either way
+   * - bank step
+     - capbank on the extracted netlist at ss_m25 (Frequency against code), 0.970%
+     - 1.05% by the model with the extraction's 3.07 fF of wiring
+     - a run of the model, not a test
+   * - the tables' terms
+     - see the cross-checks of the lut reference (gm/ID, gm, fT, gm/gds, drain capacitance, threshold, Vdsat)
+     - within their tolerances
+     - tests/test_lut.py
+
+The model's sigma_f counts the width and length deltas per finger, because the extracted netlist that trim_mc runs draws each finger as an instance with its own draw. Counted per device, as on the schematic, the length delta alone gives 0.8% for M0 and the diode, and the model read 2.16% at the 1.00 GHz bias of the schematic.
+
 Simulation time
 ---------------
 
@@ -1599,6 +1835,8 @@ Simulation time
      - 62.6
 
 The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. ``bash .ci/run`` on a fresh clone of 61c5aa8, held to two cores with taskset (2026-12-20), ended with SIGNOFF PASS and exit code 0 in 42 min 37 s and 68.5 CPU-minutes in all: pytest 6 min 53 s (217 passed), the signoff run's spec section 22 min 17 s and its faults 11 min 22 s. That leaves about 32 minutes of the 75 that CI may take on two cores. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
+
+Outside ``signoff run``, ``make test`` builds the gm/ID tables of the ring's two devices at the 8 corners (16 tables, 1.9 CPU-minutes, 1 min 6 s with two jobs) and runs ``make predict`` (16 schematic runs of tune and power and the model at 8 corners, 3.7 CPU-minutes, 2 min 22 s with two jobs), both timed on 2026-12-20 with ``time`` around ``python -m censize.predict``, then ``censize check``, which takes seconds.
 
 Faults
 ------

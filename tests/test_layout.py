@@ -17,16 +17,6 @@ BANK_PORTS = {"cap0", "cap1", "cap2"}
 TRIM_PORTS = set(ring_osc.TRIM_PORTS)
 
 
-@pytest.fixture(scope="module")
-def built():
-    return ring_osc.build(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def gds(built, tmp_path_factory):
-    return export.write(built[0], tmp_path_factory.mktemp("gds") / "ring_osc.gds", "ring_osc")
-
-
 def port_labels(gds):
     """{label: metal} of the top cell, each label on its own metal and every pin shape on drawn metal."""
     layout, cell = check.read(gds)

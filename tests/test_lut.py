@@ -60,6 +60,7 @@ def test_reads_a_sweep():
     assert columns["id"].shape == (2, 3)
     assert columns["gm"][1, 2] == pytest.approx(1.001e-5)
     assert columns["cgg"][0, 1] == pytest.approx(1.5e-15)
+    assert columns["vdsat"][1, 2] == pytest.approx(0.45)
 
 
 @pytest.mark.parametrize("case", ["short", "nan", "text", "column", "order"])
@@ -81,7 +82,8 @@ def synthetic(folder, gm_id, current):
     shape = (2, 2, len(vgs))
     current = np.broadcast_to(current, shape)
     gm = np.broadcast_to(gm_id, shape) * current
-    arrays = {"id": current, "gm": gm, "gds": gm / 20, "cgg": np.full(shape, 1e-15)}
+    arrays = {"id": current, "gm": gm, "gds": gm / 20, "cgg": np.full(shape, 1e-15), "cdd": np.full(shape, 8e-16),
+              "cjd": np.full(shape, 3e-16), "vdsat": np.full(shape, 0.1), "vth": np.full(shape, 0.4)}
     target = Path(folder) / "sg13_lv_nmos_mos_tt_27.npz"
     np.savez(target, device="sg13_lv_nmos", corner="mos_tt", temp=27.0, kit="ihp-sg13g2", w_um=1.0,
              l_um=np.array([0.13, 1.0]), vds=np.array([0.3, 0.6]), vgs=vgs, **arrays, **lut.derive(arrays))
@@ -175,29 +177,37 @@ def test_two_temperatures_give_two_tables(tables):
     assert cold > 1.05 * hot
 
 
+# a figure of the table against the same figure worked out another way from the sweeps: gm/ID in weak inversion
+# against 1/(n U_T) with n from the slope of ID, gm against the central difference of ID, the threshold against
+# the extrapolation from the largest gm (3 to 15% above the model's at L = 1 um), and Vdsat against 2 ID / gm in
+# strong inversion
 @pytest.mark.sim
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_weak_inversion_gm_id_is_one_over_n_ut(tables, device):
-    found = lut.weak_inversion(tables[1][device, 27], 1.0, 0.6, 1e-9)
-    assert 1.0 < found["n"] < 2.0
-    assert found["gm_id"] == pytest.approx(found["slope"], rel=0.05)
+@pytest.mark.parametrize("check, bias, figure, second, tolerance", [
+    (lut.weak_inversion, (1.0, 0.6, 1e-9), "gm_id", "slope", 0.05),
+    (lut.finite_gm, (0.13, 0.6, 0.6), "gm", "difference", 0.02),
+    (lut.extrapolated_vth, (1.0, 0.05), "vth", "extrapolated", 0.2),
+    (lut.square_law_vdsat, (0.13, 0.6, 0.7), "vdsat", "square_law", 0.15),
+])
+def test_table_against_its_sweep(tables, device, check, bias, figure, second, tolerance):
+    found = check(tables[1][device, 27], *bias)
+    assert found[figure] == pytest.approx(found[second], rel=tolerance)
 
 
 @pytest.mark.sim
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_gm_is_the_slope_of_the_current(tables, device):
-    found = lut.finite_gm(tables[1][device, 27], 0.13, 0.6, 0.6)
-    assert found["gm"] == pytest.approx(found["difference"], rel=0.02)
+def test_weak_inversion_slope_factor(tables, device):
+    assert 1.0 < lut.weak_inversion(tables[1][device, 27], 1.0, 0.6, 1e-9)["n"] < 2.0
 
 
-# the AC current gain crosses 1 about 10% above gm/(2 pi cgg), because the drain current also carries the
-# gate-drain capacitance's current
+# The AC current gain crosses 1 about 10% above gm/(2 pi cgg), because the drain current also carries the
+# gate-drain capacitance's current. The drain capacitance is read from the AC drain current at 1 MHz.
 @pytest.mark.sim
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_ft_against_the_current_gain(tables, device, tmp_path):
+@pytest.mark.parametrize("figure, run, vgs, tolerance", [("ft", lut.ac_ft, 0.7, 0.15), ("cdd", lut.ac_cdd, 0.6, 0.05)])
+def test_ac_run_against_the_table(tables, device, figure, run, vgs, tolerance, tmp_path):
     table = tables[1][device, 27]
-    ft = lut.ac_ft(table, 0.13, 0.6, 0.7, tmp_path)
-    assert ft == pytest.approx(table.at("ft", 0.13, 0.6, 0.7)[0], rel=0.15)
+    assert run(table, 0.13, 0.6, vgs, tmp_path) == pytest.approx(table.at(figure, 0.13, 0.6, vgs)[0], rel=tolerance)
 
 
 @pytest.mark.sim

@@ -6,6 +6,7 @@ LAYERS = {
     ("GatPoly", "drawing"): (5, 0),
     ("Cont", "drawing"): (6, 0),
     ("pSD", "drawing"): (14, 0),
+    ("nSD", "drawing"): (7, 0),
     ("NWell", "drawing"): (31, 0),
     ("nBuLay", "drawing"): (32, 0),
     ("Metal1", "drawing"): (8, 0),
