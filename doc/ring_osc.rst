@@ -1637,13 +1637,48 @@ With ``en`` low the model gives 53.0 uA at the tt_27 bias for 1.00 GHz on the sc
 Analytic design
 ~~~~~~~~~~~~~~~
 
-``censize ring --f 0.9e9:1.1e9 --vdd 1.2`` keeps the committed core and works out what the equations decide. The top of the bias range must reach 1.10 GHz with a 10% margin (1.21 GHz) at ss_m25 with bank code 0, and the bottom 0.88 GHz at the fastest corner with code 7. The mirror's two devices and the trim units scale together, so the mirror ratio and the trim LSB (0.2% of I_y) stay, and the smallest scale is taken that gives a sigma_f of at most 2.0% at tt_27 and keeps the headroom margin at the top of the range at ss_m25 and ss_75. The trim needs a half range of 4 sigma_f / 0.73 in current, which sets its bits, and the bank unit is the narrowest on the 5 nm grid whose every step at ss_m25 is at least 0.7% at the corner's 1.00 GHz bias. The model runs with a wiring allowance on each phase node: the one that makes the model run at the calibration's f_ref at the calibrated bias of the last extraction (3.07 fF with today's layout), or, without a calibration file, 30% of the schematic's node capacitance at 1.00 GHz, as the plan allows until extraction replaces it. The command writes build/ring/ring_osc.toml, headed by the command, and build/ring/report.txt with the model's figures at every corner. design/ring_osc.toml is not written. Its output from a fresh clone after ``make`` (RING_RUN):
+``censize ring --f 0.9e9:1.1e9 --vdd 1.2`` keeps the committed core and works out what the equations decide. The top of the bias range must reach 1.10 GHz with a 10% margin (1.21 GHz) at ss_m25 with bank code 0, and the bottom 0.88 GHz at the fastest corner with code 7. The mirror's two devices and the trim units scale together, so the mirror ratio and the trim LSB (0.2% of I_y) stay, and the smallest scale is taken that gives a sigma_f of at most 2.0% at tt_27 and keeps the headroom margin at the top of the range at ss_m25 and ss_75. The trim needs a half range of 4 sigma_f / 0.73 in current, which sets its bits, and the bank unit is the narrowest on the 5 nm grid whose every step at ss_m25 is at least 0.7% at the corner's 1.00 GHz bias. The model runs with a wiring allowance on each phase node: the one that makes the model run at the calibration's f_ref at the calibrated bias of the last extraction (3.07 fF with today's layout), or, without a calibration file, 30% of the schematic's node capacitance at 1.00 GHz, as the plan allows until extraction replaces it. The command writes build/ring/ring_osc.toml, headed by the command, and build/ring/report.txt with the model's figures at every corner. design/ring_osc.toml is not written. Its output from a fresh clone of 3cf1a63 after ``make`` (2026-12-20, 3 min 33 s of CPU time):
 
 .. code-block:: text
 
-RING_OUTPUT
+   $ .venv/bin/censize ring --f 0.9e9:1.1e9 --vdd 1.2
+   wiring 4.52 fF on each phase node, from 30% of the schematic's node capacitance
+   mirror x4.477: top bias 37.64 uA, headroom ss_m25 -15 mV, ss_75 -11 mV, sigma_f 1.60%
+   mirror x1.427: top bias 39.11 uA, headroom ss_m25 -30 mV, ss_75 -29 mV, sigma_f 1.84%
+   mirror x0.805: top bias 39.75 uA, headroom ss_m25 -44 mV, ss_75 -44 mV, sigma_f 1.96%
+   mirror x0.605: top bias 40.13 uA, headroom ss_m25 -54 mV, ss_75 -55 mV, sigma_f 2.02%
+   mirror x0.665: top bias 39.97 uA, headroom ss_m25 -50 mV, ss_75 -51 mV, sigma_f 2.00%
+   headroom: no mirror up to x4.4772 keeps M0 in saturation at 1.21 GHz with the committed core; x0.665 is the smallest in the sigma_f budget
+   trim: half range 10.96% of I_y needs 7 bits of 0.2%
+   bank unit 1.145 um: steps at ss_m25 2.94 2.86 2.78 2.70 2.63 2.56 2.50 %
+   bank unit 0.645 um: steps at ss_m25 1.96 1.92 1.89 1.85 1.82 1.79 1.76 %
+   bank unit 0.395 um: steps at ss_m25 1.33 1.31 1.29 1.28 1.26 1.24 1.23 %
+   bank unit 0.270 um: steps at ss_m25 0.96 0.95 0.94 0.93 0.92 0.91 0.91 %
+   bank unit 0.205 um: steps at ss_m25 0.75 0.74 0.74 0.73 0.73 0.72 0.72 %
+   bank unit 0.175 um: steps at ss_m25 0.65 0.65 0.64 0.64 0.63 0.63 0.63 %
+   bank unit 0.190 um: steps at ss_m25 0.70 0.70 0.69 0.69 0.68 0.68 0.67 %
+   bank unit 0.195 um: steps at ss_m25 0.72 0.71 0.71 0.70 0.70 0.69 0.69 %
+   bank unit 0.200 um: steps at ss_m25 0.73 0.73 0.72 0.72 0.71 0.71 0.70 %
+   tt_27: 0.880 GHz at code 7 needs 20.13 uA
+   ff_m25: 0.880 GHz at code 7 needs 18.35 uA
+   ss_m25: 0.880 GHz at code 7 needs 25.90 uA
+   ss_75: 0.880 GHz at code 7 needs 22.27 uA
+   sf_m25: 0.880 GHz at code 7 needs 20.90 uA
+   sf_75: 0.880 GHz at code 7 needs 19.16 uA
+   fs_m25: 0.880 GHz at code 7 needs 21.08 uA
+   fs_75: 0.880 GHz at code 7 needs 19.45 uA
+   build/ring/ring_osc.toml: bias 18.3 to 37.0 uA, mirror x0.665, bank unit 0.200 um, 7 trim bits
+   tt_27: f_max_ghz 1.49, f_min_ghz 0.8158, ibias_ua 22.21, idd_ua 75.72, idd_off_ua 67.28, v_y 0.7861, i_y_ua 43.79, buffer_ua 9.72, sigma_f_pct 2.029, sensitivity 0.8317, trim_half_range_pct 11.12, headroom_mv 143
+   ff_m25: f_max_ghz 1.61, f_min_ghz 0.8782, ibias_ua 20.17, idd_ua 74.71, idd_off_ua 69.27, v_y 0.7336, i_y_ua 41.9, buffer_ua 12.65, sigma_f_pct 2.271, sensitivity 0.8358, trim_half_range_pct 12.44, headroom_mv 325.5
+   ss_m25: f_max_ghz 1.21, f_min_ghz 0.6682, ibias_ua 28.64, idd_ua 86.43, idd_off_ua 79.91, v_y 0.9082, i_y_ua 49.26, buffer_ua 8.524, sigma_f_pct 2.021, sensitivity 0.8605, trim_half_range_pct 11.07, headroom_mv -39.2
+   ss_75: f_max_ghz 1.351, f_min_ghz 0.755, ibias_ua 24.67, idd_ua 78.98, idd_off_ua 70.88, v_y 0.8441, i_y_ua 45.77, buffer_ua 8.542, sigma_f_pct 1.838, sensitivity 0.8318, trim_half_range_pct 10.07, headroom_mv -37.62
+   sf_m25: f_max_ghz 1.458, f_min_ghz 0.7901, ibias_ua 23.11, idd_ua 80.73, idd_off_ua 73.91, v_y 0.8283, i_y_ua 46.48, buffer_ua 11.14, sigma_f_pct 2.104, sensitivity 0.8495, trim_half_range_pct 11.53, headroom_mv 248.5
+   sf_75: f_max_ghz 1.521, f_min_ghz 0.8491, ibias_ua 21.31, idd_ua 71.72, idd_off_ua 63.91, v_y 0.7512, i_y_ua 41.71, buffer_ua 8.703, sigma_f_pct 1.877, sensitivity 0.8173, trim_half_range_pct 10.28, headroom_mv 33.26
+   fs_m25: f_max_ghz 1.456, f_min_ghz 0.7854, ibias_ua 23.07, idd_ua 79.81, idd_off_ua 71.24, v_y 0.8197, i_y_ua 45.9, buffer_ua 10.84, sigma_f_pct 2.221, sensitivity 0.8421, trim_half_range_pct 12.17, headroom_mv 256.8
+   fs_75: f_max_ghz 1.513, f_min_ghz 0.8397, ibias_ua 21.38, idd_ua 71.36, idd_off_ua 62.91, v_y 0.7475, i_y_ua 41.37, buffer_ua 8.616, sigma_f_pct 2.056, sensitivity 0.8184, trim_half_range_pct 11.27, headroom_mv 36.26
+   build/ring/report.txt
 
-With the committed core no mirror keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (the margin is -50 mV at the sized mirror and -15 mV at 4.5 times it), so the command keeps the smallest mirror in the sigma_f budget and says so. This is the reason the next sizing step moves the core with the mirror.
+With the committed core no mirror keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (the margin is -50 mV at the sized mirror and -15 mV at 4.5 times it), so the command keeps the smallest mirror in the sigma_f budget and says so. At the top of the design's own range (37.0 uA) the margin is -39 mV at ss_m25. This is the reason the next sizing step moves the core with the mirror.
 
 The same comparison for this design ran once on a copy of the project whose netlist and bench parameters were written from build/ring/ring_osc.toml (``python study/ring_osc_predict.py``, 2026-12-20). The model runs without wiring, as the schematic has none. The power bench found no bias within 0.2% of 1.00 GHz at ff_m25, sf_75 and fs_75, where the 1.00 GHz bias of the schematic (14.4 to 14.9 uA by the model) lies below the design's global range of 18.3 to 37.0 uA, so those two figures are missing there. Every other figure lands within 6%.
 
@@ -1887,3 +1922,6 @@ Open items
 - The stretch row of period jitter has no bench yet (pending row ring_osc:jitter).
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
 - The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC and have not been made again.
+- The sizing model's sigma_f reads 1.44 times the trim_mc spread at the calibrated bias (1.96 against 1.36%), so sizing with it is conservative. Issue 15's search scales it by that ratio.
+- With the committed core the model finds no mirror that keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (see Analytic design). The committed design meets row (1) after extraction (1.212 GHz), but by the model's headroom rule its margin at the top of the range at ss_m25 is -18 mV on the schematic.
+- The power bench's bias search found no bias within 0.2% of 1.00 GHz at ff_m25, sf_75 and fs_75 for the analytic design on the schematic, whose 1.00 GHz bias there lies below the global range. A search trial of that kind gives no figure and counts as failed.
