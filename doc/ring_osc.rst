@@ -1922,6 +1922,6 @@ Open items
 - The stretch row of period jitter has no bench yet (pending row ring_osc:jitter).
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
 - The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC and have not been made again.
-- The sizing model's sigma_f reads 1.44 times the trim_mc spread at the calibrated bias (1.96 against 1.36%), so sizing with it is conservative. Issue 15's search scales it by that ratio.
+- The sizing model's sigma_f reads 1.44 times the trim_mc spread at the calibrated bias (1.96 against 1.36%), so sizing with it is conservative. The search of the refinement step scales it by that ratio.
 - With the committed core the model finds no mirror that keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (see Analytic design). The committed design meets row (1) after extraction (1.212 GHz), but by the model's headroom rule its margin at the top of the range at ss_m25 is -18 mV on the schematic.
 - The power bench's bias search found no bias within 0.2% of 1.00 GHz at ff_m25, sf_75 and fs_75 for the analytic design on the schematic, whose 1.00 GHz bias there lies below the global range. A search trial of that kind gives no figure and counts as failed.
