@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import predict
 from .layout import check as layout_check
 from .layout.templates import LayoutError
 
@@ -12,9 +13,9 @@ PREDICTION = Path("build/ring/prediction.csv")
 PENDING = Path("signoff/pending")
 LIMITS = Path("signoff/osc_domain.limits.toml")
 
-HEADER = ["figure", "corner", "predicted", "simulated", "unit", "error_pct"]
-FIGURES = {"f_max_ghz": "GHz", "f_min_ghz": "GHz", "ibias_ua": "uA", "idd_ua": "uA"}
-MISS_PCT = 15.0
+HEADER = predict.HEADER
+FIGURES = {figure: unit for figure, (_, _, unit) in predict.FIGURES.items()}
+MISS_PCT = predict.TOLERANCE_PCT
 PRINTED_SLACK_PCT = 0.1
 KEY = "censize:predict"
 

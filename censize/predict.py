@@ -13,6 +13,7 @@ from .simulate import SimulationError, signoff_sim
 CONFIG = Path("signoff/osc_domain.toml")
 LIMITS = Path("signoff/osc_domain.limits.toml")
 TOLERANCE_PCT = 15.0
+HEADER = ["figure", "corner", "predicted", "simulated", "unit", "error_pct"]
 
 # figure: (bench, the bench's printed name, unit)
 FIGURES = {
@@ -92,7 +93,7 @@ def write(rows, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as file:
         writer = csv.writer(file, lineterminator="\n")
-        writer.writerow(["figure", "corner", "predicted", "simulated", "unit", "error_pct"])
+        writer.writerow(HEADER)
         for row in rows:
             writer.writerow([row["figure"], row["corner"], f"{row['predicted']:.4f}", f"{row['simulated']:.4f}",
                              row["unit"], f"{row['error_pct']:.2f}"])
