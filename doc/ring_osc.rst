@@ -1924,4 +1924,5 @@ Open items
 - The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC and have not been made again.
 - The sizing model's sigma_f reads 1.44 times the trim_mc spread at the calibrated bias (1.96 against 1.36%), so sizing with it is conservative. The search of the refinement step scales it by that ratio.
 - With the committed core the model finds no mirror that keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (see Analytic design). The committed design meets row (1) after extraction (1.212 GHz), but by the model's headroom rule its margin at the top of the range at ss_m25 is -18 mV on the schematic.
+- The model takes the drain capacitance of a device of several fingers from the one-finger table, with the junction scaled by the kit's drain area. For a 2 um sg13_lv_nmos of two fingers at L = 0.13 um, VDS = VGS = 0.6 V, tt_27, that gives 1.60 fF where an AC run of the device reads 1.42 fF, because the kit's model also gives the two fingers 16% less gate-drain overlap than one finger of the same width (an ngspice operating point, not part of a committed study). The drains hold 21% of the three nodes' charge at the tt_27 bias for 1.00 GHz, so an error of 13% on the two-finger drains is worth about 2% of f.
 - The power bench's bias search found no bias within 0.2% of 1.00 GHz at ff_m25, sf_75 and fs_75 for the analytic design on the schematic, whose 1.00 GHz bias there lies below the global range. A search trial of that kind gives no figure and counts as failed.
