@@ -1869,14 +1869,14 @@ Simulation time
      -
      - 62.6
 
-The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. ``bash .ci/run`` on a fresh clone of 61c5aa8, held to two cores with taskset (2026-12-20), ended with SIGNOFF PASS and exit code 0 in 42 min 37 s and 68.5 CPU-minutes in all: pytest 6 min 53 s (217 passed), the signoff run's spec section 22 min 17 s and its faults 11 min 22 s. That leaves about 32 minutes of the 75 that CI may take on two cores. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
+The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. ``bash .ci/run`` on a fresh clone of 61c5aa8, held to two cores with taskset (2026-12-20), ended with SIGNOFF PASS and exit code 0 in 42 min 37 s and 68.5 CPU-minutes in all: pytest 6 min 53 s (217 passed), the signoff run's spec section 22 min 17 s and its faults 11 min 22 s. That leaves about 32 minutes of the 75 that CI may take on two cores. With the gm/ID tables, ``make predict``, ``censize check``, their tests and the three new faults, ``bash .ci/run`` on a fresh clone of 7162023 under ``taskset -c 2,3`` (2026-12-20, with a second CI run on two other cores of the machine) ended with SIGNOFF PASS and exit code 0 in 49 min 44 s and 78.3 CPU-minutes: pytest 8 min 51 s (391 passed), the spec section 22 min 42 s and the faults 13 min 10 s. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
 
 Outside ``signoff run``, ``make test`` builds the gm/ID tables of the ring's two devices at the 8 corners (16 tables, 1.9 CPU-minutes, 1 min 6 s with two jobs) and runs ``make predict`` (16 schematic runs of tune and power and the model at 8 corners, 3.7 CPU-minutes, 2 min 22 s with two jobs), both timed on 2026-12-20 with ``time`` around ``python -m censize.predict``, then ``censize check``, which takes seconds.
 
 Faults
 ------
 
-signoff/osc_domain.toml lists five faults of the oscillator, and a sixth, vernier_swap, which plants a swap of the two periods in censize/vernier.py and is caught by the table tests of censize vernier (see the vernier reference). signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet.
+signoff/osc_domain.toml lists seven faults of the oscillator, and an eighth, vernier_swap, which plants a swap of the two periods in censize/vernier.py and is caught by the table tests of censize vernier (see the vernier reference). signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet, those of the two layout faults of the guard ring and the isolation from ``bash .ci/run`` on a fresh clone of 7162023 (2026-12-20). Their command runs the layout part of ``censize check`` alone, which passes on the design as it is, so a prediction file missing from the faulted copy can't be why it fails.
 
 .. list-table::
    :header-rows: 1
@@ -1905,6 +1905,14 @@ signoff/osc_domain.toml lists five faults of the oscillator, and a sixth, vernie
      - the layout generator draws two contacts 0.16 um apart in the NWell over the bank
      - drc
      - caught: Cnt.b (0.18 um), one error
+   * - guard_ring_missing
+     - the layout generator leaves out the P+ guard ring
+     - ``censize check --layout``, its own command after ``make ring-gds``
+     - caught: the command exited with 1 and printed 'no P+ guard ring around the cell'
+   * - isolation_missing
+     - the layout generator leaves out the nBuLay under the isolated p-well
+     - ``censize check --layout``
+     - caught: the command exited with 1 and printed 'not over nBuLay' (64 NMOS channels)
 
 The M0 fault gave no figure at six corners in the first signoff run with the shortened tune bench, because its top window did not fit the slower ring before the switch at 14 ns. The switch moved to 22 ns and the transient to 66 ns, which leaves room for 0.6 and 0.28 GHz. A run of tune on the extracted netlist of the faulted sizing (``signoff sim`` on a copy, not part of a committed study) then read f_max of 0.780 GHz at ss_m25 and 0.78 to 1.00 GHz at all 8 corners, with f_min down to 0.289 GHz. The calibration of the faulted copy notes that 1.00 GHz needs 37.7 uA, above the global range, and writes the end code, so that the build goes on to the row.
 
