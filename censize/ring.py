@@ -131,16 +131,21 @@ class Ring:
             raise ModelError(f"the diode can't carry {ibias * 1e6:.3g} uA at {self.corner.name}")
         return brentq(error, 0.05, high, xtol=1e-7)
 
-    def trim_current(self, code, vsg, vsd):
-        """Current of the trim DAC's bits that are on; a stack of units counts as one unit of the stack's length."""
+    def trim_bits(self, code, vsg, vsd):
+        """(unit, units in the bit, current) of every trim bit that is on; a stack of units counts as one unit of
+        the stack's length."""
         trim = self.design["trim"]
-        total = 0.0
+        found = []
         for bit, name in enumerate(trim["device"]):
             if code >> bit & 1:
                 unit = self.devices[name]
-                total += self.current(name, vsg, vsd, unit["l_um"] * trim["series"][bit],
-                                      unit["w_um"] * trim["parallel"][bit])
-        return total
+                current = self.current(name, vsg, vsd, unit["l_um"] * trim["series"][bit],
+                                       unit["w_um"] * trim["parallel"][bit])
+                found.append((name, trim["parallel"][bit] * trim["series"][bit], current))
+        return found
+
+    def trim_current(self, code, vsg, vsd):
+        return sum(current for _, _, current in self.trim_bits(code, vsg, vsd))
 
     def mirror(self, ibias, trim_code, v_y):
         """Current into y from M0 and the trim DAC at V(y), with M0's output conductance from the table."""
@@ -306,12 +311,7 @@ class Ring:
 
         # the diode moves all of I_y, M0 and each trim bit that is on their own share
         parts = [("mdiode", 1, 1.0), ("m0", 1, self.current("m0", vsg, vsd) / running["i_y"])]
-        trim = self.design["trim"]
-        for bit, name in enumerate(trim["device"]):
-            if trim_code >> bit & 1:
-                unit = self.devices[name]
-                part = self.current(name, vsg, vsd, unit["l_um"] * trim["series"][bit], unit["w_um"] * trim["parallel"][bit])
-                parts.append((name, trim["parallel"][bit] * trim["series"][bit], part / running["i_y"]))
+        parts += [(name, units, current / running["i_y"]) for name, units, current in self.trim_bits(trim_code, vsg, vsd)]
         variance = 0.0
         for name, units, share in parts:
             vt, beta = self.sigma(name, units)
