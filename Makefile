@@ -6,7 +6,7 @@ CELLS := ring_osc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params luts update ring-gds calibrate predict headroom startup startup-mismatch bank trim-study timing lut-checks test pytest antenna check signoff bank-pex pending clean
+.PHONY: all setup netlists params luts update ring-gds calibrate ring-search predict headroom startup startup-mismatch bank trim-study timing lut-checks test pytest antenna check signoff bank-pex pending clean
 
 all: setup netlists params ring-gds luts
 
@@ -45,6 +45,14 @@ calibrate: setup netlists params ring-gds
 # gm/ID tables of the ring's devices at the specification's corners, those not built yet
 luts: setup
 	$(BIN)/python -m censize.predict --tables --jobs 2
+
+# refinement of the sizes on schematic ngspice from the analytic and committed designs, which writes
+# design/ring_osc.toml; it carries the wiring of the last extraction, so calibrate comes first
+TRIALS ?= 40
+SEED ?= 1
+JOBS ?= 2
+ring-search: all
+	$(CENSIZE) ring --f 0.9e9:1.1e9 --vdd 1.2 --trials $(TRIALS) --seed $(SEED) --jobs $(JOBS)
 
 # the sizing model against the tune and power benches on the schematic at every corner
 predict: all

@@ -7,6 +7,7 @@ from .design import DesignError
 from .kit import KitError
 from .lut import LutError
 from .ring import ModelError
+from .search import SearchError
 from .simulate import SimulationError
 from .sizing import SizingError
 from .vernier import VernierError
@@ -61,7 +62,7 @@ def _check(args):
 
 
 def _ring(args):
-    from . import kit, predict, ring, sizing
+    from . import kit, predict, ring, search, sizing
     kit.folder(args.kit)
     f_low, f_high = sizing.frequency_range(args.f)
     corners = predict.corners(args.limits)
@@ -70,8 +71,10 @@ def _ring(args):
     else:
         wiring, source = args.wiring_ff * 1e-15, "--wiring-ff"
     print(f"wiring {wiring * 1e15:.2f} fF on each phase node, from {source}")
-    design, report = sizing.size(args.design, f_low, f_high, args.vdd, corners, args.luts, wiring)
     command = f"censize ring --f {args.f} --vdd {args.vdd:g}"
+    if args.trials is not None:
+        return _refine(args, corners, f_low, f_high, wiring, command)
+    design, report = sizing.size(args.design, f_low, f_high, args.vdd, corners, args.luts, wiring)
     path = sizing.write(args.design, design, Path(args.out) / "ring_osc.toml", command)
     print(f"{path}: bias {design['bias']['min_ua']:.1f} to {design['bias']['max_ua']:.1f} uA, mirror "
           f"x{report['mirror_scale']:.3f}, bank unit {report['unit_um']:.3f} um, {report['trim_bits']} trim bits")
@@ -86,6 +89,60 @@ def _ring(args):
     report_path = Path(args.out) / "report.txt"
     report_path.write_text("\n".join(lines) + "\n")
     print(report_path)
+
+
+def _refine(args, corners, f_low, f_high, wiring, command):
+    """The analytic sizes, unless --cold, and the committed design as the first trials of the search, and the best
+    feasible trial written to --write."""
+    from . import search, sizing
+    from .design import load
+    command += f" --trials {args.trials} --seed {args.seed}" + (" --cold" if args.cold else "")
+    folder = Path(args.out) / ("cold" if args.cold else "search")
+    log = folder / "progress.txt"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def progress(line):
+        print(line, flush=True)
+        with open(log, "a") as file:
+            file.write(line + "\n")
+
+    def start():
+        if args.cold:
+            return []
+        analytic, _ = sizing.size(args.design, f_low, f_high, args.vdd, corners, args.luts, wiring, progress=progress)
+        return [analytic, load(args.design)]
+
+    if args.vdd != 1.2:
+        raise search.SearchError("the search runs the benches at the specification's corners, which are for 1.2 V")
+    found, number, text = search.refine(args.design, corners, args.trials, args.seed, folder, args.jobs, args.luts,
+                                        wiring, args.extracted, args.calibration, start, progress=progress)
+    first = search.first_feasible(found)
+    progress(f"{args.trials} trials, seed {args.seed}: first feasible trial " + (str(first) if first else "none")
+             + ", best " + ", ".join(f"trial {row[0]} {row[1]:.2f} uA {row[2]:.0f} um2" for row in search.ranking(found)[:1]))
+    if number is None:
+        progress("no feasible trial passed the trim bench; nothing written")
+        return 1
+    if args.cold:
+        progress(f"cold start: trial {number} is not written")
+        return 0
+    headline = (f"written by `{command}`: trial {number} of {args.trials}, seed {args.seed}, refined on schematic ngspice "
+                f"with the wiring of the last extraction")
+    Path(args.write).write_text(f"# {headline}\n" + text.split("\n", 1)[1])
+    progress(f"{args.write}: trial {number}")
+    return 0
+
+
+def _whole(least):
+    """An argparse type: a whole number of least or more."""
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{text} must be {least} or more")
+        return value
+    return parse
 
 
 def _plain(value):
@@ -133,7 +190,7 @@ def parser():
     command.add_argument("--out", default="build/lut", metavar="FOLDER", help="default build/lut")
     command.set_defaults(run=_lut)
 
-    command = commands.add_parser("ring", help="analytic sizes of ring_osc from the gm/ID tables, written to build/ring")
+    command = commands.add_parser("ring", help="analytic sizes of ring_osc from the gm/ID tables, and with --trials their refinement on ngspice")
     command.add_argument("--f", required=True, metavar="F1:F2", help="frequency range in Hz, e.g. 0.9e9:1.1e9")
     command.add_argument("--vdd", type=float, required=True, metavar="V", help="nominal supply, 1.0 to 1.4")
     command.add_argument("--design", default="design/ring_osc.toml", help="the design whose core is kept")
@@ -144,6 +201,13 @@ def parser():
                          "last extraction's calibration or else 30%% of the node")
     command.add_argument("--calibration", default="build/ring_osc/calibration.spice", metavar="FILE")
     command.add_argument("--kit", default="ihp-sg13g2")
+    command.add_argument("--trials", type=_whole(1), metavar="N", help="refine on schematic ngspice with N optuna trials")
+    command.add_argument("--seed", type=_whole(0), default=0, metavar="S", help="seed of the search, default 0")
+    command.add_argument("--jobs", type=_whole(1), default=2, metavar="J", help="trials run at once, default 2")
+    command.add_argument("--cold", action="store_true", help="search without the analytic and committed start points")
+    command.add_argument("--extracted", default="build/extracted/ring_osc.spice", metavar="FILE",
+                         help="extracted netlist whose wiring the trials carry")
+    command.add_argument("--write", default="design/ring_osc.toml", metavar="FILE", help="where the best trial goes")
     command.set_defaults(run=_ring)
 
     command = commands.add_parser("check", help="guard ring and isolation of built GDS files, and the sizing model's prediction table")
@@ -166,7 +230,7 @@ def main(argv=None):
     try:
         status = args.run(args)
     except (DesignError, KitError, CalibrationError, VernierError, LutError, SimulationError, ModelError,
-            SizingError) as error:
+            SizingError, SearchError) as error:
         print(f"censize: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -48,7 +48,7 @@ def run(deck_text, folder, name="deck", kit_name=kit.KIT, minutes=30):
             text += "\n" + path.read_text(errors="replace")
     found = ERROR.search(text)
     if code != 0 or found:
-        line = found.group(0).strip() if found else f"exit code {code}"
+        line = text[found.start():].splitlines()[0].strip() if found else f"exit code {code}"
         raise SimulationError(f"{deck}: ngspice failed ({line}), see {log}")
     return text
 
@@ -107,8 +107,9 @@ def signoff_sim(config, bench, corner, out, root=None, schematic=True, missed=Fa
     line = next((line for line in run.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), None)
     if run.returncode not in ((0, 1) if missed else (0,)) or line is None:
         raise SimulationError(f"{bench} at {corner} failed in `signoff sim {config}`, see {out}")
+    # a long line ends in 'and N more' in place of its last figures, which are then missing
     figures = {}
-    for word in line.split(":", 1)[1].split(", "):
+    for word in re.sub(r" and \d+ more$", "", line.split(":", 1)[1]).split(", "):
         key, _, value = word.partition("=")
         if ".." in value:
             continue

@@ -14,6 +14,8 @@ SIGMA_BUDGET = 0.02
 STEP_MIN = 0.007
 LSB = 0.002
 GRID_UM = 0.005
+# the layout's narrowest finger, one contact and its enclosure
+LAYOUT_FINGER_UM = 0.3
 SLOW, HOT = "ss_m25", "ss_75"
 MIRROR = ("mdiode", "m0")
 SCALES = tuple(round(0.5 * 1.1 ** index, 4) for index in range(24))
@@ -129,7 +131,7 @@ def size(design_path, f_low, f_high, vdd, corners, folder="build/lut", wiring_f=
     progress(f"trim: half range {100 * half_range:.2f}% of I_y needs {bits} bits of {100 * LSB:.1f}%")
 
     # bank unit: every step at ss_m25 at its 1.00 GHz bias at least 0.7%, the narrowest unit on the grid
-    widths = [on_grid(0.15 + GRID_UM * index) for index in range(200)]
+    widths = [on_grid(LAYOUT_FINGER_UM + GRID_UM * index) for index in range(200)]
     steps_of = {}
 
     def bank(index):
@@ -184,16 +186,16 @@ def write(base_path, design, output, command):
     text = f"# written by `{command}`, analytic sizes from the gm/ID tables, not refined on ngspice\n" + "".join(lines)
     text = re.sub(r"(?m)^vdd = .*$", f"vdd = {design['vdd']:g}", text)
     for key in ("min_ua", "max_ua"):
-        text = _put(text, "bias", key, f"{design['bias'][key]:.1f}")
+        text = put(text, "bias", key, f"{design['bias'][key]:.1f}")
     for name in sorted(set(MIRROR) | set(design["trim"]["device"]) | {"mcap"}):
-        text = _put(text, f"device.{name}", "w_um", f"{design['device'][name]['w_um']:.3f}")
+        text = put(text, f"device.{name}", "w_um", f"{design['device'][name]['w_um']:.3f}")
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     return output
 
 
-def _put(text, table, key, value):
+def put(text, table, key, value):
     pattern = rf"(?ms)(^\[{re.escape(table)}\]\n(?:(?!^\[).)*?^{key} = )[^\n]*"
     text, count = re.subn(pattern, lambda found: found[1] + value, text)
     if count != 1:

@@ -106,7 +106,7 @@ The change review of the start-up (censize architecture, section "Start-up after
 Change review: sizing by censize ring
 -------------------------------------
 
-The change review of the sizing by ``censize ring`` (censize architecture, section "Sizing by censize ring", and its change review table) also covered the start-up rows under mismatch and the trim step as a magnitude. It raised five findings. Three concern the search, which is not built yet, and name the issue that brings their tests.
+The change review of the sizing by ``censize ring`` (censize architecture, section "Sizing by censize ring", and its change review table) also covered the start-up rows under mismatch and the trim step as a magnitude. It raised five findings. Three concern the search of ``censize ring --trials``, whose tests and runs are named here.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +121,17 @@ The change review of the sizing by ``censize ring`` (censize architecture, secti
      - The search checked the start-up at tt_27, ff_m25 and fs_m25 only, but the keeper's PMOS width trades ss_75 against ff_m25, so a narrow keeper would pass the search and fail 9.8 ps at ss_75. The wiring allowance covered only the phase nodes, and the search runs no mismatch.
      - high
      - The search checks the start-up at tt_27, ff_m25, fs_m25 and ss_75, its wiring allowance covers ``y`` and the mirror gate, and the keeper's devices keep at least today's gate areas.
-     - The startup_mc bench (benches/ring_osc/startup_mc.sp) runs the start-up at mid code and the calibrated bias in 20 samples on the extracted netlist in ``signoff run``, with the own rows startup_period_err_mc and startup_advance_mc, and ``make startup-mismatch`` (study/ring_osc_startup.py mismatch) splits the spread on the schematic between the keeper, the mirror and the core. At tt_27 every sample holds (at most 4.02 and 8.75 ps). The same study at ff_m25 and trim code 127, where no row asks for mismatch, finds 2 of 20 samples above 9.8 ps on the extracted netlist (at most 10.98 ps), with the keeper as the largest share of the spread, so a start-up margin of 80% without mismatch does not cover the worst corner. Both are tabled in the ring_osc datasheet (Start-up under mismatch), and the second stands among its open items. The search's constraint tests come with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford".
+     - tests/test_search.py: a figure just past each bound is a violation, the start-up among them at each of tt_27, ff_m25, fs_m25 and ss_75 and a missing corner, and a keeper below either gate area (test_each_bound_just_past_is_a_violation). The wiring allowance puts the extraction's sums on ``d0``, ``d1``, ``d2``, ``y`` and ``ibias`` inside the trial's cell (test_allowance_sums_every_capacitor_on_a_net, test_wiring_goes_inside_the_cell), and the phase-node share brings the unrefined schematic to the calibration's frequency within 0.3% (test_phase_share_brings_the_schematic_to_the_calibration). The searches of the ring_osc datasheet (Refinement on ngspice) ran the startup bench at the four corners in every trial that met the other bounds. The startup_mc bench runs 20 samples on the extracted netlist of the written design in ``signoff run``, with the own rows startup_period_err_mc and startup_advance_mc. ``make startup-mismatch`` (study/ring_osc_startup.py mismatch) split the spread of the unrefined design between the keeper, the mirror and the core, and found 2 of 20 samples above 9.8 ps at ff_m25 and code 127, where no row asks for mismatch (ring_osc datasheet, Start-up under mismatch).
    * - R17
      - The trim DAC stayed fixed while the search moved the mirror that it is ratioed to, so a trial at 1:4 would have half the trim range it needs, and the range constraint used the model's need rather than the trial's own range.
      - high
      - Every trial builds its trim DAC from its own mirror, takes the half range from its own devices, scales the model's sigma_f by the last trim_mc ratio, and the three best trials run the trim bench at sf_75 and fs_m25 before layout.
-     - Part not built: the search's tests come with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford". The trim and trim_mc benches run in ``signoff run`` on whatever design/ring_osc.toml holds.
+     - tests/test_search.py: the trim units of a trial are matched in a DC run at the trial's mirror length (test_matched_units_carry_their_shares, which also compares them with the committed units), sit on the grid at or above the layout's 0.3 um (test_trim_units_stay_on_the_grid_and_above_the_smallest_finger), and a half range just below 4 sigma_f / 0.73 or a sigma_f just above 2.0% is a violation. The three best feasible trials of the search run the trim bench at sf_75 and fs_m25 before one is written (ring_osc datasheet, Refinement on ngspice). trim and trim_mc run in ``signoff run`` on the written design.
    * - R18
      - The 38 uA budget was taken at tt_27 only, but at ss_m25 the ring needs 23% more bias for 1.00 GHz, so a group of five would draw 217 to 225 uA against 200 uA.
      - medium
      - The objective takes both currents at tt_27 and at the model's highest-current corner.
-     - Part not built: the group current table at tt_27 and at the highest-current corner comes with the issue "censize ring: refinement under optuna against the corners, and a ring that a group can afford".
+     - tests/test_search.py: the objective takes the largest of the four currents in both orders, needs every one of them, and the area breaks a tie in both orders (test_objective_takes_the_largest_current, test_objective_needs_every_current, test_best_in_both_orders, test_area_breaks_a_tie_in_both_orders). The current with ``en`` low comes from an own operating point, which matches the startup bench's idd_off at tt_27 within 1% (test_idd_off_matches_the_startup_bench), and the current at ss_m25 from an own transient, which matches the power bench at tt_27 (test_idd_run_matches_the_power_bench). The group current table of the ring_osc datasheet (Group current) gives both cases at tt_27 and ss_m25 for the unrefined and the written design (study/ring_osc_group.py).
    * - R19
      - The planted trim fault took a unit from bit 5, which also makes a forward step of 9 LSB that the signed maximum already fails, so it could not show the repair of the step figure.
      - medium
@@ -141,7 +141,7 @@ The change review of the sizing by ``censize ring`` (censize architecture, secti
      - The new fault (about 12 CPU-minutes of trim at 8 corners), startup_mc (about 5), the prediction and a two-trial search push CI past 60 minutes on two cores.
      - medium
      - The CI budget is 75 minutes on two cores. The full trim sweep at tt_27 stays, because it is the one every-code check of row (4). Every new bench and fault enters the timing table before it lands.
-     - The timing table of the ring_osc datasheet (Simulation time) has startup_mc and the fault trim_weak_bit, with the CPU time of the whole ``signoff run`` and a CI run on two cores. The gm/ID tables and ``make predict`` are timed beside it (1.9 and 3.7 CPU-minutes). The search enters it with its issue.
+     - The timing table of the ring_osc datasheet (Simulation time) has startup_mc and the fault trim_weak_bit, with the CPU time of the whole ``signoff run`` and a CI run on two cores. The gm/ID tables and ``make predict`` are timed beside it (1.9 and 3.7 CPU-minutes). The search does not run in CI: pytest runs a stand-in search of a few trials on tests/cases/search_case.py in about a second, and the own decks of a trial in about a minute (ring_osc datasheet, Simulation time).
 
 The sizing model behind the search (censize.ring) is compared with second methods at one point each, and with schematic ngspice at every corner. The ring_osc datasheet tables the results (Sizing model).
 
@@ -166,3 +166,18 @@ The sizing model behind the search (censize.ring) is compared with second method
    * - drain capacitance, threshold and Vdsat of the tables, which the model added
      - an AC run of the device, the extrapolation from the largest gm, and 2 ID / gm
      - tests/test_lut.py::test_ac_run_against_the_table and ::test_table_against_its_sweep
+   * - supply current with ``en`` low (benches/ring_osc/idd_off.sp)
+     - the startup bench's idd_off_ua on the unrefined schematic at tt_27 (52.29 uA), within 1%
+     - tests/test_search.py::test_idd_off_matches_the_startup_bench
+   * - 1.00 GHz bias and supply current of a trial (benches/ring_osc/idd_run.sp)
+     - the power bench on the unrefined schematic at tt_27 (16.958 and 62.328 uA), within 1%
+     - tests/test_search.py::test_idd_run_matches_the_power_bench
+   * - running V(y) of a trial (idd_run.sp)
+     - the tune bench's vy_mean_v on the unrefined schematic at ss_m25 at the top of the range (0.881 V at 34 uA), within 3 mV
+     - tests/test_search.py::test_idd_run_v_y_matches_the_tune_bench
+   * - share of the summed wiring on the phase nodes
+     - a third run with the share, against the calibration's f_ref, within 0.3%
+     - tests/test_search.py::test_phase_share_brings_the_schematic_to_the_calibration
+   * - wiring sums and gate area
+     - hand sums of a short netlist
+     - tests/test_search.py::test_allowance_sums_every_capacitor_on_a_net and ::test_gate_area

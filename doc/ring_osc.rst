@@ -1,7 +1,7 @@
 ring_osc
 ========
 
-``ring_osc`` is the current-starved ring oscillator of the Vernier time-to-digital converter. Three inverting stages form the ring: a NAND gate whose second input is the enable, and two inverters. Every stage draws its pull-up current from one shared node ``y``, which the PMOS mirror output M0 and the trim DAC beside it feed from ``vdd``, so the ring is starved from the top only. The diode of the mirror sits in the block and takes the global bias current ``ibias``. M0 and the trim DAC at its mid code carry it into ``y`` at a ratio of 1 to 2. A skewed two-stage buffer squares ``d2`` into ``out``. Its first stage pairs a weak PMOS (0.4/0.3 um) with a short NMOS, because ``d2`` only swings up to V(y). The phases ``d0`` and ``d1`` carry dummy loads equal to the buffer's input, gate on the phase node and source and drain on the rail, so that no dummy draws crowbar current.
+``ring_osc`` is the current-starved ring oscillator of the Vernier time-to-digital converter. Three inverting stages form the ring: a NAND gate whose second input is the enable, and two inverters. Every stage draws its pull-up current from one shared node ``y``, which the PMOS mirror output M0 and the trim DAC beside it feed from ``vdd``, so the ring is starved from the top only. The diode of the mirror sits in the block and takes the global bias current ``ibias``. M0 and the trim DAC at its mid code carry it into ``y`` at a ratio of 1 to 2.215. A skewed two-stage buffer squares ``d2`` into ``out``. Its first stage pairs a weak PMOS (0.36/0.3 um) with a short NMOS, because ``d2`` only swings up to V(y). The phases ``d0`` and ``d1`` carry dummy loads equal to the buffer's input, gate on the phase node and source and drain on the rail, so that no dummy draws crowbar current.
 
 While ``en`` is low, ``d0`` is held high and the ring is stopped. A keeper then holds ``y`` near its running voltage, so that M0 stays in saturation and the ring starts at its settled period (see Start-up after enable). The keeper is a PMOS diode (source on ``y``) and an NMOS diode (drain and gate on ``y``) in parallel, returned to ``vss`` through one NMOS switch whose gate is the inverse of ``en`` from an own inverter. The two diodes together track the ring's V(y) over the slow-fast corners. In trial runs on the schematic, which are not part of the committed study, a keeper of one type alone was off by up to about 70 mV at sf and fs corners.
 
@@ -27,7 +27,7 @@ Ports
      - substrate, P+ guard ring
    * - ibias
      - input
-     - global bias current, drawn out of the block by the bias DAC (11.0 to 34.0 uA)
+     - global bias current, drawn out of the block by the bias DAC (11.7 to 32.0 uA)
    * - en
      - input
      - enable, active high
@@ -44,7 +44,7 @@ Ports
 Sizes
 -----
 
-design/ring_osc.toml holds every size, the unit counts of the bank bits and the construction of the trim bits. The netlist writer (``censize netlist ring_osc``) and the layout generator (``make ring-gds``) both read it. The global bias range is 11.0 to 34.0 uA on 8 bits. The nominal codes are bank code 0 and trim code 64. The netlist names the bank nodes ``cPK`` (phase P, bit K) and draws bit K of phase P as one capacitor (``xmcPK``) and one switch (``xmsPK``) of units[K] fingers each, and one pull-up (``xmuPK``).
+design/ring_osc.toml holds every size, the unit counts of the bank bits and the construction of the trim bits. ``censize ring --f 0.9e9:1.1e9 --vdd 1.2 --trials 60 --seed 1`` wrote it (trial 34, see Refinement on ngspice). The netlist writer (``censize netlist ring_osc``) and the layout generator (``make ring-gds``) both read it. The global bias range is 11.7 to 32.0 uA on 8 bits. The nominal codes are bank code 0 and trim code 64. The netlist names the bank nodes ``cPK`` (phase P, bit K) and draws bit K of phase P as one capacitor (``xmcPK``) and one switch (``xmsPK``) of units[K] fingers each, and one pull-up (``xmuPK``).
 
 .. list-table::
    :header-rows: 1
@@ -55,15 +55,15 @@ design/ring_osc.toml holds every size, the unit counts of the bank bits and the 
      - fingers
    * - mdiode
      - mirror diode on ibias
-     - 29.6 / 0.3
+     - 28.84 / 0.3
      - 4
    * - m0
      - starving mirror output
-     - 51.8 / 0.3
+     - 55.895 / 0.3
      - 7
    * - mpa, mpb
      - NAND pull-up, gates d2 and en
-     - 2.5 / 0.13, 0.5 / 0.13
+     - 2.74 / 0.13, 0.545 / 0.13
      - 2, 1
    * - mna, mnb
      - NAND pull-down, gates d2 and en
@@ -71,7 +71,7 @@ design/ring_osc.toml holds every size, the unit counts of the bank bits and the 
      - 2
    * - mp1, mp2
      - inverter pull-up
-     - 2.5 / 0.13
+     - 2.74 / 0.13
      - 2
    * - mn1, mn2
      - inverter pull-down
@@ -79,15 +79,15 @@ design/ring_osc.toml holds every size, the unit counts of the bank bits and the 
      - 2
    * - mpo, mno
      - buffer first stage, also the dummies on d0 and d1
-     - 0.4 / 0.3, 0.4 / 0.13
+     - 0.36 / 0.3, 0.36 / 0.13
      - 1
    * - mpq, mnq
      - buffer second stage
-     - 0.6 / 0.13, 0.3 / 0.13
+     - 0.545 / 0.13, 0.3 / 0.13
      - 1
    * - mkeep, mkeepn
      - keeper diodes on y, PMOS and NMOS
-     - 0.95 / 0.13, 0.3 / 0.5
+     - 1.185 / 0.13, 0.3 / 0.68
      - 1
    * - mswitch
      - keeper switch to vss, on while en is low
@@ -99,7 +99,7 @@ design/ring_osc.toml holds every size, the unit counts of the bank bits and the 
      - 1
    * - mcap
      - bank unit capacitor, NMOS, gate on the phase node
-     - 0.3 / 0.22 a unit
+     - 0.35 / 0.225 a unit
      - 1, 2, 4 units for bits 0, 1, 2
    * - mcapsw
      - bank unit switch from the capacitor's channel to vss, gate cap<k>
@@ -111,11 +111,11 @@ design/ring_osc.toml holds every size, the unit counts of the bank bits and the 
      - 1 for each phase and bit
    * - mtrim
      - trim unit of bits 3 to 6, gate on ibias
-     - 0.87 / 0.3 a unit
+     - 0.91 / 0.3 a unit
      - 1, 2, 4, 8 units for bits 3, 4, 5, 6
    * - mtrim2, mtrim1, mtrim0
      - series stacks of bits 2, 1 and 0, gate on ibias
-     - 0.92 / 0.3, 0.47 / 0.3, 0.43 / 0.3 a device
+     - 0.95 / 0.3, 0.47 / 0.3, 0.48 / 0.3 a device
      - 2, 2 and 4 devices in series
    * - mtrimsw
      - switch of bit k from t<k> to y, gate the inverse of trim<k>
@@ -130,7 +130,7 @@ design/ring_osc.toml holds every size, the unit counts of the bank bits and the 
      - 0.3 / 0.13 each
      - 1 for each bit
 
-The mirror was chosen by the start-up study below, with M0 at 8 fingers (59.2 um). The trim DAC took one finger's worth of M0, so that M0 and the DAC at mid code carry the same current as before. The gate area is 8.9 um2 for the diode and 15.5 um2 for M0 (17.6 um2 with the DAC's units), above the plan's floors of 4 and 8 um2. The keeper's PMOS diode went from 0.7 to 0.95 um with the DAC (see Start-up after enable). The first sizing had a 1:8 mirror at L = 0.5 um (12/0.5 and 96/0.5) and no keeper, with a bias range of 3.0 to 7.6 uA.
+The search kept the topology of the unrefined design, which the sections below on the headroom, the bank, the trim DAC, the start-up and the layout describe, and moved its sizes. The gate area is 8.7 um2 for the diode and 16.8 um2 for M0 (19.0 um2 with the DAC's units), above the plan's floors of 4 and 8 um2. The unrefined design (commit 898e7eb) had a diode of 29.6 um and M0 of 51.8 um at a ratio of 1:2, core pull-ups of 2.5 um, a keeper of 0.95/0.13 and 0.3/0.5 um, a bank unit of 0.3/0.22 um, a buffer of 0.4, 0.4, 0.6 and 0.3 um, trim units of 0.87, 0.92, 0.47 and 0.43 um and a bias range of 11.0 to 34.0 uA. The studies below that name it were made on that design and have not been made again.
 
 Headroom
 --------
@@ -402,7 +402,7 @@ The bench takes 0.82 to 0.85 of the hand value at the three corners. tests/test_
 Extraction of the bank
 ~~~~~~~~~~~~~~~~~~~~~~
 
-signoff's LVS compares the bank capacitors as devices. In a copy of the project with the first bank layout (unit length 0.18 um), each of these one-line changes of the schematic made LVS fail with the layout unchanged: a capacitor's gate moved from ``d1`` to ``d2``, a width changed by 10%, a length changed from 0.18 to 0.2 um, and a capacitor's source moved to ``vss``. The extracted netlist, however, gives one finger of each bank node the node's Metal1 area and perimeter as its source and drain diffusion (for ``c22`` as = 2.2472 um2 and ps = 30 um, where the node's drawn NMOS diffusion is at most 1.37 um2), because the capacitor's source and drain are one net. This stands as the pending row ring_osc:pex_bank_sd, whose reason starts with 'tool:'. ``make bank-pex`` (censize.pex) is the check that stands in. It finds every bank capacitor whose extracted diffusion exceeds the largest that its node can have as drawn, writes the netlist again with the drawn diffusion of one side for each, and runs capbank at ss_m25 on both. The misread moved step_min_pct from 0.9813 to 0.9822% (0.09%, ``make bank-pex``, 2026-12-20), because the switch or the pull-up holds ``cPK`` at a rail and the extra junction capacitance hardly moves. The check fails when the two differ by more than 5% of the step, and tests/test_pex.py tests it on a small netlist.
+signoff's LVS compares the bank capacitors as devices. In a copy of the project with the first bank layout (unit length 0.18 um), each of these one-line changes of the schematic made LVS fail with the layout unchanged: a capacitor's gate moved from ``d1`` to ``d2``, a width changed by 10%, a length changed from 0.18 to 0.2 um, and a capacitor's source moved to ``vss``. The extracted netlist, however, gives one finger of each bank node the node's Metal1 area and perimeter as its source and drain diffusion (for ``c22`` as = 2.2472 um2 and ps = 30 um, where the node's drawn NMOS diffusion is at most 1.37 um2), because the capacitor's source and drain are one net. This stands as the pending row ring_osc:pex_bank_sd, whose reason starts with 'tool:'. ``make bank-pex`` (censize.pex) is the check that stands in. It finds every bank capacitor whose extracted diffusion exceeds the largest that its node can have as drawn, writes the netlist again with the drawn diffusion of one side for each, and runs capbank at ss_m25 on both. The misread moved step_min_pct from 0.9813 to 0.9822% (0.09%, ``make bank-pex``, 2026-12-20) on the unrefined design, and from 1.1195 to 1.1202% (0.06%, ``make bank-pex``, 2026-12-20) on the written design, because the switch or the pull-up holds ``cPK`` at a rail and the extra junction capacitance hardly moves. The check fails when the two differ by more than 5% of the step, and tests/test_pex.py tests it on a small netlist.
 
 Trim DAC
 --------
@@ -759,7 +759,7 @@ tests/test_vernier_bench.py runs vernier on the schematic at tt_27 and reads the
 Measured after extraction
 -------------------------
 
-All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20, the run behind this datasheet, with the trim DAC) on the layout that ``make ring-gds`` built from this sizing, with Magic's capacitance extraction. The tune bench measures f_max at the top of the bias range with bank code 0 and f_min at its bottom with code 7. The limits are row (1) of the specification.
+All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20, on the design that ``censize ring`` wrote) on the layout that ``make ring-gds`` built from this sizing, with Magic's capacitance extraction. The tune bench measures f_max at the top of the bias range with bank code 0 and f_min at its bottom with code 7. The limits are row (1) of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -770,45 +770,45 @@ All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20,
      - mean V(y) at I_max (V)
      - vdd - V(y) at I_max (V)
    * - tt_27
-     - 1.426
-     - 0.544
-     - 0.835
-     - 0.365
+     - 1.423
+     - 0.592
+     - 0.832
+     - 0.368
    * - ff_m25
-     - 1.540
-     - 0.581
-     - 0.803
-     - 0.517
+     - 1.536
+     - 0.631
+     - 0.801
+     - 0.519
    * - ss_m25
-     - 1.212
-     - 0.466
-     - 0.881
-     - 0.199
+     - 1.209
+     - 0.508
+     - 0.879
+     - 0.201
    * - ss_75
-     - 1.312
-     - 0.511
-     - 0.869
-     - 0.211
+     - 1.309
+     - 0.556
+     - 0.866
+     - 0.214
    * - sf_m25
-     - 1.419
-     - 0.537
-     - 0.855
-     - 0.465
+     - 1.415
+     - 0.586
+     - 0.853
+     - 0.467
    * - sf_75
-     - 1.464
-     - 0.576
-     - 0.810
-     - 0.270
+     - 1.459
+     - 0.624
+     - 0.808
+     - 0.272
    * - fs_m25
-     - 1.385
-     - 0.514
-     - 0.865
-     - 0.455
+     - 1.384
+     - 0.561
+     - 0.861
+     - 0.459
    * - fs_75
-     - 1.434
-     - 0.552
-     - 0.818
-     - 0.262
+     - 1.431
+     - 0.600
+     - 0.814
+     - 0.266
 
 
 .. list-table::
@@ -818,25 +818,43 @@ All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20,
      - value
      - limit
    * - supply current at 1.00 GHz, tt_27 (power.idd_ua)
-     - 77.4 uA, at ibias = 21.42 uA
+     - 77.65 uA, at ibias = 20.25 uA (77.35 uA at 21.42 uA for the unrefined design)
+     - at most 80 uA
+   * - supply current with en low at the 1.00 GHz bias, tt_27 (startup.idd_off_ua)
+     - 65.49 uA (65.04 uA for the unrefined design)
      - at most 80 uA
    * - smallest bank step (capbank.step_min_pct)
-     - 0.970% at ss_m25
+     - 1.120% at ss_m25
      - at least 0.5%
+   * - largest trim step (trim.step_max_pct)
+     - 0.233% at fs_m25
+     - at most 0.25%
+   * - trim offset over the half range, sigma of 40 samples (trim_mc)
+     - 0.136
+     - at most 0.25
+   * - largest Vernier LSB, without and with mismatch
+     - 20.11 ps (ff_m25), 20.19 ps (tt_27, 20 samples)
+     - 17.6 to 21.6 ps
+   * - start-up period error and advance, worst corner
+     - 7.70 ps (sf_m25), 14.07 ps (ff_m25)
+     - at most 9.8 and 19.6 ps
+   * - the same under mismatch at tt_27, 20 samples
+     - 3.57 ps, 8.51 ps
+     - at most 9.8 and 19.6 ps
    * - area with isolation and guard ring (ring_osc.area_um2)
-     - 843.2 um2 (47.21 x 17.86 um)
+     - 877.1 um2 (47.26 x 18.56 um)
      - at most 2500 um2
    * - wiring capacitance, d0 / d1 / d2
-     - 4.86 / 4.17 / 4.43 fF
+     - 4.96 / 4.27 / 4.53 fF
      -
    * - wiring capacitance, y and ibias
-     - 16.16 and 17.07 fF (10.55 and 9.72 fF before the trim DAC)
+     - 16.99 and 17.22 fF
      -
    * - wiring capacitance, cPK and cap0 / cap1 / cap2
-     - 3.6 to 4.8 fF each, and 6.84 / 6.75 / 6.08 fF
+     - 3.6 to 4.8 fF each, and 6.84 / 6.76 / 6.09 fF
      -
 
-The wiring capacitances are the sums of the capacitors on each net in build/extracted/ring_osc.spice, which ``signoff extract signoff/osc_domain.toml ring_osc`` writes. f_max at ss_m25 is 1.212 GHz, just above the plan's 1.21 GHz, so row (1) keeps 10% of margin there. The trim DAC left it and the supply current where they were, because M0 and the DAC at mid code carry the same current as M0 alone did. The supply current has 2.6 uA left to row (2). It rose from 63.4 uA before the bank, because the heavier phase nodes need 21.5 uA of ``ibias`` for 1.00 GHz instead of 16.6 uA, and the 1:2 diode and M0 carry it three times. The plan's budget of 38 uA for the group is further away than before (see Open items).
+The wiring capacitances are the sums of the capacitors on each net in build/extracted/ring_osc.spice, which ``signoff extract signoff/osc_domain.toml ring_osc`` writes. f_max at ss_m25 is 1.209 GHz, 10% above row (1). The supply current has 2.35 uA left to row (2). It is 0.30 uA above the unrefined design's, and the current with ``en`` low 0.45 uA above, where the search on the schematic with the wiring allowance put the written design 0.25 and 0.47 uA above it (Refinement on ngspice). The plan's budget of 38 uA a ring is far off (see Group current and Open items).
 
 Schematic and extracted netlist
 -------------------------------
@@ -1545,7 +1563,7 @@ The overlap of one half is a choice made against this section's first table, so 
 Prediction for the committed design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make predict`` (``python -m censize.predict``) runs the model without wiring and ``signoff sim --schematic`` of the tune and power benches at the 8 corners, and writes build/ring/prediction.csv: f at the top of the bias range with bank code 0, f at the bottom with code 7, the bias for 1.00 GHz and the supply current there, each predicted and simulated. Every figure must land within 15% of the simulation. ``censize check`` reads the file and fails on a miss that is not on signoff/pending as ``censize:predict:FIGURE:CORNER``, or on a listed miss that no longer is one. The table is from ``make predict`` on 2026-12-20. No figure misses.
+``make predict`` (``python -m censize.predict``) runs the model without wiring and ``signoff sim --schematic`` of the tune and power benches at the 8 corners, and writes build/ring/prediction.csv: f at the top of the bias range with bank code 0, f at the bottom with code 7, the bias for 1.00 GHz and the supply current there, each predicted and simulated. Every figure must land within 15% of the simulation. ``censize check`` reads the file and fails on a miss that is not on signoff/pending as ``censize:predict:FIGURE:CORNER``, or on a listed miss that no longer is one. The table is from ``make predict`` on 2026-12-20 for the unrefined design. No figure misses. For the design that ``censize ring`` wrote, ``make predict`` and ``censize check`` (2026-12-20) passed all 33 rows, with the largest errors +7.2% (ibias at ss_m25, 20.90 against 19.49 uA) and -5.3% (f_min at ss_m25).
 
 .. list-table::
    :header-rows: 1
@@ -1637,7 +1655,7 @@ With ``en`` low the model gives 53.0 uA at the tt_27 bias for 1.00 GHz on the sc
 Analytic design
 ~~~~~~~~~~~~~~~
 
-``censize ring --f 0.9e9:1.1e9 --vdd 1.2`` keeps the committed core and works out what the equations decide. The top of the bias range must reach 1.10 GHz with a 10% margin (1.21 GHz) at ss_m25 with bank code 0, and the bottom 0.88 GHz at the fastest corner with code 7. The mirror's two devices and the trim units scale together, so the mirror ratio and the trim LSB (0.2% of I_y) stay, and the smallest scale is taken that gives a sigma_f of at most 2.0% at tt_27 and keeps the headroom margin at the top of the range at ss_m25 and ss_75. The trim needs a half range of 4 sigma_f / 0.73 in current, which sets its bits, and the bank unit is the narrowest on the 5 nm grid whose every step at ss_m25 is at least 0.7% at the corner's 1.00 GHz bias. The model runs with a wiring allowance on each phase node: the one that makes the model run at the calibration's f_ref at the calibrated bias of the last extraction (3.07 fF with today's layout), or, without a calibration file, 30% of the schematic's node capacitance at 1.00 GHz, as the plan allows until extraction replaces it. The command writes build/ring/ring_osc.toml, headed by the command, and build/ring/report.txt with the model's figures at every corner. design/ring_osc.toml is not written. Its output from a fresh clone of 3cf1a63 after ``make`` (2026-12-20, 3 min 33 s of CPU time):
+``censize ring --f 0.9e9:1.1e9 --vdd 1.2`` keeps the committed core and works out what the equations decide. The top of the bias range must reach 1.10 GHz with a 10% margin (1.21 GHz) at ss_m25 with bank code 0, and the bottom 0.88 GHz at the fastest corner with code 7. The mirror's two devices and the trim units scale together, so the mirror ratio and the trim LSB (0.2% of I_y) stay, and the smallest scale is taken that gives a sigma_f of at most 2.0% at tt_27 and keeps the headroom margin at the top of the range at ss_m25 and ss_75. The trim needs a half range of 4 sigma_f / 0.73 in current, which sets its bits, and the bank unit is the narrowest on the 5 nm grid, from the layout's smallest finger of 0.3 um (one contact and its enclosure) up, whose every step at ss_m25 is at least 0.7% at the corner's 1.00 GHz bias. The model runs with a wiring allowance on each phase node: the one that makes the model run at the calibration's f_ref at the calibrated bias of the last extraction (3.07 fF with today's layout), or, without a calibration file, 30% of the schematic's node capacitance at 1.00 GHz, as the plan allows until extraction replaces it. The command writes build/ring/ring_osc.toml, headed by the command, and build/ring/report.txt with the model's figures at every corner. design/ring_osc.toml is not written. Its output from a fresh clone of 3cf1a63 after ``make`` (2026-12-20, 3 min 33 s of CPU time):
 
 .. code-block:: text
 
@@ -1677,6 +1695,8 @@ Analytic design
    fs_m25: f_max_ghz 1.456, f_min_ghz 0.7854, ibias_ua 23.07, idd_ua 79.81, idd_off_ua 71.24, v_y 0.8197, i_y_ua 45.9, buffer_ua 10.84, sigma_f_pct 2.221, sensitivity 0.8421, trim_half_range_pct 12.17, headroom_mv 256.8
    fs_75: f_max_ghz 1.513, f_min_ghz 0.8397, ibias_ua 21.38, idd_ua 71.36, idd_off_ua 62.91, v_y 0.7475, i_y_ua 41.37, buffer_ua 8.616, sigma_f_pct 2.056, sensitivity 0.8184, trim_half_range_pct 11.27, headroom_mv 36.26
    build/ring/report.txt
+
+The run above predates the start at 0.3 um, and its unit of 0.200 um is narrower than the layout can draw a finger (censize.layout refuses it), as is the stack device mtrim0 scaled by 0.665 (0.285 um). The search (Refinement on ngspice) builds its own trim units and keeps every width at 0.3 um or more.
 
 With the committed core no mirror keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (the margin is -50 mV at the sized mirror and -15 mV at 4.5 times it), so the command keeps the smallest mirror in the sigma_f budget and says so. At the top of the design's own range (37.0 uA) the margin is -39 mV at ss_m25. This is the reason the next sizing step moves the core with the mirror.
 
@@ -1800,6 +1820,291 @@ Cross-checks of the model
 
 The model's sigma_f counts the width and length deltas per finger, because the extracted netlist that trim_mc runs draws each finger as an instance with its own draw. Counted per device, as on the schematic, the length delta alone gives 0.8% for M0 and the diode, and the model read 2.16% at the 1.00 GHz bias of the schematic.
 
+Refinement on ngspice
+---------------------
+
+``censize ring --f 0.9e9:1.1e9 --vdd 1.2 --trials N --seed S`` refines the sizes on schematic ngspice with optuna's TPE sampler (multivariate, the seed fixed, its first 10 trials drawn at random). The analytic design of the command and the committed design are the first two trials, and the search keeps the topology. Trials run in batches of ``--jobs`` (4, and 8 after a resumption, in the runs below), each in a process and a folder of its own under build/ring/search with one ngspice thread, and a batch is asked and told in trial order, so a seed and a job count give the same trials. A journal (build/ring/search/journal.jsonl) records every trial, so a stopped search resumes, and a trial that was still running is run again. ``--cold`` runs the same search without the two start points into build/ring/cold.
+
+The search space holds the following. The core and buffer scales multiply the widths per finger of the design given by ``--design`` (design/ring_osc.toml), on the 5 nm grid and no narrower than the layout's smallest finger of 0.3 um (one contact and its enclosure).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+     - sizes
+   * - core_p, core_n
+     - 0.4 to 1.2
+     - mpa, mpb, mp1, mp2 and mna, mnb, mn1, mn2
+   * - mirror_l_um
+     - 0.2, 0.25, 0.3, 0.4 or 0.5 um
+     - the mirror and the trim units
+   * - finger_um
+     - 4.8 to 9.0 um
+     - one finger of M0 (7 fingers) and of the diode
+   * - mirror_ratio
+     - 1.5 to 4.5
+     - M0 with bit 6 against the diode, in whole fingers
+   * - keeper_p
+     - 0.85 to 1.25
+     - the width of mkeep at 0.13 um, against the matched width (below)
+   * - keeper_n_l_um
+     - 0.5 to 1.2 um
+     - the length of mkeepn at 0.3 um
+   * - buffer
+     - 0.5 to 1.5
+     - mpo, mno (and the dummies), mpq, mnq
+   * - unit_w_um, unit_l_um
+     - 0.3 to 0.5 um, 0.13 to 0.4 um
+     - the bank unit mcap
+   * - top
+     - 1.0 to 1.06
+     - the top of the bias range, against the schematic's bias for 1.215 GHz at ss_m25
+   * - bottom
+     - 0.5 to 1.1
+     - the bottom of the bias range, against the model's bias for 0.88 GHz at code 7 at its fastest corner
+
+Each trial builds its trim DAC from its own mirror. Bit 3 is one unit at the mirror's length, and bits 4 to 6 are 2, 4 and 8 units in parallel, so that bit 6 carries one finger of M0 and one LSB is 0.2% of I_y at mid code. Bits 2, 1 and 0 are stacks of two, two and four devices. A DC run at tt_27 (censize/templates/trim_units.sp.j2) picks, from candidates on the grid within -20 to +25% of the geometric widths, the unit that carries an eighth of a finger and then the stacks that carry a half, a quarter and an eighth of that unit, at V_SD = 0.3 V. For the committed mirror (7.4 um fingers at 0.3 um) it picks 0.84, 0.87, 0.435 and 0.445 um, against the 0.87, 0.92, 0.47 and 0.43 um that the trim study chose on the whole ring (tests/test_search.py::test_matched_units_carry_their_shares).
+
+Every trial's netlist carries the wiring of the last extraction as capacitors to ``vss``: on each of ``d0``, ``d1``, ``d2``, ``y`` and ``ibias`` the sum of every extracted capacitor that touches the net. That sum counts the couplings to ground on top of the schematic's own junctions, which the layout shares, and at the calibration's bias the committed schematic with it runs slow. The phase nodes therefore take the share of their sum at which the committed schematic runs at the calibration's f_ref at its bias: two runs of benches/ring_osc/f_at.sp with none and all of it give the share, because the period is linear in the wiring, and a third run checks it. ``y`` and ``ibias`` keep their whole sums, which is the safe side for the start-up.
+
+A ring starts with ``y`` at the voltage that the keeper held, so its start-up error grows with the difference between the held and the running V(y). In the trials of the second search below that ran the startup bench, the period error at a corner grew by about 0.4 ps for each mV of the difference (the committed design: -18, -16, +2 and +25 mV at ff_m25, fs_m25, tt_27 and ss_75 against 7.13, 6.50, 0.55 and 8.74 ps). The keeper's PMOS diode therefore has a matched width in every trial. idd_run.sp gives the mean V(y) at the 1.00 GHz bias at the four start-up corners, idd_off.sp the held V(y) there, and a bisection of eight steps on the width (0.5 to 5 um at 0.13 um) sets the largest difference above equal to the largest below. For the committed design the matched width is 0.99 um, against its 0.95 um. The trial's keeper_p scales it.
+
+A trial then runs, in this order:
+
+- the power bench at tt_27, and benches/ring_osc/idd_run.sp at the model's highest-current corner (ss_m25), which finds the 1.00 GHz bias from the model's guess along the power law and reads the supply current there, because the power bench's windows only fit the bias range at tt_27;
+- benches/ring_osc/idd_off.sp, an operating point with ``en`` low at each of those 1.00 GHz biases, for the current of a waiting ring;
+- idd_run.sp at ss_m25 for 1.215 GHz, whose bias times the trial's ``top`` is the top of its range (the 0.2% tolerance of the search leaves 1.21 GHz met at a share of 1);
+- the tune bench at ss_m25, ss_75, ff_m25 and the model's fastest corner, for f at the top with code 0, the headroom margin at ss_m25 and ss_75 (the mean V_SD of M0 at the top, less the table's Vdsat of M0 at the top bias, less 50 mV) and f at the bottom with code 7;
+- the capbank bench at ss_m25, for the seven steps;
+- the startup bench at tt_27, ff_m25, fs_m25 and ss_75, only once every other figure holds, because it takes about four fifths of a trial's CPU time.
+
+The model gives sigma_f at tt_27 at the 1.00 GHz bias, scaled by 1.36 / 1.957, the ratio of the last trim_mc spread to the model's figure for the design it measured, and the trial's own half range of the trim, min(I(127) - I(64), I(64) - I(0)) / I(64) of the mirror's current. The constraints are those of the plan: f at the top at least 1.21 GHz at ss_m25, headroom margins of at least 0 at ss_m25 and ss_75, f at the bottom at most 0.88 GHz at ff_m25 and the fastest corner, every bank step at ss_m25 at least 0.7%, both start-up figures at most 80% of their rows (7.84 and 15.68 ps) at the four corners, the keeper's gate areas at least 0.1235 and 0.15 um2, sigma_f at most 2.0% and the half range at least 4 sigma_f / 0.73. A start-up figure that was not run is missing, which counts as a miss. The objective is the largest of the four currents (running at 1.00 GHz and with ``en`` low, at tt_27 and at ss_m25), and the gate area of the netlist breaks a tie. A trial whose run fails or prints no figure is a failed trial, which the sampler leaves out. The three best feasible trials run the trim bench at sf_75 and fs_m25 (the listed codes), and the best whose largest step is at most 0.25% at both is written to design/ring_osc.toml, headed by the command, the seed and the trial count.
+
+Searches
+~~~~~~~~
+
+Three searches were run on 2026-12-20 from the unrefined design (the one that signed off before, commit 898e7eb), each with seed 1 and each beside its cold twin on the same machine (8 cores, 4 jobs each). The first two found no feasible trial, and each changed one rule of the search before the next:
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - rule
+     - trials, from the start points / cold
+     - feasible
+     - what the trials missed
+   * - 1
+     - top of the range as a share (0.9 to 1.25) of the model's bias for 1.21 GHz at ss_m25, keeper PMOS width searched directly (0.95 to 2.5 um)
+     - 24 (stopped) / 40
+     - none / none
+     - headroom at ss_75 in 17 of 23 and 37 of 39 completed trials, f at the top in 9 and 17
+   * - 2
+     - top as a share (0.97 to 1.1) of the schematic's bias for 1.215 GHz at ss_m25
+     - 32 (stopped) / 40
+     - none / none
+     - headroom in 24 of 31 and 33 of 39, the start-up in 4 and 3 of the trials that ran it
+   * - 3
+     - top share 1.0 to 1.06, keeper PMOS width as a share of the matched width
+     - 60 / 40
+     - 14 / none
+     - see below
+
+In the first search the window between f at the top and the headroom at ss_75 was about 1% of the top bias wide, and the model's bias for 1.21 GHz is off by up to 6%, so few trials landed in it. The second took the top from the schematic, and the trials that met the other bounds then missed the start-up, at ss_75 or at ff_m25, in a way that followed the keeper's PMOS width. The committed design read 8.74 ps at ss_75 against 7.84 ps there, and a wider keeper that read 0.45 ps at ss_75 read 10.34 ps at ff_m25. The third matched the keeper in every trial (Refinement on ngspice). Its search from the start points ran 24 trials with 4 jobs, was stopped, and was resumed from its journal with 8 jobs up to 60 trials. The resumed sampler starts its random state afresh, so trials 24 to 59 are not those that an unbroken run would have drawn.
+
+In the third search 30 of the 60 trials from the start points met every other bound and ran the startup bench, and 14 of those met the start-up as well. Of the other 16, most missed 7.84 ps at ss_75 or ff_m25 by less than 1.5 ps. 27 missed the headroom, and 15 had a matched keeper narrower than today's gate area. Of the 40 cold trials, 37 missed the headroom, and one ran the startup bench. The model names ss_m25 the corner of highest current and ff_m25 the fastest corner at code 7 throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (third search, seed 1)
+     - from the start points
+     - cold
+   * - trials up to the first feasible one
+     - 15 (trial 14)
+     - none in 40
+   * - best objective after 40 trials
+     - 82.70 uA (trial 34)
+     - none feasible
+   * - best objective after 60 trials
+     - 82.70 uA (trial 34)
+     - not run
+
+This is the measure of what the model's start point saves: with it the search reached a feasible design after 15 trials, and without it none in 40. The cold search stopped at 40 trials for time, so the two are compared at 40. The first feasible trial of the search from the start points was not one of the start points. The analytic design (trial 0) missed the headroom at ss_75 by 5.6 mV, and the committed design (trial 1) the start-up at ss_75 (8.74 ps against 7.84 ps).
+
+The three best feasible trials were 34, 53 (84.72 uA) and 23 (85.20 uA). The trim bench ran on trial 34 first, which read a largest step of 0.217% at sf_75 and 0.234% at fs_m25, within 0.25%, so ``censize ring`` wrote trial 34 to design/ring_osc.toml. A first pass through the trim benches read no figure from any of the three, because ``signoff sim`` ends a long line with 'and 3 more' in place of its last figures. The command now reads the row's figure from the run's values.csv, and the rerun of the command resumed the journal with its 60 trials and went straight to the trim benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (schematic with the wiring allowance)
+     - bound
+     - committed design (trial 1)
+     - written design (trial 34)
+   * - f at the top, code 0, ss_m25 (GHz)
+     - at least 1.21
+     - 1.218
+     - 1.218
+   * - headroom margin at ss_m25 / ss_75 (mV)
+     - at least 0
+     - 29.2 / 5.7
+     - 31.6 / 8.3
+   * - f at the bottom, code 7, ff_m25 (GHz)
+     - at most 0.88
+     - 0.569
+     - 0.618
+   * - smallest bank step at ss_m25 (%)
+     - at least 0.7
+     - 1.16
+     - 1.33
+   * - period_err / advance at tt_27 (ps)
+     - at most 7.84 / 15.68
+     - 0.55 / 2.65
+     - 0.85 / 3.39
+   * - the same at ff_m25
+     -
+     - 7.13 / 11.98
+     - 7.10 / 12.41
+   * - the same at fs_m25
+     -
+     - 6.50 / 10.08
+     - 5.02 / 8.82
+   * - the same at ss_75
+     -
+     - 8.74 / 12.24
+     - 7.76 / 11.34
+   * - keeper gate areas, mkeep / mkeepn (um2)
+     - at least 0.1235 / 0.15
+     - 0.1235 / 0.150
+     - 0.154 / 0.204
+   * - sigma_f, model scaled by the trim_mc ratio (%)
+     - at most 2.0
+     - 1.36
+     - 1.36
+   * - trim half range (% of I_y)
+     - at least 4 sigma_f / 0.73
+     - 11.48
+     - 11.52
+   * - supply current at 1.00 GHz / with en low, tt_27 (uA)
+     -
+     - 75.33 / 64.98
+     - 75.58 / 65.46
+   * - the same at ss_m25 (uA)
+     -
+     - 82.51 / 72.76
+     - 82.70 / 73.29
+   * - gate area of the netlist (um2)
+     -
+     - 37.2
+     - 39.0
+
+The written design differs from the committed one in the directions the search found for the headroom and the start-up. The core's PMOS is 9.5% wider (2.74 um for mpa, mp1 and mp2), M0 has fingers of 7.985 um, the mirror runs at 1:2.215 (the diode 28.84 um in 4 fingers), the keeper's PMOS diode is 1.185 um wide (its matched width 1.22 um times 0.972) and its NMOS diode 0.68 um long, the buffer's widths are scaled by 0.905, the bank unit is 0.35/0.225 um, and the bias range is 11.7 to 32.0 uA. Its current is the committed design's within 0.5 uA, while it meets the plan's start-up margin and headroom at every corner that the committed design misses at ss_75. No feasible trial of the three searches drew less than the committed design, which is itself infeasible by 0.9 ps of start-up at ss_75. The searches mapped where the current goes instead: the trials that drew 5 to 10 uA less had a smaller core or a wider mirror ratio, and missed the headroom at ss_75 or the start-up at 80% of its rows (trials 28, 33 and 49 at 70.9, 68.5 and 74.7 uA at tt_27).
+
+Group current
+-------------
+
+A 2x2 group holds four fast rings and the shared slow ring on one LDO, whose load row is 0 to 200 uA, and the plan budgets 38 uA a ring running and 38 uA waiting (plan section "Budgets"). The table gives the two cases of the group: all five rings running at 1.00 GHz (5 idd), and one running with four waiting with ``en`` low (idd + 4 idd_off), at tt_27 and at ss_m25, the corner of highest current. The figures of the unrefined design come from ``study/ring_osc_group.py table --label old`` and ``table --label old --extracted`` (2026-12-20), which run the power and startup benches of ``signoff sim`` at one corner without mismatch, on the schematic in a copy of the project and on the extracted netlist of the unrefined layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design, view, corner
+     - idd (uA)
+     - idd_off (uA)
+     - five running (uA)
+     - one running, four waiting (uA)
+     - load row
+   * - unrefined, extracted, tt_27
+     - 77.35
+     - 65.04
+     - 386.8
+     - 337.5
+     - at most 200 uA
+   * - unrefined, extracted, ss_m25
+     - 85.23
+     - 73.37
+     - 426.2
+     - 378.7
+     -
+   * - written, extracted, tt_27
+     - 77.65
+     - 65.49
+     - 388.3
+     - 339.6
+     -
+   * - written, extracted, ss_m25
+     - 85.53
+     - 74.02
+     - 427.7
+     - 381.6
+     -
+   * - unrefined, schematic, tt_27
+     - 62.33
+     - 52.29
+     - 311.6
+     - 271.5
+     -
+   * - unrefined, schematic, ss_m25
+     - 67.34
+     - 57.74
+     - 336.7
+     - 298.3
+     -
+   * - written, schematic, tt_27
+     - 62.75
+     - 53.12
+     - 313.8
+     - 275.3
+     -
+   * - written, schematic, ss_m25
+     - 68.14
+     - 58.75
+     - 340.7
+     - 303.1
+     -
+
+The written design's rows come from ``study/ring_osc_group.py table --label new`` and ``table --label new --extracted`` (2026-12-20) on its schematic and on the extracted netlist of its layout. Every case misses the 200 uA row, by a factor of about 1.7 to 2.1.
+
+The terms of the written design after extraction at tt_27 are the diode's 20.26 uA, the mirror's 45.24 uA into the keeper while ``en`` is low and 12.16 uA that running adds. The best design therefore stands at 77.65 uA running and 65.49 uA waiting against 38 uA. The terms of the unrefined design on the schematic at tt_27 are the diode's 16.97 uA (``ibias``), the mirror's 35.32 uA into the keeper while ``en`` is low (idd_off less ``ibias``), and 10.04 uA that running adds to that, mostly the buffer (the model gives 9.83 uA). After extraction they are 21.47, 43.57 and 12.31 uA. A waiting ring draws nearly what a running one does, because the keeper sinks the whole mirror current to hold ``y`` near its running voltage, so the mirror's current into the keeper sets the floor of a waiting ring. Within this topology that term moves only with I_y, because the keeper must hold ``y`` where the ring runs, and the ring runs at the current that the frequency needs.
+
+The circuit change that would move the floor was run on the schematic of the unrefined design at tt_27 and ss_m25 (``study/ring_osc_group.py keeper``, 2026-12-20). M0 and the trim switches drive a node ``ym``, which a PMOS switch (8/0.13 um, gate ``enb``) joins to ``y`` only while ``en`` is high. A pilot leg of a quarter of M0 (12.95/0.3 um) always feeds ``y``, and the keeper, sized down to hold ``y`` at its running voltage at the pilot's current (mkeep 0.15/0.16 um, mkeepn 0.3/5 um), sinks only that while ``en`` is low. In the variant ``cut`` the ring then starts far off its period, because ``ym`` rises to ``vdd`` while the ring waits and at enable M0 takes charge from the mirror gate. The variant ``cut_comp`` returns that charge with PMOS capacitors on the mirror gate (0.6 um long, 0.374 of the gate area they serve), one driven from ``en`` for M0 and one for each trim leg driven by a NOR of ``enb`` and ``tb<k>``. The keeper sizes and the factor 0.374 were set in probe runs at tt_27 that are not part of a committed study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant, corner
+     - idd (uA)
+     - idd_off (uA)
+     - ibias (uA)
+     - period_err / advance (ps)
+     - 5 running / 1 + 4 waiting (uA)
+   * - unrefined, tt_27
+     - 62.33
+     - 52.29
+     - 16.96
+     - 4.79 / 9.00
+     - 311.6 / 271.5
+   * - cut, tt_27
+     - 59.30
+     - 20.89
+     - 13.92
+     - 330.9 / 742.3
+     - 296.5 / 142.9
+   * - cut_comp, tt_27
+     - 59.31
+     - 20.89
+     - 13.92
+     - 3.98 / 12.61
+     - 296.5 / 142.9
+   * - cut_comp, ss_m25
+     - 63.73
+     - 23.68
+     - 16.82
+     - 80.14 / 142.83
+     - 318.6 / 158.5
+
+At tt_27 ``cut_comp`` meets both start-up rows at trim codes 0, 64 and 127 and cuts the current of a waiting ring from 52.29 to 20.89 uA, so one running ring and four waiting draw 142.9 uA, within the LDO's 200 uA. The pilot adds to the mirror, so the 1.00 GHz bias falls from 16.97 to 13.92 uA. With the change the diode sets the floor of a waiting ring (13.92 of 20.89 uA). At ss_m25 the compensation, sized at tt_27, no longer holds: the first periods run up to 53 ps long at mid code, and both start-up rows are missed. Neither variant was run under mismatch or after extraction. Five running rings stay near 300 uA with either variant, because a running ring still needs its full I_y and the buffer. A group within 200 uA with all five running needs a ring of at most 40 uA, which the current starving of this topology does not reach at 1.00 GHz with the layout's wiring.
+
 Simulation time
 ---------------
 
@@ -1873,10 +2178,12 @@ The sum leaves out the extraction, DRC and LVS, the builds of the three spec fau
 
 Outside ``signoff run``, ``make test`` builds the gm/ID tables of the ring's two devices at the 8 corners (16 tables, 1.9 CPU-minutes, 1 min 6 s with two jobs) and runs ``make predict`` (16 schematic runs of tune and power and the model at 8 corners, 3.7 CPU-minutes, 2 min 22 s with two jobs), both timed on 2026-12-20 with ``time`` around ``python -m censize.predict``, then ``censize check``, which takes seconds.
 
+The search of ``censize ring --trials`` does not run in CI. A trial of the third search took about 5 CPU-minutes with the startup bench and 2 to 3 without it: the model's biases at 8 corners and the trim units about one, the top and keeper runs one to two, the first-stage benches about one and a half, and the startup bench at four corners about four. That search ran its first 24 trials in 38 minutes of wall time with 4 jobs beside its cold twin (40 trials in the same 38 minutes), and its last 36 in 37 minutes with 8 jobs, on the 8-core machine of this datasheet (2026-12-20, times from the runs' start and end). In CI, pytest runs the search on tests/cases/search_case.py, whose trials take no simulation, and the own decks of a trial (idd_off.sp, idd_run.sp, f_at.sp and the trim unit run) at one point each, in about a minute together.
+
 Faults
 ------
 
-signoff/osc_domain.toml lists seven faults of the oscillator, and an eighth, vernier_swap, which plants a swap of the two periods in censize/vernier.py and is caught by the table tests of censize vernier (see the vernier reference). signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet, those of the two layout faults of the guard ring and the isolation from ``bash .ci/run`` on a fresh clone of 7162023 (2026-12-20). Their command runs the layout part of ``censize check`` alone, which passes on the design as it is, so a prediction file missing from the faulted copy can't be why it fails.
+signoff/osc_domain.toml lists seven faults of the oscillator, and an eighth, vernier_swap, which plants a swap of the two periods in censize/vernier.py and is caught by the table tests of censize vernier (see the vernier reference). signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet (2026-12-20, on the written design), in which every fault was caught, and the patches of the three spec faults were made again against the written sizing file. Their command runs the layout part of ``censize check`` alone, which passes on the design as it is, so a prediction file missing from the faulted copy can't be why it fails.
 
 .. list-table::
    :header-rows: 1
@@ -1888,15 +2195,15 @@ signoff/osc_domain.toml lists seven faults of the oscillator, and an eighth, ver
    * - capbank_weight_swap
      - unit counts of bits 0 and 1 exchanged (2, 1, 4)
      - spec:capbank_step
-     - caught: step_min_pct -1.05 to -1.33% at all 8 corners
+     - caught: step_min_pct -1.23 to -1.53% at all 8 corners
    * - starve_half_width
-     - M0 at 25.9 um instead of 51.8 um, trim DAC and bias range unchanged, so M0 and the DAC at mid code give 56% of the current
+     - M0 at 27.93 um instead of 55.895 um, trim DAC and bias range unchanged, so M0 and the DAC at mid code give 56% of the current
      - spec:tuning_high
-     - caught: f_max 0.780 GHz at ss_m25, and 0.78 to 1.00 GHz at all 8 corners
+     - caught: f_max 0.775 GHz at ss_m25, and 0.78 to 0.99 GHz at all 8 corners
    * - trim_weak_bit
-     - bit 6 of the trim DAC with 7 of its 8 parallel units (6.09 um in 7 fingers, switch 3.5 um)
+     - bit 6 of the trim DAC with 7 of its 8 parallel units (6.37 um in 7 fingers, switch 3.5 um)
      - spec:trim_step
-     - caught: step_max_pct 1.07 to 1.25% at all 8 corners, each the step back from code 63 to 64. The largest forward step of the same runs is 0.177 to 0.227%, which the signed figure of the earlier bench would have passed (plan review finding R19)
+     - caught: step_max_pct 1.03 to 1.21% at all 8 corners. In the run of the unrefined design each was the step back from code 63 to 64, and the largest forward step of the same runs was 0.177 to 0.227%, which the signed figure of the earlier bench would have passed (plan review finding R19)
    * - bank_switch_short
      - the layout generator straps the source and drain of the switch ms00 in Metal1
      - lvs
@@ -1921,16 +2228,17 @@ Open items
 
 - The extraction gives one finger of each bank node the node's Metal1 area as source and drain diffusion (pending row ring_osc:pex_bank_sd, reason 'tool:'). ``make bank-pex`` stands in (see Extraction of the bank).
 - The phase wires are not of equal length, and their loads differ by 17% (see Layout).
-- The supply current is 77.4 uA at 1.00 GHz and 65.0 uA with ``en`` low after extraction at tt_27, against the plan's group budget of 38 uA for each (plan section 2.3, review finding R13). Row (2) (80 uA) is met with 2.6 uA to spare. Five rings of a group would draw about 390 uA against the LDO's 200 uA. The 1:2 diode, M0 and the keeper all scale with the bias for 1.00 GHz, and the buffer takes about 14 uA. No candidate of the start-up study met the budget at 1.00 GHz.
-- f_max at ss_m25 is 1.212 GHz, at the plan's 1.21 GHz, and the top of the bias range is set by the headroom rule at ss_75. The tune bench runs at mid trim code. A ring trimmed up to code 127 at the top of the range draws 12% more current through M0 and the DAC, which the headroom table above does not cover.
-- The trim's largest step is 0.225% at sf_75 (0 to 1) and 0.224% at fs_m25 (15 to 16) against 0.25%. The small bits are narrow stacks whose strength against the unit drifts with the PMOS corner by about 7%, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
+- The supply current is 77.65 uA at 1.00 GHz and 65.49 uA with ``en`` low after extraction at tt_27, against the plan's budget of 38 uA for each (plan section "Budgets", review findings R13 and R18) and against 77.35 and 65.04 uA of the unrefined design. The search was to lower both below the unrefined design's, and it did not: no feasible trial of three searches drew less (see Searches), and the written design draws 0.3 and 0.45 uA more. The pending row censize:ring:current holds this. Five rings of a group draw about 390 uA against the LDO's 200 uA (see Group current). The mirror's current into the keeper sets the floor of a waiting ring, and a schematic run of a keeper that cuts it meets the start-up rows at tt_27 but not at ss_m25.
+- f_max at ss_m25 is 1.209 GHz after extraction, 0.1% under the plan's 1.21 GHz and 10% above row (1). The search set the top of the range at 1.218 GHz on the schematic with the wiring allowance, which reads 0.7% high here. The tune bench runs at mid trim code. A ring trimmed up to code 127 at the top of the range draws 12% more current through M0 and the DAC, which the headroom margins do not cover.
+- The trim's largest step is 0.233% at fs_m25 and 0.233% at sf_75 after extraction against 0.25%. The small bits are narrow stacks whose strength against the unit drifts with the PMOS corner, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
 - Under mismatch the trim's steps at the carries reach 2 to 3 LSB, which is why the Vernier benches search measured pairs. No bench measures the trim's step under mismatch, and no row asks for it.
 - The start-up under mismatch holds at tt_27 and mid code, where its rows ask for it (at most 4.02 and 8.75 ps), but not at the corner rows' worst case. At ff_m25 and code 127, 2 of 20 samples read a period error above 9.8 ps (at most 10.98 ps, see Start-up under mismatch). No row asks for that case, and the design is not changed here. Its sigma of 1.96 ps is 20% of the row, so a start-up margin of 80% of the rows without mismatch, as the sizing search plans, does not cover it at the worst corner.
 - The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 0.97% against the row's 0.5%.
 - The stretch row of period jitter has no bench yet (pending row ring_osc:jitter).
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
-- The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC and have not been made again.
+- The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC, and the studies of the headroom, the bank, the trim DAC and the start-up (with its mismatch study) from the unrefined design. None has been made again for the written design.
+- The search runs no mismatch, and its keeper rule (at least today's gate areas) ruled out 15 of its 60 trials, whose matched keeper was narrower. A keeper of the matched width and a longer channel would keep the area. The cold search ran 40 of the 60 trials of the search from the start points, for time.
 - The sizing model's sigma_f reads 1.44 times the trim_mc spread at the calibrated bias (1.96 against 1.36%), so sizing with it is conservative. The search of the refinement step scales it by that ratio.
-- With the committed core the model finds no mirror that keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 (see Analytic design). The committed design meets row (1) after extraction (1.212 GHz), but by the model's headroom rule its margin at the top of the range at ss_m25 is -18 mV on the schematic.
+- The model's headroom rule finds no mirror that keeps M0 in saturation at 1.21 GHz at ss_m25 and ss_75 with the unrefined core (see Analytic design). The search measures the margin on the schematic instead, where the written design keeps 31.6 and 8.3 mV at ss_m25 and ss_75.
 - The model takes the drain capacitance of a device of several fingers from the one-finger table, with the junction scaled by the kit's drain area. For a 2 um sg13_lv_nmos of two fingers at L = 0.13 um, VDS = VGS = 0.6 V, tt_27, that gives 1.60 fF where an AC run of the device reads 1.42 fF, because the kit's model also gives the two fingers 16% less gate-drain overlap than one finger of the same width (an ngspice operating point, not part of a committed study). The drains hold 21% of the three nodes' charge at the tt_27 bias for 1.00 GHz, so an error of 13% on the two-finger drains is worth about 2% of f.
 - The power bench's bias search found no bias within 0.2% of 1.00 GHz at ff_m25, sf_75 and fs_75 for the analytic design on the schematic, whose 1.00 GHz bias there lies below the global range. A search trial of that kind gives no figure and counts as failed.

@@ -8,7 +8,7 @@ from censize import cli, lut, predict, ring, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-DESIGN = ROOT / "design/ring_osc.toml"
+DESIGN = ROOT / "tests/cases/ring_osc_unrefined.toml"
 TYPICAL = ring.Corner("tt_27", "tt", 1.2, 27.0)
 
 
@@ -55,6 +55,13 @@ def test_supply_outside_its_range_fails(vdd, tmp_path):
     ["--f", "0.9e9:1.1e9", "--vdd", "1.5"],
     ["--f", "0.9e9:1.1e9", "--vdd", "high"],
     ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--kit", "nokit"],
+    ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--trials", "0"],
+    ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--trials", "-4"],
+    ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--trials", "many"],
+    ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--trials", "2", "--seed", "1.5"],
+    ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--trials", "2", "--seed", "-1"],
+    ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--trials", "2", "--seed", "x"],
+    ["--f", "0.9e9:1.1e9", "--vdd", "1.2", "--trials", "2", "--jobs", "0"],
 ])
 def test_ring_command_refuses_with_one_line(args, capsys, tmp_path):
     try:
