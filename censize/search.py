@@ -755,6 +755,7 @@ def refine(base_path, corners, trials, seed, folder, jobs=2, luts="build/lut", w
     trial_figures = functools.partial(run_trial, base=base, base_text=base_text, root=root, corners=corners, luts=luts,
                                       wiring_f=wiring_f, wiring=wiring, current_corners=heavy)
     found = search(trial_figures, trials, seed, folder, jobs, points, progress=progress)
+    passed = []
     for number, current, area in ranking(found)[:3]:
         place = folder / f"trial_{number:03d}"
         try:
@@ -765,8 +766,10 @@ def refine(base_path, corners, trials, seed, folder, jobs=2, luts="build/lut", w
         progress(f"trial {number}: {current:.2f} uA, trim step_max " + ", ".join(f"{name} {value:.3f}%"
                                                                                    for name, value in steps.items()))
         if max(steps.values()) <= TRIM_STEP_MAX_PCT:
-            return found, number, (place / "ring_osc.toml").read_text()
-    return found, None, None
+            passed.append(number)
+    if not passed:
+        return found, None, None
+    return found, passed[0], (folder / f"trial_{passed[0]:03d}/ring_osc.toml").read_text()
 
 
 def first_feasible(found):

@@ -1932,7 +1932,7 @@ In the third search 30 of the 60 trials from the start points met every other bo
 
 This is the measure of what the model's start point saves: with it the search reached a feasible design after 15 trials, and without it none in 40. The cold search stopped at 40 trials for time, so the two are compared at 40. The first feasible trial of the search from the start points was not one of the start points. The analytic design (trial 0) missed the headroom at ss_75 by 5.6 mV, and the committed design (trial 1) the start-up at ss_75 (8.74 ps against 7.84 ps).
 
-The three best feasible trials were 34, 53 (84.72 uA) and 23 (85.20 uA). The trim bench ran on trial 34 first, which read a largest step of 0.217% at sf_75 and 0.234% at fs_m25, within 0.25%, so ``censize ring`` wrote trial 34 to design/ring_osc.toml. A first pass through the trim benches read no figure from any of the three, because ``signoff sim`` ends a long line with 'and 3 more' in place of its last figures. The command now reads the row's figure from the run's values.csv, and the rerun of the command resumed the journal with its 60 trials and went straight to the trim benches.
+The three best feasible trials, 34, 53 (84.72 uA) and 23 (85.20 uA), read a largest trim step of 0.217, 0.214 and 0.212% at sf_75 and 0.234, 0.237 and 0.239% at fs_m25, all within 0.25%, so ``censize ring`` wrote trial 34 to design/ring_osc.toml. A first pass through the trim benches read no figure from any of the three, because ``signoff sim`` ends a long line with 'and 3 more' in place of its last figures. The command now reads the row's figure from the run's values.csv, and the reruns of the command resumed the journal with its 60 trials and went straight to the trim benches.
 
 .. list-table::
    :header-rows: 1
