@@ -1823,7 +1823,7 @@ The model's sigma_f counts the width and length deltas per finger, because the e
 Refinement on ngspice
 ---------------------
 
-``censize ring --f 0.9e9:1.1e9 --vdd 1.2 --trials N --seed S`` refines the sizes on schematic ngspice with optuna's TPE sampler (multivariate, the seed fixed, its first 10 trials drawn at random). The analytic design of the command and the committed design are the first two trials, and the search keeps the topology. Trials run in batches of ``--jobs`` (4, and 8 after a resumption, in the runs below), each in a process and a folder of its own under build/ring/search with one ngspice thread, and a batch is asked and told in trial order, so a seed and a job count give the same trials. A journal (build/ring/search/journal.jsonl) records every trial, so a stopped search resumes, and a trial that was still running is run again. ``--cold`` runs the same search without the two start points into build/ring/cold.
+``censize ring --f 0.9e9:1.1e9 --vdd 1.2 --trials N --seed S`` refines the sizes on schematic ngspice with optuna's TPE sampler (multivariate, the seed fixed, its first 10 trials drawn at random). The analytic design of the command and the design given by ``--design`` are the first two trials, and the search keeps the topology. Trials run in batches of ``--jobs`` (4, and 8 after a resumption, in the runs below), each in a process and a folder of its own under build/ring/search with one ngspice thread, and a batch is asked and told in trial order, so a seed and a job count give the same trials. A journal (build/ring/search/journal.jsonl) records every trial, so a stopped search resumes, and a trial that was still running is run again. ``--cold`` runs the same search without the two start points into build/ring/cold.
 
 The search space holds the following. The core and buffer scales multiply the widths per finger of the design given by ``--design`` (design/ring_osc.toml), on the 5 nm grid and no narrower than the layout's smallest finger of 0.3 um (one contact and its enclosure).
 
@@ -1864,11 +1864,11 @@ The search space holds the following. The core and buffer scales multiply the wi
      - 0.5 to 1.1
      - the bottom of the bias range, against the model's bias for 0.88 GHz at code 7 at its fastest corner
 
-Each trial builds its trim DAC from its own mirror. Bit 3 is one unit at the mirror's length, and bits 4 to 6 are 2, 4 and 8 units in parallel, so that bit 6 carries one finger of M0 and one LSB is 0.2% of I_y at mid code. Bits 2, 1 and 0 are stacks of two, two and four devices. A DC run at tt_27 (censize/templates/trim_units.sp.j2) picks, from candidates on the grid within -20 to +25% of the geometric widths, the unit that carries an eighth of a finger and then the stacks that carry a half, a quarter and an eighth of that unit, at V_SD = 0.3 V. For the committed mirror (7.4 um fingers at 0.3 um) it picks 0.84, 0.87, 0.435 and 0.445 um, against the 0.87, 0.92, 0.47 and 0.43 um that the trim study chose on the whole ring (tests/test_search.py::test_matched_units_carry_their_shares).
+Each trial builds its trim DAC from its own mirror. Bit 3 is one unit at the mirror's length, and bits 4 to 6 are 2, 4 and 8 units in parallel, so that bit 6 carries one finger of M0 and one LSB is 0.2% of I_y at mid code. Bits 2, 1 and 0 are stacks of two, two and four devices. A DC run at tt_27 (censize/templates/trim_units.sp.j2) picks, from candidates on the grid within -20 to +25% of the geometric widths, the unit that carries an eighth of a finger and then the stacks that carry a half, a quarter and an eighth of that unit, at V_SD = 0.3 V. For the unrefined mirror (7.4 um fingers at 0.3 um) it picks 0.84, 0.87, 0.435 and 0.445 um, against the 0.87, 0.92, 0.47 and 0.43 um that the trim study chose on the whole ring (tests/test_search.py::test_matched_units_carry_their_shares).
 
-Every trial's netlist carries the wiring of the last extraction as capacitors to ``vss``: on each of ``d0``, ``d1``, ``d2``, ``y`` and ``ibias`` the sum of every extracted capacitor that touches the net. That sum counts the couplings to ground on top of the schematic's own junctions, which the layout shares, and at the calibration's bias the committed schematic with it runs slow. The phase nodes therefore take the share of their sum at which the committed schematic runs at the calibration's f_ref at its bias: two runs of benches/ring_osc/f_at.sp with none and all of it give the share, because the period is linear in the wiring, and a third run checks it. ``y`` and ``ibias`` keep their whole sums, which is the safe side for the start-up.
+Every trial's netlist carries the wiring of the last extraction as capacitors to ``vss``: on each of ``d0``, ``d1``, ``d2``, ``y`` and ``ibias`` the sum of every extracted capacitor that touches the net. That sum counts the couplings to ground on top of the schematic's own junctions, which the layout shares, and at the calibration's bias the unrefined schematic with it runs slow. The phase nodes therefore take the share of their sum at which the unrefined schematic runs at the calibration's f_ref at its bias: two runs of benches/ring_osc/f_at.sp with none and all of it give the share, because the period is linear in the wiring, and a third run checks it. ``y`` and ``ibias`` keep their whole sums, which is the safe side for the start-up.
 
-A ring starts with ``y`` at the voltage that the keeper held, so its start-up error grows with the difference between the held and the running V(y). In the trials of the second search below that ran the startup bench, the period error at a corner grew by about 0.4 ps for each mV of the difference (the committed design: -18, -16, +2 and +25 mV at ff_m25, fs_m25, tt_27 and ss_75 against 7.13, 6.50, 0.55 and 8.74 ps). The keeper's PMOS diode therefore has a matched width in every trial. idd_run.sp gives the mean V(y) at the 1.00 GHz bias at the four start-up corners, idd_off.sp the held V(y) there, and a bisection of eight steps on the width (0.5 to 5 um at 0.13 um) sets the largest difference above equal to the largest below. For the committed design the matched width is 0.99 um, against its 0.95 um. The trial's keeper_p scales it.
+A ring starts with ``y`` at the voltage that the keeper held, so its start-up error grows with the difference between the held and the running V(y). In the trials of the second search below that ran the startup bench, the period error at a corner grew by about 0.4 ps for each mV of the difference (the unrefined design: -18, -16, +2 and +25 mV at ff_m25, fs_m25, tt_27 and ss_75 against 7.13, 6.50, 0.55 and 8.74 ps). The keeper's PMOS diode therefore has a matched width in every trial. idd_run.sp gives the mean V(y) at the 1.00 GHz bias at the four start-up corners, idd_off.sp the held V(y) there, and a bisection of eight steps on the width (0.5 to 5 um at 0.13 um) sets the largest difference above equal to the largest below. For the unrefined design the matched width is 0.99 um, against its 0.95 um. The trial's keeper_p scales it.
 
 A trial then runs, in this order:
 
@@ -1910,7 +1910,7 @@ Three searches were run on 2026-12-20 from the unrefined design (the one that si
      - 14 / none
      - see below
 
-In the first search the window between f at the top and the headroom at ss_75 was about 1% of the top bias wide, and the model's bias for 1.21 GHz is off by up to 6%, so few trials landed in it. The second took the top from the schematic, and the trials that met the other bounds then missed the start-up, at ss_75 or at ff_m25, in a way that followed the keeper's PMOS width. The committed design read 8.74 ps at ss_75 against 7.84 ps there, and a wider keeper that read 0.45 ps at ss_75 read 10.34 ps at ff_m25. The third matched the keeper in every trial (Refinement on ngspice). Its search from the start points ran 24 trials with 4 jobs, was stopped, and was resumed from its journal with 8 jobs up to 60 trials. The resumed sampler starts its random state afresh, so trials 24 to 59 are not those that an unbroken run would have drawn.
+In the first search the window between f at the top and the headroom at ss_75 was about 1% of the top bias wide, and the model's bias for 1.21 GHz is off by up to 6%, so few trials landed in it. The second took the top from the schematic, and the trials that met the other bounds then missed the start-up, at ss_75 or at ff_m25, in a way that followed the keeper's PMOS width. The unrefined design read 8.74 ps at ss_75 against 7.84 ps there, and a wider keeper that read 0.45 ps at ss_75 read 10.34 ps at ff_m25. The third matched the keeper in every trial (Refinement on ngspice). Its search from the start points ran 24 trials with 4 jobs, was stopped, and was resumed from its journal with 8 jobs up to 60 trials. The resumed sampler starts its random state afresh, so trials 24 to 59 are not those that an unbroken run would have drawn.
 
 In the third search 30 of the 60 trials from the start points met every other bound and ran the startup bench, and 14 of those met the start-up as well. Of the other 16, most missed 7.84 ps at ss_75 or ff_m25 by less than 1.5 ps. 27 missed the headroom, and 15 had a matched keeper narrower than today's gate area. Of the 40 cold trials, 37 missed the headroom, and one ran the startup bench. The model names ss_m25 the corner of highest current and ff_m25 the fastest corner at code 7 throughout.
 
@@ -1930,7 +1930,7 @@ In the third search 30 of the 60 trials from the start points met every other bo
      - 82.70 uA (trial 34)
      - not run
 
-This is the measure of what the model's start point saves: with it the search reached a feasible design after 15 trials, and without it none in 40. The cold search stopped at 40 trials for time, so the two are compared at 40. The first feasible trial of the search from the start points was not one of the start points. The analytic design (trial 0) missed the headroom at ss_75 by 5.6 mV, and the committed design (trial 1) the start-up at ss_75 (8.74 ps against 7.84 ps).
+This is the measure of what the model's start point saves: with it the search reached a feasible design after 15 trials, and without it none in 40. The cold search stopped at 40 trials for time, so the two are compared at 40. The first feasible trial of the search from the start points was not one of the start points. The analytic design (trial 0) missed the headroom at ss_75 by 5.6 mV, and the unrefined design (trial 1) the start-up at ss_75 (8.74 ps against 7.84 ps).
 
 The three best feasible trials, 34, 53 (84.72 uA) and 23 (85.20 uA), read a largest trim step of 0.217, 0.214 and 0.212% at sf_75 and 0.234, 0.237 and 0.239% at fs_m25, all within 0.25%, so ``censize ring`` wrote trial 34 to design/ring_osc.toml. A first pass through the trim benches read no figure from any of the three, because ``signoff sim`` ends a long line with 'and 3 more' in place of its last figures. The command now reads the row's figure from the run's values.csv, and the reruns of the command resumed the journal with its 60 trials and went straight to the trim benches.
 
@@ -1939,7 +1939,7 @@ The three best feasible trials, 34, 53 (84.72 uA) and 23 (85.20 uA), read a larg
 
    * - figure (schematic with the wiring allowance)
      - bound
-     - committed design (trial 1)
+     - unrefined design (trial 1)
      - written design (trial 34)
    * - f at the top, code 0, ss_m25 (GHz)
      - at least 1.21
@@ -1998,7 +1998,7 @@ The three best feasible trials, 34, 53 (84.72 uA) and 23 (85.20 uA), read a larg
      - 37.2
      - 39.0
 
-The written design differs from the committed one in the directions the search found for the headroom and the start-up. The core's PMOS is 9.5% wider (2.74 um for mpa, mp1 and mp2), M0 has fingers of 7.985 um, the mirror runs at 1:2.215 (the diode 28.84 um in 4 fingers), the keeper's PMOS diode is 1.185 um wide (its matched width 1.22 um times 0.972) and its NMOS diode 0.68 um long, the buffer's widths are scaled by 0.905, the bank unit is 0.35/0.225 um, and the bias range is 11.7 to 32.0 uA. Its current is the committed design's within 0.5 uA, while it meets the plan's start-up margin and headroom at every corner that the committed design misses at ss_75. No feasible trial of the three searches drew less than the committed design, which is itself infeasible by 0.9 ps of start-up at ss_75. The searches mapped where the current goes instead: the trials that drew 5 to 10 uA less had a smaller core or a wider mirror ratio, and missed the headroom at ss_75 or the start-up at 80% of its rows (trials 28, 33 and 49 at 70.9, 68.5 and 74.7 uA at tt_27).
+The written design differs from the unrefined one in the directions the search found for the headroom and the start-up. The core's PMOS is 9.5% wider (2.74 um for mpa, mp1 and mp2), M0 has fingers of 7.985 um, the mirror runs at 1:2.215 (the diode 28.84 um in 4 fingers), the keeper's PMOS diode is 1.185 um wide (its matched width 1.22 um times 0.972) and its NMOS diode 0.68 um long, the buffer's widths are scaled by 0.905, the bank unit is 0.35/0.225 um, and the bias range is 11.7 to 32.0 uA. Its current is the unrefined design's within 0.5 uA, while it meets the plan's start-up margin and headroom at every corner that the unrefined design misses at ss_75. No feasible trial of the three searches drew less than the unrefined design, which is itself infeasible by 0.9 ps of start-up at ss_75. The searches mapped where the current goes instead: the trials that drew 5 to 10 uA less had a smaller core or a wider mirror ratio, and missed the headroom at ss_75 or the start-up at 80% of its rows (trials 28, 33 and 49 at 70.9, 68.5 and 74.7 uA at tt_27).
 
 Group current
 -------------
