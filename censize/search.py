@@ -11,9 +11,9 @@ from pathlib import Path
 
 import optuna
 
-from . import netlist, ring, simulate
+from . import kit, netlist, ring, simulate
 from .design import DesignError, load
-from .sizing import LAYOUT_FINGER_UM, put
+from .sizing import GRID_UM, LAYOUT_FINGER_UM, put
 
 TOP_GHZ = 1.21
 BOTTOM_GHZ = 0.88
@@ -111,8 +111,8 @@ def best(trials):
     return min(feasible, key=objective, default=None)
 
 
-GRID_UM = 0.005
 MIN_FINGER_UM = LAYOUT_FINGER_UM
+MIN_L_UM = kit.MIN_L["sg13_lv_nmos"]
 M0_FINGERS = 7
 
 
@@ -204,9 +204,9 @@ def geometry(params, base):
         for name in names:
             devices[name]["w_um"] = scaled_width(base["device"][name], params[key])
     devices.update(mirror(params["finger_um"], params["mirror_l_um"], params["mirror_ratio"]))
-    devices["mkeepn"]["l_um"] = on_grid(params["keeper_n_l_um"], 0.13)
+    devices["mkeepn"]["l_um"] = on_grid(params["keeper_n_l_um"], MIN_L_UM)
     devices["mcap"]["w_um"] = on_grid(params["unit_w_um"])
-    devices["mcap"]["l_um"] = on_grid(params["unit_l_um"], 0.13)
+    devices["mcap"]["l_um"] = on_grid(params["unit_l_um"], MIN_L_UM)
     return design
 
 
