@@ -3,6 +3,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 CENSIZE := $(BIN)/censize
 CELLS := ring_osc
+# the cores this run may use, which taskset narrows
+CORES := $(shell nproc)
 
 export PDK := ihp-sg13g2
 
@@ -44,7 +46,7 @@ calibrate: setup netlists params ring-gds
 
 # gm/ID tables of the ring's devices at the specification's corners, those not built yet
 luts: setup
-	$(BIN)/python -m censize.predict --tables --jobs 2
+	$(BIN)/python -m censize.ring.predict --tables --jobs $(CORES)
 
 # refinement of the sizes on schematic ngspice from the analytic and committed designs, which writes
 # design/ring_osc.toml; it carries the wiring of the last extraction, so calibrate comes first
@@ -56,30 +58,30 @@ ring-search: all
 
 # the sizing model against the tune and power benches on the schematic at every corner
 predict: all
-	$(BIN)/python -m censize.predict --jobs 2
+	$(BIN)/python -m censize.ring.predict --jobs $(CORES)
 
 # studies behind the sizing and the bench settings, run while designing
 headroom: setup
-	$(BIN)/python study/ring_osc_sizing.py headroom
+	$(BIN)/python study/ring_osc/sizing.py headroom
 
 startup: all
-	$(BIN)/python study/ring_osc_startup.py candidates --jobs 2
+	$(BIN)/python study/ring_osc/startup.py candidates --jobs 2
 
 # start-up under mismatch at the calibrated corner and at the worst corner and code of the startup rows
 startup-mismatch: all
-	$(BIN)/python study/ring_osc_startup.py mismatch --jobs 2
-	$(BIN)/python study/ring_osc_startup.py mismatch --corner ff_m25 --code 127 --jobs 2
+	$(BIN)/python study/ring_osc/startup.py mismatch --jobs 2
+	$(BIN)/python study/ring_osc/startup.py mismatch --corner ff_m25 --code 127 --jobs 2
 
 bank: all
-	$(BIN)/python study/ring_osc_bank.py candidates --jobs 2
-	$(BIN)/python study/ring_osc_bank.py unit
+	$(BIN)/python study/ring_osc/bank.py candidates --jobs 2
+	$(BIN)/python study/ring_osc/bank.py unit
 
 trim-study: setup
-	$(BIN)/python study/ring_osc_trim.py ratios
-	$(BIN)/python study/ring_osc_trim.py settle
+	$(BIN)/python study/ring_osc/trim.py ratios
+	$(BIN)/python study/ring_osc/trim.py settle
 
 timing: calibrate
-	$(BIN)/python study/bench_timing.py
+	$(BIN)/python study/ring_osc/timing.py
 
 # the gm/ID tables of the ring's devices at tt_27 against second runs of the same device
 lut-checks: setup
@@ -87,8 +89,9 @@ lut-checks: setup
 
 test: all pytest antenna predict check signoff bank-pex
 
+# every simulation test runs in its own folder with one ngspice thread, so the tests spread over the cores
 pytest: setup
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n $(CORES)
 
 # the kit's antenna deck, which signoff leaves aside, on every built GDS
 antenna: setup
@@ -105,7 +108,7 @@ signoff: calibrate
 
 # stand-in for the extraction's misread of the bank capacitors' diffusion (pending row ring_osc:pex_bank_sd)
 bank-pex: all
-	$(BIN)/python -m censize.pex signoff/osc_domain.toml
+	$(BIN)/python -m censize.ring.pex signoff/osc_domain.toml
 
 pending:
 	@cat signoff/pending

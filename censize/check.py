@@ -4,9 +4,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import predict
 from .layout import check as layout_check
 from .layout.templates import LayoutError
+from .ring import predict
 
 GDS_FOLDER = Path("build/gds")
 PREDICTION = Path("build/ring/prediction.csv")

@@ -2,14 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from .calibrate import CalibrationError
 from .design import DesignError
 from .kit import KitError
 from .lut import LutError
-from .ring import ModelError
+from .ring.calibrate import CalibrationError
+from .ring.model import ModelError
+from .ring.sizing import SizingError
 from .search import SearchError
 from .simulate import SimulationError
-from .sizing import SizingError
 from .vernier import VernierError
 
 
@@ -24,7 +24,7 @@ def _params(args):
 
 
 def _calibrate(args):
-    from . import calibrate
+    from .ring import calibrate
     found = calibrate.calibrate(args.netlist, args.output, args.design)
     print(f"{found['path']}: ibias {found['ibias'] * 1e6:.4f} uA, f_ref {found['f_ref'] / 1e9:.5f} GHz, "
           f"trim gain {100 * found['gain']:.4f}% a code, "
@@ -62,10 +62,11 @@ def _check(args):
 
 
 def _ring(args):
-    from . import kit, predict, ring, search, sizing
+    from . import kit
+    from .ring import model, sizing
     kit.folder(args.kit)
     f_low, f_high = sizing.frequency_range(args.f)
-    corners = predict.corners(args.limits)
+    corners = kit.corners(args.limits)
     if args.wiring_ff is None:
         wiring, source = sizing.wiring(args.design, corners["tt_27"], args.calibration, args.luts)
     else:
@@ -81,7 +82,7 @@ def _ring(args):
     lines = [f"# prediction of `{command}` for {path}, by the model with {wiring * 1e15:.2f} fF of wiring on each "
              f"phase node ({source})"]
     for name, corner in sizing.corners_at(corners, args.vdd).items():
-        figures = ring.predict(design, corner, args.luts, wiring)
+        figures = model.predict(design, corner, args.luts, wiring)
         line = f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
         print(line)
         lines.append(line)
@@ -94,8 +95,8 @@ def _ring(args):
 def _refine(args, corners, f_low, f_high, wiring, command):
     """The analytic sizes, unless --cold, and the committed design as the first trials of the search, and the best
     feasible trial written to --write."""
-    from . import search, sizing
     from .design import load
+    from .ring import search, sizing
     command += f" --trials {args.trials} --seed {args.seed}" + (" --cold" if args.cold else "")
     folder = Path(args.out) / ("cold" if args.cold else "search")
     log = folder / "progress.txt"
@@ -116,9 +117,10 @@ def _refine(args, corners, f_low, f_high, wiring, command):
         raise search.SearchError("the search runs the benches at the specification's corners, which are for 1.2 V")
     found, number, text = search.refine(args.design, corners, args.trials, args.seed, folder, args.jobs, args.luts,
                                         wiring, args.extracted, args.calibration, start, progress=progress)
-    first = search.first_feasible(found)
+    first = search.PROBLEM.first_feasible(found)
     progress(f"{args.trials} trials, seed {args.seed}: first feasible trial " + (str(first) if first else "none")
-             + ", best " + ", ".join(f"trial {row[0]} {row[1]:.2f} uA {row[2]:.0f} um2" for row in search.ranking(found)[:1]))
+             + ", best " + ", ".join(f"trial {row[0]} {row[1]:.2f} uA {row[2]:.0f} um2"
+                                     for row in search.PROBLEM.ranking(found)[:1]))
     if number is None:
         progress("no feasible trial passed the trim bench; nothing written")
         return 1
@@ -235,6 +237,3 @@ def main(argv=None):
         return 2
     return status or 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

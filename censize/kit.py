@@ -1,4 +1,6 @@
 import os
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -8,9 +10,19 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MIN_L = {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
 MIN_FINGER_W = 0.15
 
+LIMITS = Path("signoff/osc_domain.limits.toml")
+
 
 class KitError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
 
 
 def pdk_root():
@@ -39,3 +51,14 @@ def check_device(model, kit=KIT):
 
 def spiceinit(kit=KIT):
     return folder(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def corners(limits=LIMITS):
+    """The specification's corners, by name."""
+    try:
+        with open(limits, "rb") as file:
+            found = tomllib.load(file)["corner"]
+        return {corner["name"]: Corner(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
+                for corner in found}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise KitError(f"{limits}: no corners ({error})") from None

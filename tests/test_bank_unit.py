@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from censize import bank, kit, simulate
+from censize import kit, simulate
+from censize.ring import bank
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "ring_osc"
 CASES = Path(__file__).resolve().parent / "cases"

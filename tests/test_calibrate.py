@@ -6,8 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from censize import calibrate, measure, simulate
-from censize.calibrate import CalibrationError
+import spectrum
+from censize import simulate
+from censize.ring import calibrate
+from censize.ring.calibrate import CalibrationError
 from censize.design import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +19,7 @@ STEP = (34.0 - 11.0) / 255 * 1e-6
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, "-m", "censize.cli", "calibrate", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "censize", "calibrate", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=600)
 
 
@@ -74,7 +76,7 @@ def fft_frequency(tmp_path, name, ibias):
     folder = tmp_path / name
     simulate.run(deck, folder, name=name)
     time, volts = np.loadtxt(folder / "out.txt", unpack=True)
-    return measure.frequency(time, volts, 8e-9, 40e-9)
+    return spectrum.frequency(time, volts, 8e-9, 40e-9)
 
 
 @pytest.mark.sim

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from censize import measure, simulate
+import spectrum
+from censize import simulate
 from censize import netlist as writer
 from censize.design import load
 
@@ -35,7 +36,7 @@ def test_capbank_matches_fft(tmp_path):
 
     # the last window measured is that of code 7
     time, voltage = np.loadtxt(folder / "out.txt", unpack=True)
-    fft = measure.frequency(time, voltage, found["tw_start"], found["tw_end"]) / 1e9
+    fft = spectrum.frequency(time, voltage, found["tw_start"], found["tw_end"]) / 1e9
     assert found["f_code7_ghz"] == pytest.approx(fft, rel=5e-3)
 
     codes = [found[f"f_code{code}_ghz"] for code in range(8)]

@@ -303,7 +303,7 @@ def test_command_defaults(gds, tmp_path, monkeypatch, capsys):
 
 
 def test_command_runs_as_a_module(gds):
-    run = subprocess.run([sys.executable, "-m", "censize.cli", "check", "--layout", "--gds", str(gds)],
+    run = subprocess.run([sys.executable, "-m", "censize", "check", "--layout", "--gds", str(gds)],
                          cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     assert run.stdout.endswith("1 of 1 rows pass\n")

@@ -14,7 +14,7 @@ TRIM_PORTS = " ".join(f"trim{bit}" for bit in range(7))
 
 
 def censize(*args):
-    return subprocess.run([sys.executable, "-m", "censize.cli", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "censize", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from censize import measure, simulate
+import spectrum
+from censize import simulate
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "ring_osc"
 
@@ -25,32 +26,32 @@ def waveform(frequency, cycles, shape="sine", seed=0):
 @pytest.mark.parametrize("frequency, cycles, shape", [(1.84e9, 13.37, "sine"), (0.873e9, 20, "square"),
                                                       (1e9, 6.5, "square")])
 def test_fft_recovers_frequency(frequency, cycles, shape):
-    found = measure.frequency(*waveform(frequency, cycles, shape))
+    found = spectrum.frequency(*waveform(frequency, cycles, shape))
     assert found == pytest.approx(frequency, rel=1e-3)
 
 
 def test_fft_tells_small_shift():
-    found = measure.frequency(*waveform(1.002e9, 20, "square"))
+    found = spectrum.frequency(*waveform(1.002e9, 20, "square"))
     assert found != pytest.approx(1e9, rel=1e-3)
     assert found == pytest.approx(1.002e9, rel=1e-3)
 
 
 def test_fft_refuses_bad_input():
     time, voltage, start, stop = waveform(1e9, 20)
-    with pytest.raises(measure.MeasureError, match="does not oscillate"):
-        measure.frequency(time, np.full_like(time, 1.2), start, stop)
-    with pytest.raises(measure.MeasureError, match="does not oscillate"):
-        measure.frequency(time, voltage, start, start + 0.9e-9)
-    with pytest.raises(measure.MeasureError, match="empty"):
-        measure.frequency(time, voltage, stop, start)
-    with pytest.raises(measure.MeasureError, match="samples"):
-        measure.frequency(time, voltage, start, start + 10e-12)
-    with pytest.raises(measure.MeasureError, match="NaN"):
-        measure.frequency(time, np.where(time > start + 5e-9, np.nan, voltage), start, stop)
-    with pytest.raises(measure.MeasureError, match="increase"):
-        measure.frequency(time[::-1], voltage, start, stop)
-    with pytest.raises(measure.MeasureError, match="length"):
-        measure.frequency(time, voltage[1:], start, stop)
+    with pytest.raises(spectrum.SpectrumError, match="does not oscillate"):
+        spectrum.frequency(time, np.full_like(time, 1.2), start, stop)
+    with pytest.raises(spectrum.SpectrumError, match="does not oscillate"):
+        spectrum.frequency(time, voltage, start, start + 0.9e-9)
+    with pytest.raises(spectrum.SpectrumError, match="empty"):
+        spectrum.frequency(time, voltage, stop, start)
+    with pytest.raises(spectrum.SpectrumError, match="samples"):
+        spectrum.frequency(time, voltage, start, start + 10e-12)
+    with pytest.raises(spectrum.SpectrumError, match="NaN"):
+        spectrum.frequency(time, np.where(time > start + 5e-9, np.nan, voltage), start, stop)
+    with pytest.raises(spectrum.SpectrumError, match="increase"):
+        spectrum.frequency(time[::-1], voltage, start, stop)
+    with pytest.raises(spectrum.SpectrumError, match="length"):
+        spectrum.frequency(time, voltage[1:], start, stop)
 
 
 # tune bench against the fft of its own waveform
@@ -62,8 +63,8 @@ def test_tune_period_matches_fft(tmp_path):
     found = simulate.values(simulate.run(deck, folder, name="tune"))
 
     time, voltage = np.loadtxt(folder / "out.txt", unpack=True)
-    high = measure.frequency(time, voltage, found["t_hi_start"], found["t_hi_end"]) / 1e9
-    low = measure.frequency(time, voltage, found["t_lo_start"], found["t_lo_end"]) / 1e9
+    high = spectrum.frequency(time, voltage, found["t_hi_start"], found["t_hi_end"]) / 1e9
+    low = spectrum.frequency(time, voltage, found["t_lo_start"], found["t_lo_end"]) / 1e9
     assert found["f_max_ghz"] == pytest.approx(high, rel=5e-3)
     assert found["f_min_ghz"] == pytest.approx(low, rel=5e-3)
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from censize import pex
+from censize.ring import pex
 
 CASE = (Path(__file__).resolve().parent / "cases" / "pex_bank.spice").read_text()
 

@@ -4,31 +4,32 @@ from pathlib import Path
 
 import pytest
 
-from censize import cli, lut, predict, ring, sizing
+from censize import cli, kit, lut
+from censize.ring import model, predict, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 DESIGN = ROOT / "tests/cases/ring_osc_unrefined.toml"
-TYPICAL = ring.Corner("tt_27", "tt", 1.2, 27.0)
+TYPICAL = kit.Corner("tt_27", "tt", 1.2, 27.0)
 
 
 # charge equation, f = I_y / (3 C_n V_sw)
 
 def test_charge_equation_against_a_hand_calculation():
     # 34 uA into three nodes of 15 fF that swing by 0.75 V: 34e-6 / (3 * 15e-15 * 0.75) = 1.00741 GHz
-    assert ring.charge_frequency(34e-6, 3 * 15e-15 * 0.75) == pytest.approx(1.007407e9, rel=1e-6)
+    assert model.charge_frequency(34e-6, 3 * 15e-15 * 0.75) == pytest.approx(1.007407e9, rel=1e-6)
 
 
 @pytest.mark.parametrize("current, charge", [(0.0, 1e-14), (-1e-6, 1e-14), (1e-6, 0.0)])
 def test_charge_equation_needs_current_and_charge(current, charge):
-    with pytest.raises(ring.ModelError):
-        ring.charge_frequency(current, charge)
+    with pytest.raises(model.ModelError):
+        model.charge_frequency(current, charge)
 
 
 def test_drain_area_follows_the_kit():
-    assert ring.drain_area_per_um(1) == pytest.approx(0.34)
-    assert ring.drain_area_per_um(2) == pytest.approx(0.19)
-    assert ring.drain_area_per_um(3) == pytest.approx((0.34 + 0.38) / 3)
+    assert model.drain_area_per_um(1) == pytest.approx(0.34)
+    assert model.drain_area_per_um(2) == pytest.approx(0.19)
+    assert model.drain_area_per_um(3) == pytest.approx((0.34 + 0.38) / 3)
 
 
 # inputs of censize ring
@@ -47,7 +48,7 @@ def test_frequency_range():
 @pytest.mark.parametrize("vdd", [0.99, 1.41, 0.0])
 def test_supply_outside_its_range_fails(vdd, tmp_path):
     with pytest.raises(sizing.SizingError):
-        sizing.size(DESIGN, 0.9e9, 1.1e9, vdd, predict.corners(ROOT / predict.LIMITS), tmp_path)
+        sizing.size(DESIGN, 0.9e9, 1.1e9, vdd, kit.corners(ROOT / predict.LIMITS), tmp_path)
 
 
 @pytest.mark.parametrize("args", [
@@ -99,14 +100,14 @@ def test_prediction_rows_refuse_a_missing_or_bad_figure(simulated):
 
 
 def test_corners_come_from_the_specification():
-    found = predict.corners(ROOT / predict.LIMITS)
-    assert found["ss_m25"] == ring.Corner("ss_m25", "ss", 1.08, -25.0)
+    found = kit.corners(ROOT / predict.LIMITS)
+    assert found["ss_m25"] == kit.Corner("ss_m25", "ss", 1.08, -25.0)
     assert len(found) == 8
 
 
 def test_missing_corner_file_fails(tmp_path):
-    with pytest.raises(ring.ModelError):
-        predict.corners(tmp_path / "none.toml")
+    with pytest.raises(kit.KitError):
+        kit.corners(tmp_path / "none.toml")
 
 
 # the model against second runs; the tables come from censize lut
@@ -114,31 +115,31 @@ def test_missing_corner_file_fails(tmp_path):
 @pytest.fixture(scope="session")
 def luts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ring_lut")
-    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        lut.build(model, "mos_tt", 27, folder, progress=lambda line: None)
+    for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        lut.build(device, "mos_tt", 27, folder, progress=lambda line: None)
     return folder
 
 
 @pytest.mark.sim
 @pytest.mark.parametrize("code, v_y", [(0, 0.6), (64, 0.85), (127, 0.85)])
 def test_mirror_current_against_a_dc_run(luts, code, v_y, tmp_path):
-    model = ring.Ring(DESIGN, TYPICAL, luts)
-    simulated = ring.mirror_run(DESIGN, TYPICAL, 17e-6, code, v_y, tmp_path)
-    assert model.mirror(17e-6, code, v_y) == pytest.approx(simulated, rel=0.05)
+    oscillator = model.Ring(DESIGN, TYPICAL, luts)
+    simulated = model.mirror_run(DESIGN, TYPICAL, 17e-6, code, v_y, tmp_path)
+    assert oscillator.mirror(17e-6, code, v_y) == pytest.approx(simulated, rel=0.05)
 
 
 @pytest.mark.sim
 def test_sigma_f_against_the_last_trim_mc_run(luts):
     last = tomllib.loads((CASES / "trim_mc_last_run.toml").read_text())
-    model = ring.Ring(DESIGN, TYPICAL, luts)
-    sigma = model.sigma_f(last["bias_ua"] * 1e-6, 64)["sigma_f"]
+    oscillator = model.Ring(DESIGN, TYPICAL, luts)
+    sigma = oscillator.sigma_f(last["bias_ua"] * 1e-6, 64)["sigma_f"]
     ratio = 100 * sigma / last["sigma_f_pct"]
     assert 1 / 1.5 <= ratio <= 1.5
 
 
 def test_model_needs_its_tables(tmp_path):
     with pytest.raises(lut.LutError, match="censize lut --device sg13_lv_nmos --corner mos_tt --temp 27"):
-        ring.Ring(DESIGN, TYPICAL, tmp_path)
+        model.Ring(DESIGN, TYPICAL, tmp_path)
 
 
 # sizing steps

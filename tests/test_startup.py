@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from cases import startup_wave
-from censize import startup
-from censize.startup import StartupError
+from censize.ring import startup
+from censize.ring.startup import StartupError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "startup"
@@ -194,7 +194,7 @@ def test_main_fails_on_a_missing_file(tmp_path, capsys):
 
 
 def test_post_command_exits_non_zero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "censize.startup"], cwd=ROOT, capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "censize.ring.startup"], cwd=ROOT, capture_output=True, text=True,
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert result.stdout == ""

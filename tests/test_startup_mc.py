@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from censize import calibrate, simulate, startup
+from censize import simulate
+from censize.ring import calibrate, startup
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ring_osc"

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from censize import netlist as writer
-from censize import simulate, startup
+from censize import simulate
+from censize.ring import startup
 from censize.design import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,7 +82,7 @@ wrdata twin.txt v(out_twin)
 """
 
 
-# an own crossing reader, so that this reading shares no code with censize.startup
+# an own crossing reader, so that this reading shares no code with censize.ring.startup
 def edges(time, volts, rising, threshold=0.6):
     """Crossings of threshold in one sense, interpolated on the straight line between samples."""
     found = []

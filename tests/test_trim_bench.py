@@ -4,7 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from censize import measure, simulate, trim
+import spectrum
+from censize import simulate
+from censize.ring import trim
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "ring_osc"
 LISTED = trim.listed_codes(127)
@@ -34,7 +36,7 @@ def test_mid_code_matches_fft(listed):
     start = 2e-9 + LISTED.index(64) * window
     assert np.interp(start + 5e-9, time, code) == pytest.approx(64)
     # the settled part of the window: after the code step's 5 periods and before the next step
-    fft = measure.frequency(time, out, start + 5.5e-9, start + window - 0.2e-9) / 1e9
+    fft = spectrum.frequency(time, out, start + 5.5e-9, start + window - 0.2e-9) / 1e9
     assert found["f_mid_ghz"] == pytest.approx(fft, rel=2e-3)
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from censize import trim
-from censize.trim import TrimError
+from censize.ring import trim
+from censize.ring.trim import TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "trim_mc"
@@ -74,7 +74,7 @@ def test_a_trim_that_does_not_rise_fails(values):
 
 
 def run(log):
-    return subprocess.run([sys.executable, "-m", "censize.trim", "offset", str(log)], cwd=ROOT, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "censize.ring.trim", "offset", str(log)], cwd=ROOT, capture_output=True, text=True)
 
 
 def test_post_script_reads_a_log():

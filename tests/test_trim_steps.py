@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from censize import trim
-from censize.trim import TrimError
+from censize.ring import trim
+from censize.ring.trim import TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "trim_steps"
@@ -120,7 +120,7 @@ def test_top_code_of_no_binary_trim_fails(top):
 # the post script of the trim bench
 
 def run(*args):
-    return subprocess.run([sys.executable, "-m", "censize.trim", *map(str, args)], cwd=ROOT, capture_output=True,
+    return subprocess.run([sys.executable, "-m", "censize.ring.trim", *map(str, args)], cwd=ROOT, capture_output=True,
                           text=True)
 
 

@@ -20,7 +20,7 @@ def table():
 
 
 def censize(*args):
-    return subprocess.run([sys.executable, "-m", "censize.cli", "vernier", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "censize", "vernier", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

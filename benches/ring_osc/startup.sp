@@ -11,7 +11,7 @@ ring_osc start-up after enable at 1.00 GHz with bank code 0, trim at mid code an
 .param search_settle=5
 .param search_window=5
 
-* settled window of each start-up transient, the same counts as censize.startup
+* settled window of each start-up transient, the same counts as censize.ring.startup
 .param settled_from=52
 .param settled_periods=10
 

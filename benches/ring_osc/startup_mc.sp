@@ -7,7 +7,7 @@ ring_osc start-up after enable under mismatch at the calibrated 1.00 GHz bias, b
 .param vdd=1.2
 .param t_enable=5n
 
-* the counts of the startup bench and censize.startup: 51 periods read, then edges 52 to 62 as the settled period
+* the counts of the startup bench and censize.ring.startup: 51 periods read, then edges 52 to 62 as the settled period
 .param settled_from=52
 .param settled_periods=10
 

@@ -124,7 +124,7 @@ let dlnf_dlni = ln(f[n_windows]/f_mid)/ln(step_up)
 let f_mid_ghz = f_mid/1e9
 let ibias_ua = $ib_sweep/1e-6
 
-* the windows by code, whose steps python -m censize.trim steps reads from the log
+* the windows by code, whose steps python -m censize.ring.trim steps reads from the log
 let trim_top = top
 let full_sweep = sweep_every_code
 print full_sweep trim_top halfrange_low_pct halfrange_high_pct dlnf_dlni f_mid_ghz ibias_ua

@@ -2,7 +2,12 @@
 that the search, its journal and its resumption run in a second. Wide cores draw more and run faster, a long
 mirror fails, and the start-up misses when the keeper is narrow."""
 
-from censize import search
+from censize.ring import search
+
+# a start point of the ring's search space
+START = {"core_p": 1.0, "core_n": 1.0, "mirror_l_um": 0.3, "mirror_ratio": 2.0, "finger_um": 7.4,
+         "keeper_p": 1.0, "keeper_n_l_um": 0.5, "buffer": 1.0, "unit_w_um": 0.3, "unit_l_um": 0.22,
+         "top": 1.0, "bottom": 0.8}
 
 
 class Stop(Exception):

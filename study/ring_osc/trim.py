@@ -12,10 +12,10 @@ import numpy as np
 from censize import netlist as writer
 from censize import simulate
 from censize.design import DesignError, load
-from censize.startup import crossings
-from ring_osc_sizing import CORNERS
+from censize.ring.startup import crossings
+from sizing import CORNERS
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build/study/trim"
 
 # diode current of each corner in uA
@@ -158,7 +158,7 @@ def transient(name, netlist):
 
 def settle(args):
     """Period error after each trim code step, on the schematic with and without the pull-ups of the off bits."""
-    netlist = writer.render(load(ROOT / "design/ring_osc.toml"), "study/ring_osc_trim.py settle")
+    netlist = writer.render(load(ROOT / "design/ring_osc.toml"), "study/ring_osc/trim.py settle")
     lines = netlist.splitlines(keepends=True)
     bare = [line for line in lines if not line.startswith("xmtu")]
     if len(lines) - len(bare) != 7:
@@ -196,7 +196,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (DesignError, simulate.SimulationError, OSError, ValueError) as error:
-        print(f"ring_osc_trim: {error}", file=sys.stderr)
+        print(f"study/ring_osc/trim.py: {error}", file=sys.stderr)
         return 1
 
 

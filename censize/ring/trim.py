@@ -1,7 +1,7 @@
 """Trim figures computed after the trim and trim_mc benches.
 
-Post scripts: python -m censize.trim steps [RUN_LOG] for the trim bench, and
-python -m censize.trim offset [RUN_LOG] for trim_mc.
+Post scripts: python -m censize.ring.trim steps [RUN_LOG] for the trim bench, and
+python -m censize.ring.trim offset [RUN_LOG] for trim_mc.
 
 The trim is ratioed to the mirror, so its half range scales with f_mid and f_mid / h would cancel the
 mismatch. The offset is therefore taken against f_ref, the mismatch-free mid-code frequency at the same
@@ -15,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-from .simulate import SimulationError, values
+from ..simulate import SimulationError, values
 
 FIELDS = ("f_low_ghz", "f_mid_ghz", "f_high_ghz", "f_ref_ghz")
 WINDOW = re.compile(r"f_code(\d+)_ghz$")
@@ -120,7 +120,7 @@ def steps_from_log(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m censize.trim", description="figures of the trim and trim_mc benches")
+    parser = argparse.ArgumentParser(prog="python -m censize.ring.trim", description="figures of the trim and trim_mc benches")
     parser.add_argument("figure", choices=("steps", "offset"), help="steps of the trim bench, offset of trim_mc")
     parser.add_argument("log", nargs="?", help="ngspice output, default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
@@ -135,7 +135,7 @@ def main(argv=None):
             offset = offset_over_halfrange(f_low, f_mid, f_high, f_ref)
             lines = [f"offset_over_halfrange = {offset:.5f}", f"f_offset_pct = {100 * (f_mid - f_ref) / f_ref:.4f}"]
     except TrimError as error:
-        print(f"censize.trim: {error}", file=sys.stderr)
+        print(f"censize.ring.trim: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

@@ -11,13 +11,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from censize import bank, simulate
+from censize import simulate
 from censize import netlist as writer
 from censize.design import load
-from ring_osc_sizing import CORNERS
-from ring_osc_startup import bench, configure, toml
+from censize.ring import bank
+from sizing import CORNERS
+from startup import bench, configure, toml
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches/ring_osc"
 
 # name: unit capacitor length in um, pull-ups on the bank bits
@@ -47,7 +48,7 @@ def prepare(name):
         design["device"].pop("mcapup", None)
     path = folder / "ring_osc.toml"
     path.write_text(toml(design))
-    netlist = writer.render(load(path), "study/ring_osc_bank.py candidates")
+    netlist = writer.render(load(path), "study/ring_osc/bank.py candidates")
     wires = "".join(f"cwire{phase} d{phase} vss {WIRING_FF}f\n" for phase in range(3))
     (folder / "ring_osc.spice").write_text(netlist.replace(".ends", wires + ".ends"))
     writer.write("ring_osc", "params", folder / "params.spice", path)
@@ -64,7 +65,7 @@ def candidates(args):
     """Bank step, top frequency and start-up of each candidate unit on the schematic with a wiring allowance."""
     unknown = [name for name in args.names if name not in CANDIDATES]
     if unknown:
-        print(f"ring_osc_bank: no candidate {', '.join(unknown)}", file=sys.stderr)
+        print(f"study/ring_osc/bank.py: no candidate {', '.join(unknown)}", file=sys.stderr)
         return 2
     prepared = {name: prepare(name) for name in args.names}
     jobs = [(name, run, corner) for name in args.names for run, corners in RUNS for corner in corners]
@@ -72,7 +73,7 @@ def candidates(args):
         with ThreadPoolExecutor(args.jobs) as pool:
             found = list(pool.map(lambda job: bench(prepared[job[0]][0], job[1], job[2]), jobs))
     except simulate.SimulationError as error:
-        print(f"ring_osc_bank: {error}", file=sys.stderr)
+        print(f"study/ring_osc/bank.py: {error}", file=sys.stderr)
         return 1
     figures = {}
     for (name, run, corner), values in zip(jobs, found):
@@ -120,11 +121,11 @@ def unit(args):
     try:
         tops = top_voltages(args.v_top)
     except ValueError as error:
-        print(f"ring_osc_bank: {error}", file=sys.stderr)
+        print(f"study/ring_osc/bank.py: {error}", file=sys.stderr)
         return 2
     unknown = [corner for corner in args.corners if corner not in CORNERS]
     if unknown:
-        print(f"ring_osc_bank: no corner {', '.join(unknown)}", file=sys.stderr)
+        print(f"study/ring_osc/bank.py: no corner {', '.join(unknown)}", file=sys.stderr)
         return 2
 
     def one(corner):
@@ -141,7 +142,7 @@ def unit(args):
         with ThreadPoolExecutor(args.jobs) as pool:
             results = list(pool.map(one, args.corners))
     except (simulate.SimulationError, bank.BankError) as error:
-        print(f"ring_osc_bank: {error}", file=sys.stderr)
+        print(f"study/ring_osc/bank.py: {error}", file=sys.stderr)
         return 1
 
     first = results[0]

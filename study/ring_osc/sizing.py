@@ -11,7 +11,7 @@ from censize import netlist as writer
 from censize import simulate
 from censize.design import DesignError, check_device, load
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {"tt_27": ("tt", 1.2, 27), "ss_m25": ("ss", 1.08, -25), "ss_75": ("ss", 1.08, 75), "ff_m25": ("ff", 1.32, -25),
            "sf_m25": ("sf", 1.32, -25), "sf_75": ("sf", 1.08, 75), "fs_m25": ("fs", 1.32, -25), "fs_75": ("fs", 1.08, 75)}
 HEADROOM_V = 0.05
@@ -135,7 +135,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (DesignError, simulate.SimulationError) as error:
-        print(f"ring_osc_sizing: {error}", file=sys.stderr)
+        print(f"study/ring_osc/sizing.py: {error}", file=sys.stderr)
         return 2
 
 

@@ -1,13 +1,13 @@
 import math
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import bank, lut
-from .design import load
+from .. import lut
+from ..design import load
+from . import bank
 
 HEADROOM_V = 0.05
 LOAD_F = 5e-15
@@ -44,14 +44,6 @@ FROM_VDD = {"mpo", "mpx0", "mpx1"}
 
 class ModelError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 def drain_area_per_um(fingers):
@@ -335,8 +327,8 @@ class Ring:
 
 def mirror_run(design, corner, ibias, trim_code, v_y, folder):
     """Current into y of the mirror alone, with its trim bits and their switches, from a DC ngspice run."""
-    from . import simulate
-    from .netlist import environment
+    from .. import simulate
+    from ..netlist import environment
 
     design = design if isinstance(design, dict) else load(design)
     text = environment().get_template("mirror.sp.j2").render(

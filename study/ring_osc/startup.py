@@ -17,12 +17,13 @@ from pathlib import Path
 import numpy as np
 
 from censize import netlist as writer
-from censize import simulate, startup
+from censize import simulate
 from censize.design import load
 from censize.layout import ring_osc as generator
-from ring_osc_sizing import CORNERS, HEADROOM_V, TARGET_GHZ, WIRING_FF, at_frequency, sweep
+from censize.ring import startup
+from sizing import CORNERS, HEADROOM_V, TARGET_GHZ, WIRING_FF, at_frequency, sweep
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 KEEPER = ("mkeep", "mkeepn", "mswitch", "mpinv", "mninv")
 SEEDS = range(1000, 1040)
 SENSITIVITY = 0.73
@@ -78,7 +79,7 @@ def configure(folder, benches, posts=None, rows="", layout=False):
     """study.toml in folder: the signoff configuration of its ring_osc.spice, or of the committed layout beside it,
     its copies of the benches with their post scripts, and more spec rows."""
     relative = folder.relative_to(ROOT)
-    posts = posts or {"startup": ".venv/bin/python -m censize.startup"}
+    posts = posts or {"startup": ".venv/bin/python -m censize.ring.startup"}
     ports = tomllib.loads((ROOT / "signoff/osc_domain.toml").read_text())["cell"][0]["ports"]
     placed = 'layout = "build/gds/ring_osc.gds"\n' if layout else ""
     entries = "".join(f"""
@@ -230,7 +231,7 @@ def settling(args):
     """Error of single periods after enable and after a step of the bias, at both ends of the global range."""
     netlist = Path(args.netlist).resolve()
     if not netlist.is_file():
-        print(f"ring_osc_startup: {netlist} is missing", file=sys.stderr)
+        print(f"study/ring_osc/startup.py: {netlist} is missing", file=sys.stderr)
         return 2
     bias = load(ROOT / "design/ring_osc.toml")["bias"]
     print("| case | settled (GHz) | " + " | ".join(f"period {count} (%)" for count in SETTLING) + " |")
@@ -277,7 +278,7 @@ def mismatch_folder(folder, deck, bias_ua, netlist, layout=False):
         (folder / name).write_text((ROOT / "benches/ring_osc" / name).read_text())
     (folder / "calibration.spice").write_text(f".param cal_ibias={bias_ua:.5f}u\n")
     code = re.search(r"(?m)^\.csparam trim_mid=(\d+)$", deck)[1]
-    configure(folder, ("startup_mc",), {"startup_mc": f".venv/bin/python -m censize.startup --codes {code}"},
+    configure(folder, ("startup_mc",), {"startup_mc": f".venv/bin/python -m censize.ring.startup --codes {code}"},
               mismatch_rows(), layout)
     return folder
 
@@ -316,7 +317,7 @@ def mismatch(args):
     extracted netlist with the mismatch of every device, and on the schematic without mismatch and with the
     mismatch of one group of devices at a time."""
     if args.corner not in CORNERS:
-        print(f"ring_osc_startup: no corner {args.corner}", file=sys.stderr)
+        print(f"study/ring_osc/startup.py: no corner {args.corner}", file=sys.stderr)
         return 2
     base = ROOT / "build/study/startup_mc" / f"{args.corner}_code{args.code}"
     deck = (ROOT / "benches/ring_osc/startup_mc.sp").read_text()
@@ -324,7 +325,7 @@ def mismatch(args):
                      ("trim_code code={ro_trim_nominal}", f"trim_code code={args.code}"),
                      (".csparam trim_mid={ro_trim_nominal}", f".csparam trim_mid={args.code}")):
         if old not in deck:
-            print(f"ring_osc_startup: benches/ring_osc/startup_mc.sp has no {old}", file=sys.stderr)
+            print(f"study/ring_osc/startup.py: benches/ring_osc/startup_mc.sp has no {old}", file=sys.stderr)
             return 1
         deck = deck.replace(old, new)
     schematic = (ROOT / "cells/ring_osc.spice").read_text()
@@ -349,7 +350,7 @@ def mismatch(args):
                           f"{plain['advance_ps']:.2f} | | |", flush=True)
                 print(spread(f"{view}, {group}", samples(folder, args.corner, args.jobs, on_schematic)), flush=True)
     except (simulate.SimulationError, KeyError) as error:
-        print(f"ring_osc_startup: {error}", file=sys.stderr)
+        print(f"study/ring_osc/startup.py: {error}", file=sys.stderr)
         return 1
     return 0
 
@@ -358,7 +359,7 @@ def candidates(args):
     """Start-up, currents, mismatch, headroom and area of each candidate."""
     unknown = set(args.candidates) - set(CANDIDATES)
     if unknown:
-        print(f"ring_osc_startup: no candidate {', '.join(sorted(unknown))}", file=sys.stderr)
+        print(f"study/ring_osc/startup.py: no candidate {', '.join(sorted(unknown))}", file=sys.stderr)
         return 2
     print("| candidate | first period at tt_27 (%) | period error at tt_27 (ps) | advance at tt_27 (ps) | worst corner | "
           "period error there (ps) | advance there (ps) | supply with en low (uA) | supply at 1.00 GHz (uA) | "
@@ -370,7 +371,7 @@ def candidates(args):
         try:
             results.append(study(name, args.jobs))
         except simulate.SimulationError as error:
-            print(f"ring_osc_startup: {error}", file=sys.stderr)
+            print(f"study/ring_osc/startup.py: {error}", file=sys.stderr)
             return 1
         print(row(results[-1]), flush=True)
     for result in results:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from censize import simulate
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches/ring_osc"
 CALIBRATION = ROOT / "build/ring_osc/calibration.spice"
 
@@ -59,7 +59,7 @@ def main(argv=None):
     netlist = Path(args.netlist).resolve()
     for path, command in ((netlist, "signoff extract signoff/osc_domain.toml ring_osc"), (CALIBRATION, "make calibrate")):
         if not path.is_file():
-            print(f"bench_timing: {path} is missing; run `{command}` first", file=sys.stderr)
+            print(f"study/ring_osc/timing.py: {path} is missing; run `{command}` first", file=sys.stderr)
             return 2
     folder = ROOT / "build/study/timing"
 

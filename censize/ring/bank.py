@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 EPSILON_0 = 8.8541878128e-12
 CORNER_FILE = "cornerMOSlv.lib"

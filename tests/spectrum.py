@@ -1,7 +1,7 @@
 import numpy as np
 
 
-class MeasureError(ValueError):
+class SpectrumError(ValueError):
     pass
 
 
@@ -15,23 +15,23 @@ def frequency(time, voltage, start, stop, threshold=None, padding=16):
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     if time.ndim != 1 or time.shape != voltage.shape:
-        raise MeasureError("time and voltage must be 1-d arrays of the same length")
+        raise SpectrumError("time and voltage must be 1-d arrays of the same length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise MeasureError("the waveform holds NaN or infinite values")
+        raise SpectrumError("the waveform holds NaN or infinite values")
     if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase at every step")
+        raise SpectrumError("time does not increase at every step")
     if not stop > start:
-        raise MeasureError(f"the window {start:g} to {stop:g} is empty")
+        raise SpectrumError(f"the window {start:g} to {stop:g} is empty")
 
     inside = (time >= start) & (time <= stop)
     count = int(np.count_nonzero(inside))
     if count < 16:
-        raise MeasureError(f"the window {start:g} to {stop:g} holds {count} samples, 16 or more are needed")
+        raise SpectrumError(f"the window {start:g} to {stop:g} holds {count} samples, 16 or more are needed")
     if threshold is None:
         threshold = 0.5 * (voltage[inside].min() + voltage[inside].max())
     found = crossings(voltage[inside], threshold)
     if found < 3:
-        raise MeasureError(f"{found} crossings of {threshold:g} in the window, the waveform does not oscillate")
+        raise SpectrumError(f"{found} crossings of {threshold:g} in the window, the waveform does not oscillate")
 
     # the simulator's time step varies, so resample onto an even grid first
     grid = np.linspace(start, stop, 2 * count)

@@ -3,8 +3,9 @@ import math
 import re
 from pathlib import Path
 
-from . import ring
-from .design import load
+from ..design import load
+from ..kit import Corner
+from . import model
 
 # the plan's margins: 1.21 GHz at the top for a 1.10 GHz row, 0.88 GHz at the bottom for a 0.90 GHz row
 TOP_MARGIN = 1.21 / 1.10
@@ -57,7 +58,7 @@ def scaled(design, mirror, unit):
 
 def corners_at(corners, vdd):
     """The specification's corners with their supplies moved in proportion to the nominal vdd."""
-    return {name: ring.Corner(name, corner.process, corner.vdd * vdd / 1.2, corner.temp)
+    return {name: Corner(name, corner.process, corner.vdd * vdd / 1.2, corner.temp)
             for name, corner in corners.items()}
 
 
@@ -76,9 +77,9 @@ def first(count, holds):
     return high
 
 
-def bank_steps(model, ibias, trim_code):
-    codes = 2 ** len(model.design["bank"]["units"])
-    frequencies = [model.run(ibias, code, trim_code)["f"] for code in range(codes)]
+def bank_steps(oscillator, ibias, trim_code):
+    codes = 2 ** len(oscillator.design["bank"]["units"])
+    frequencies = [oscillator.run(ibias, code, trim_code)["f"] for code in range(codes)]
     return [1 - after / before for before, after in zip(frequencies, frequencies[1:])]
 
 
@@ -103,10 +104,10 @@ def size(design_path, f_low, f_high, vdd, corners, folder="build/lut", wiring_f=
         if index not in found:
             mirror = SCALES[index]
             design = scaled(base, mirror, unit)
-            top_bias = ring.Ring(design, corners[SLOW], folder, wiring_f).bias_for(top, 0, trim)
-            margins = {name: ring.Ring(design, corners[name], folder, wiring_f).headroom(top_bias, trim)
+            top_bias = model.Ring(design, corners[SLOW], folder, wiring_f).bias_for(top, 0, trim)
+            margins = {name: model.Ring(design, corners[name], folder, wiring_f).headroom(top_bias, trim)
                        for name in (SLOW, HOT)}
-            typical = ring.Ring(design, corners["tt_27"], folder, wiring_f)
+            typical = model.Ring(design, corners["tt_27"], folder, wiring_f)
             sigma = typical.sigma_f(typical.bias_for(1e9, 0, trim), trim)["sigma_f"]
             progress(f"mirror x{mirror:.3f}: top bias {top_bias * 1e6:.2f} uA, headroom "
                      + ", ".join(f"{name} {1e3 * margin:.0f} mV" for name, margin in margins.items())
@@ -125,7 +126,7 @@ def size(design_path, f_low, f_high, vdd, corners, folder="build/lut", wiring_f=
                  f"committed core; x{mirror:.3f} is the smallest in the sigma_f budget")
 
     # trim: 0.2% steps over a half range of 4 sigma_f in frequency
-    half_range = 4 * sigma / ring.SENSITIVITY
+    half_range = 4 * sigma / model.SENSITIVITY
     bits = 1 + math.ceil(math.log2(half_range / LSB))
     report.update(trim_half_range_pct=100 * half_range, trim_bits=bits)
     progress(f"trim: half range {100 * half_range:.2f}% of I_y needs {bits} bits of {100 * LSB:.1f}%")
@@ -136,7 +137,7 @@ def size(design_path, f_low, f_high, vdd, corners, folder="build/lut", wiring_f=
 
     def bank(index):
         if index not in steps_of:
-            slow = ring.Ring(scaled(base, mirror, widths[index]), corners[SLOW], folder, wiring_f)
+            slow = model.Ring(scaled(base, mirror, widths[index]), corners[SLOW], folder, wiring_f)
             steps_of[index] = bank_steps(slow, slow.bias_for(1e9, 0, trim), trim)
             progress(f"bank unit {widths[index]:.3f} um: steps at {SLOW} "
                      + " ".join(f"{100 * step:.2f}" for step in steps_of[index]) + " %")
@@ -151,11 +152,11 @@ def size(design_path, f_low, f_high, vdd, corners, folder="build/lut", wiring_f=
 
     # global bias range, from the slowest corner at code 0 and the fastest at code 7
     cap_max = 2 ** len(design["bank"]["units"]) - 1
-    models = {name: ring.Ring(design, corner, folder, wiring_f) for name, corner in corners.items()}
+    models = {name: model.Ring(design, corner, folder, wiring_f) for name, corner in corners.items()}
     top_bias = models[SLOW].bias_for(top, 0, trim)
     lowest = {}
-    for name, model in models.items():
-        lowest[name] = model.bias_for(bottom, cap_max, trim)
+    for name, oscillator in models.items():
+        lowest[name] = oscillator.bias_for(bottom, cap_max, trim)
         progress(f"{name}: {bottom / 1e9:.3f} GHz at code {cap_max} needs {lowest[name] * 1e6:.2f} uA")
     fastest = min(lowest, key=lowest.get)
     report.update(top_ua=top_bias * 1e6, bottom_ua=lowest[fastest] * 1e6, fastest=fastest,
@@ -168,12 +169,12 @@ def size(design_path, f_low, f_high, vdd, corners, folder="build/lut", wiring_f=
 def wiring(design_path, corner, calibration_path, folder="build/lut"):
     """Wiring on each phase node: the one that makes the model match the last extraction's calibration, or
     without one the plan's 30% of the node's capacitance at 1.00 GHz."""
-    found = ring.calibration(calibration_path)
+    found = model.calibration(calibration_path)
     if found:
-        return ring.wiring_from(design_path, corner, *found, folder), f"the extraction behind {calibration_path}"
-    model = ring.Ring(design_path, corner, folder)
-    codes = model.design["codes"]
-    running = model.run(model.bias_for(1e9, codes["cap"], codes["trim"]), codes["cap"], codes["trim"])
+        return model.wiring_from(design_path, corner, *found, folder), f"the extraction behind {calibration_path}"
+    oscillator = model.Ring(design_path, corner, folder)
+    codes = oscillator.design["codes"]
+    running = oscillator.run(oscillator.bias_for(1e9, codes["cap"], codes["trim"]), codes["cap"], codes["trim"])
     return 0.3 * running["charge"] / running["v_y"] / 3, "30% of the schematic's node capacitance"
 
 

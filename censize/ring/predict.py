@@ -3,15 +3,15 @@ import csv
 import json
 import math
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import lut, ring
-from .simulate import SimulationError, signoff_sim
+from .. import kit, lut
+from ..simulate import SimulationError, signoff_sim
+from . import model
 
 CONFIG = Path("signoff/osc_domain.toml")
-LIMITS = Path("signoff/osc_domain.limits.toml")
+LIMITS = kit.LIMITS
 TOLERANCE_PCT = 15.0
 HEADER = ["figure", "corner", "predicted", "simulated", "unit", "error_pct"]
 
@@ -24,21 +24,10 @@ FIGURES = {
 }
 
 
-def corners(limits=LIMITS):
-    """The specification's corners as the model takes them."""
-    try:
-        with open(limits, "rb") as file:
-            found = tomllib.load(file)["corner"]
-        return {corner["name"]: ring.Corner(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
-                for corner in found}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ring.ModelError(f"{limits}: no corners ({error})") from None
-
-
 def tables(corners, folder="build/lut", jobs=2, progress=print):
     """Build the tables of the ring's devices that the corners need and that are not there yet."""
-    missing = [(model, f"mos_{corner.process}", corner.temp) for corner in corners.values()
-               for model in ("sg13_lv_nmos", "sg13_lv_pmos")]
+    missing = [(device, f"mos_{corner.process}", corner.temp) for corner in corners.values()
+               for device in ("sg13_lv_nmos", "sg13_lv_pmos")]
     missing = [entry for entry in dict.fromkeys(missing) if not lut.path(*entry, folder).exists()]
 
     def one(entry):
@@ -52,7 +41,7 @@ def tables(corners, folder="build/lut", jobs=2, progress=print):
 def simulated(root, out, jobs=2, progress=print):
     """The tune and power benches at every corner on the schematic, through `signoff sim`. A run that fails
     gives no figures, and its error is kept under the key 'failed'."""
-    runs = [(bench, name) for name in corners(Path(root) / LIMITS) for bench in ("tune", "power")]
+    runs = [(bench, name) for name in kit.corners(Path(root) / LIMITS) for bench in ("tune", "power")]
 
     def one(run):
         bench, name = run
@@ -101,7 +90,7 @@ def write(rows, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m censize.predict")
+    parser = argparse.ArgumentParser(prog="python -m censize.ring.predict")
     parser.add_argument("--design", default="design/ring_osc.toml")
     parser.add_argument("--out", default="build/ring")
     parser.add_argument("--jobs", type=int, default=2)
@@ -112,7 +101,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        found = corners(Path(args.root) / LIMITS)
+        found = kit.corners(Path(args.root) / LIMITS)
         if args.tables:
             tables(found, args.luts, args.jobs)
             return 0
@@ -124,10 +113,10 @@ def main(argv=None):
         predicted = {}
         tables(found, args.luts, args.jobs)
         for name, corner in found.items():
-            predicted[name] = ring.predict(args.design, corner, args.luts)
+            predicted[name] = model.predict(args.design, corner, args.luts)
             print(f"model {name}: " + ", ".join(f"{key} {predicted[name][key]:.4g}" for key in FIGURES))
         rows = table(predicted, figures)
-    except (SimulationError, ring.ModelError, lut.LutError) as error:
+    except (SimulationError, model.ModelError, lut.LutError, kit.KitError) as error:
         print(f"censize: {error}", file=sys.stderr)
         return 2
     path = write(rows, out / "prediction.csv")

@@ -7,9 +7,11 @@ import json
 import shutil
 from pathlib import Path
 
-from censize import netlist, predict, ring
+from censize import kit, netlist
+from censize.ring import model as ring
+from censize.ring import predict
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def main(argv=None):
@@ -29,7 +31,7 @@ def main(argv=None):
     figures = predict.simulated(copy, copy / "ring/sim", args.jobs)
     (copy / "ring/simulated.json").write_text(json.dumps(figures, indent=1))
     print(f"{'figure':<11}{'corner':<8}{'model':>9}{'ngspice':>9}{'error':>8}")
-    for name, corner in predict.corners(ROOT / predict.LIMITS).items():
+    for name, corner in kit.corners(ROOT / predict.LIMITS).items():
         model = ring.predict(args.design, corner, ROOT / "build/lut")
         for figure, (_, printed, _) in predict.FIGURES.items():
             value = figures[name].get(printed)

@@ -9,10 +9,10 @@ at 1.02 GHz.
 import math
 from pathlib import Path
 
-from . import simulate
-from .design import load
+from .. import simulate
+from ..design import load
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "ring_osc"
 NETLIST = Path("build/extracted/ring_osc.spice")
 OUTPUT = Path("build/ring_osc/calibration.spice")

@@ -1,6 +1,6 @@
 """Period error and advance of a ring oscillator after enable.
 
-Post script of the startup and startup_mc benches: python -m censize.startup [--codes CODE ...] [WAVEFORM ...]
+Post script of the startup and startup_mc benches: python -m censize.ring.startup [--codes CODE ...] [WAVEFORM ...]
 """
 
 import argparse
@@ -102,7 +102,7 @@ def from_waveform(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m censize.startup", description="start-up figures of the startup bench")
+    parser = argparse.ArgumentParser(prog="python -m censize.ring.startup", description="start-up figures of the startup bench")
     parser.add_argument("waveforms", nargs="*", help="wrdata files, mid code first; default the bench's "
                         "startup_trimCODE.txt in $SIGNOFF_DIR for each code")
     parser.add_argument("--codes", type=int, nargs="+", default=list(TRIM_CODES), metavar="CODE",
@@ -113,7 +113,7 @@ def main(argv=None):
     try:
         results = [from_waveform(path) for path in paths]
     except StartupError as error:
-        print(f"censize.startup: {error}", file=sys.stderr)
+        print(f"censize.ring.startup: {error}", file=sys.stderr)
         return 1
     first = results[0]
     print(f"period_err_ps = {max(result['period_err'] for result in results) * 1e12:.3f}")

@@ -8,9 +8,11 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from censize import netlist, predict, ring, simulate
+from censize import kit, netlist, simulate
+from censize.ring import model as ring
+from censize.ring import predict
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build/study/group"
 CONFIG = "signoff/osc_domain.toml"
 CORNERS = ("tt_27", "ss_m25")
@@ -83,7 +85,7 @@ def table(args):
         copy = project_copy(folder / "copy", args.design)
         figures = bench_runs(copy, folder / "sim", CORNERS, True, args.jobs)
 
-    corners = predict.corners(ROOT / predict.LIMITS)
+    corners = kit.corners(ROOT / predict.LIMITS)
     for name in CORNERS:
         found = figures[name]
         model = ring.predict(args.design, corners[name], ROOT / "build/lut")
@@ -161,7 +163,7 @@ def keeper(args):
     figures = {}
     for name, build in VARIANTS.items():
         text = build((ROOT / "cells/ring_osc.spice").read_text())
-        text = re.sub(r"^\*.*", f"* keeper variant {name} of cells/ring_osc.spice, from `study/ring_osc_group.py keeper`", text, count=1)
+        text = re.sub(r"^\*.*", f"* keeper variant {name} of cells/ring_osc.spice, from `study/ring_osc/group.py keeper`", text, count=1)
         folder = OUT / "keeper" / name
         copy = project_copy(folder / "copy", cell_text=text)
         (folder / "ring_osc.spice").write_text(text)

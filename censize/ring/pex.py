@@ -12,8 +12,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .layout.templates import INNER
-from .simulate import SimulationError, signoff_sim
+from ..layout.templates import INNER
+from ..simulate import SimulationError, signoff_sim
 
 PHASES = ("d0", "d1", "d2")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -146,7 +146,7 @@ def step(config, netlist, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m censize.pex", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m censize.ring.pex", description=__doc__.splitlines()[0])
     parser.add_argument("config", help="signoff configuration, e.g. signoff/osc_domain.toml")
     args = parser.parse_args(argv)
     try:
@@ -165,7 +165,7 @@ def main(argv=None):
             extracted, drawn = pool.map(lambda name: step(args.config, RUNS / f"{name}.spice", name), ("extracted", "drawn"))
         change = compare(extracted, drawn)
     except (PexError, OSError) as error:
-        print(f"censize.pex: {error}", file=sys.stderr)
+        print(f"censize.ring.pex: {error}", file=sys.stderr)
         return 1
     print(f"step_min_pct at {CORNER}: {extracted:.4f} % extracted, {drawn:.4f} % with drawn diffusion, "
           f"{100 * change:.2f}% apart (at most {100 * TOLERANCE:g}%)")

@@ -11,9 +11,9 @@ On a fresh machine, from the repository's root:
 | `make` | creates the virtual environment .venv, installs censize into it, builds the netlists, the bench parameter files and the layouts from design/*.toml into build/, and the gm/ID tables of the ring's devices at the specification's corners into build/lut (`make luts`) |
 | `make test` | the test command: `make`, then pytest, then `make antenna`, `make predict` and `make check`, then `make calibrate`, `signoff run signoff/osc_domain.toml` and signoff/pending, then `make bank-pex` |
 
-`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make calibrate` extracts the oscillator (`signoff extract`) and runs `censize calibrate`, which writes build/ring_osc/calibration.spice: the bias for 1.00 GHz at the nominal codes, the mid-code frequency at that bias, the trim's gain and the global codes of a Vernier pair at 1.00 and 1.02 GHz, all at tt_27 without mismatch. The Monte Carlo benches trim_mc, vernier_mc and startup_mc read it. `make ring-gds` builds only build/gds/ring_osc.gds. `make antenna` runs the kit's antenna deck, which `signoff` leaves aside, on every built GDS and fails on any violation. `make bank-pex` runs the capacitor bank's capbank bench on the extracted netlist with and without the extraction's misread of the bank's diffusion, and fails when the two steps differ by more than 5%; it stands in for a signoff item that stays open (signoff/pending). `make headroom`, `make startup`, `make startup-mismatch`, `make bank`, `make trim-study` and `make timing` run the studies behind the sizing and the bench settings, which the ring_osc datasheet tables.
+`make update` rewrites the committed views (cells/*.spice and benches/*/params.spice) after a change of design/*.toml. `make calibrate` extracts the oscillator (`signoff extract`) and runs `censize calibrate`, which writes build/ring_osc/calibration.spice: the bias for 1.00 GHz at the nominal codes, the mid-code frequency at that bias, the trim's gain and the global codes of a Vernier pair at 1.00 and 1.02 GHz, all at tt_27 without mismatch. The Monte Carlo benches trim_mc, vernier_mc and startup_mc read it. `make ring-gds` builds only build/gds/ring_osc.gds. `make antenna` runs the kit's antenna deck, which `signoff` leaves aside, on every built GDS and fails on any violation. `make bank-pex` runs the capacitor bank's capbank bench on the extracted netlist with and without the extraction's misread of the bank's diffusion, and fails when the two steps differ by more than 5%; it stands in for a signoff item that stays open (signoff/pending). `make headroom`, `make startup`, `make startup-mismatch`, `make bank`, `make trim-study` and `make timing` run the studies behind the sizing and the bench settings (study/ring_osc/), which the ring_osc design note tables.
 
-`censize vernier --f-slow HZ --f-fast HZ --coarse-bits BITS` prints the resolution, conversion time, counter length, range and ToT resolution of a Vernier pair (doc/vernier.rst). `censize lut --device DEVICE --corner CORNER [--temp C]` sweeps one kit device in ngspice and writes its gm/ID table to build/lut/DEVICE_CORNER_TEMP.npz (doc/lut.rst), and `make lut-checks` compares the tables of the ring's devices at tt_27 with second runs of the same devices. `censize check` (`make check`) checks the guard ring and the isolated p-well of every GDS in build/gds, compares the sizing model's predictions in build/ring/prediction.csv with the simulated figures, where a miss past 15% must stand on signoff/pending, and exits 0 only when every row of its table passes. `make predict` writes that file: it runs the sizing model of censize.ring and `signoff sim --schematic` of the tune and power benches at the 8 corners, for the committed design. `censize ring --f F1:F2 --vdd V` works out the analytic sizes of the oscillator from the tables (the mirror, its trim units, the bank unit and the global bias range, with the committed core) and writes build/ring/ring_osc.toml and build/ring/report.txt. With `--trials N --seed S` it refines those sizes on schematic ngspice with optuna: the analytic and the committed design are the first two of N trials, each trial runs the tune, power, capbank and startup benches and the project's own decks for the current with `en` low in a folder of its own under build/ring/search, two trials run at once (`--jobs`), and a journal there lets a stopped search resume. The best feasible trial that passes the trim bench at sf_75 and fs_m25 is written to design/ring_osc.toml, after which `make update ring-gds calibrate` builds it. `--cold` runs the same search without the two start points into build/ring/cold and writes nothing. `make ring-search TRIALS=N SEED=S JOBS=J` runs the search after `make calibrate`, whose extraction and calibration it reads.
+`make` installs the command `censize` into .venv/bin, and `python -m censize` runs the same command line. `censize vernier --f-slow HZ --f-fast HZ --coarse-bits BITS` prints the resolution, conversion time, counter length, range and ToT resolution of a Vernier pair (doc/vernier.rst). `censize lut --device DEVICE --corner CORNER [--temp C]` sweeps one kit device in ngspice and writes its gm/ID table to build/lut/DEVICE_CORNER_TEMP.npz (doc/lut.rst), and `make lut-checks` compares the tables of the ring's devices at tt_27 with second runs of the same devices. `censize check` (`make check`) checks the guard ring and the isolated p-well of every GDS in build/gds, compares the sizing model's predictions in build/ring/prediction.csv with the simulated figures, where a miss past 15% must stand on signoff/pending, and exits 0 only when every row of its table passes. `make predict` writes that file: it runs the sizing model of censize.ring.model and `signoff sim --schematic` of the tune and power benches at the 8 corners, for the committed design. `censize ring --f F1:F2 --vdd V` works out the analytic sizes of the oscillator from the tables (the mirror, its trim units, the bank unit and the global bias range, with the committed core) and writes build/ring/ring_osc.toml and build/ring/report.txt. With `--trials N --seed S` it refines those sizes on schematic ngspice with optuna: the analytic and the committed design are the first two of N trials, each trial runs the tune, power, capbank and startup benches and the project's own decks for the current with `en` low in a folder of its own under build/ring/search, two trials run at once (`--jobs`), and a journal there lets a stopped search resume. The best feasible trial that passes the trim bench at sf_75 and fs_m25 is written to design/ring_osc.toml, after which `make update ring-gds calibrate` builds it. `--cold` runs the same search without the two start points into build/ring/cold and writes nothing. `make ring-search TRIALS=N SEED=S JOBS=J` runs the search after `make calibrate`, whose extraction and calibration it reads.
 
 ## Tools
 
@@ -25,11 +25,11 @@ The Python packages come from PyPI as the plan names them: numpy, scipy, optuna,
 
 | folder | contents |
 |---|---|
-| censize/ | the package, with templates/ for the jinja2 netlist templates and layout/ for the layout generator |
+| censize/ | the package: the shared modules (kit, design, netlist, simulate, lut, vernier, search, check, cli), ring/ for the oscillator's model, sizing, search problem, prediction and bench post scripts, layout/ for the layout generator (ring_osc/ by section over shared routing helpers), and templates/ for the jinja2 netlist templates |
 | design/ | sizing results, one TOML file per cell |
 | cells/ | schematic netlists, generated from design/ and committed |
 | benches/ring_osc/ | ngspice testbenches of the oscillator and their generated parameter file |
 | signoff/ | osc_domain.toml, the locked osc_domain.limits.toml and the pending list |
-| study/ | the schematic sweeps and simulation studies behind the sizing and the bench settings |
-| doc/ | datasheets and the table of the plan review's findings |
+| study/ | the schematic sweeps and simulation studies behind the sizing and the bench settings, ring_osc/ for the oscillator, and lut_checks.py for the gm/ID tables |
+| doc/ | per block a datasheet (ring_osc.rst) and a design note with the studies and searches (ring_osc_design.rst), lut.rst, vernier.rst and the table of the plan review's findings |
 | tests/ | pytest, with cases/ for own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
