@@ -140,8 +140,8 @@ The change review of the sizing by ``censize ring`` (censize architecture, secti
    * - R20
      - The new fault (about 12 CPU-minutes of trim at 8 corners), startup_mc (about 5), the prediction and a two-trial search push CI past 60 minutes on two cores.
      - medium
-     - The CI budget is 75 minutes on two cores. The full trim sweep at tt_27 stays, because it is the one every-code check of row (4). Every new bench and fault enters the timing table before it lands.
-     - The timing table of the ring_osc datasheet (Simulation time) has startup_mc and the fault trim_weak_bit, with the CPU time of the whole ``signoff run`` and a CI run on two cores. The gm/ID tables and ``make predict`` are timed beside it (1.9 and 3.7 CPU-minutes). The search does not run in CI: pytest runs a stand-in search of a few trials on tests/cases/search_case.py in about a second, and the own decks of a trial in about a minute (ring_osc datasheet, Simulation time).
+     - The CI budget was first raised to 75 minutes on two cores. It is now 60 minutes measured on 4 of the CI machine's 8 cores (``taskset -c 0-3``), because CI must end within 60 minutes and machines are shared (finding R24). The full trim sweep at tt_27 stays, because it is the one every-code check of row (4). pytest runs its tests over the cores (pytest-xdist), since every simulation test has its own folder and one ngspice thread. Every new bench and fault enters the timing table before it lands.
+     - The timing table of the ring_osc datasheet (Simulation time) has startup_mc and the fault trim_weak_bit, with the CPU time of the whole ``signoff run`` and the time of ``bash .ci/run`` on a fresh clone under ``taskset -c 0-3``, before and after pytest ran over the cores. The gm/ID tables and ``make predict`` are timed beside it (1.9 and 3.7 CPU-minutes). The search does not run in CI: pytest runs a stand-in search of a few trials on tests/cases/search_case.py in about a second, and the own decks of a trial in about a minute (ring_osc datasheet, Simulation time).
 
 The sizing model behind the search (censize.ring.model) is compared with second methods at one point each, and with schematic ngspice at every corner. The ring_osc design note tables the results (Sizing model).
 
@@ -181,3 +181,43 @@ The sizing model behind the search (censize.ring.model) is compared with second 
    * - wiring sums and gate area
      - hand sums of a short netlist
      - tests/test_ring_search.py::test_allowance_sums_every_capacitor_on_a_net and ::test_gate_area
+
+Change review: the LDO, the package by block and the group
+----------------------------------------------------------
+
+The change review of the LDO, the package with one subpackage per block and the 2x2 group (censize architecture, sections "LDO", "censize", "Repository" and "Phase 2", and its change review table) raised five findings. Four concern parts that are not built yet, and each names the part and its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R21
+     - The group's budget of 38 uA a ring was taken at tt_27, but the group's current rows hold at every corner. At ss_m25 five rings and the DAC draw about 218 uA against 200 uA, and the 50 pF of MOS decoupling leaks about 1.35 uA at ff_75, which no budget held.
+     - high
+     - A running ring's budget is 37 uA at ss_m25 with the fast rings at 1.02 GHz, the decoupling's leakage is in the budget, and the ring's next sizing takes the current at ss_m25 as a constraint.
+     - Part not built: group_power at every corner comes with the group tile, and the constraint with the ring's load-neutral version (pending rows group:tile, group:decap and group:load_neutral_ring).
+   * - R22
+     - Three fast rings that enable together step the domain's load by three times a ring's running less waiting current (12.16 uA today), 17 mV on 50 pF before the LDO answers. In the plan's schematic run at tt_27 such a dip moved a running ring's edges by 43 ps after 10 periods and 118 ps after 51, against 9.8 ps.
+     - high
+     - The group is load-neutral: a waiting ring draws its running current within 0.5 uA at every corner (own row group_power.idd_step_ua).
+     - Part not built: group_power.idd_step_ua and group_burst at tt_27, ss_m25 and ff_m25 come with the ring's load-neutral version and the tile (pending rows group:load_neutral_ring and group:tile).
+   * - R23
+     - With today's keeper two rings on one joined ``ibias`` node moved a running ring's edges by only 1.4 ps over 51 periods, so group_burst would not catch a joined DAC output on its own merit.
+     - medium
+     - The join is planted in the layout generator only, with separate outputs in the schematic, so LVS must fail.
+     - Part not built: the fault dac_outputs_joined (lvs) comes with the bias DAC (pending rows group:bias_dac and fault:dac_outputs_joined).
+   * - R24
+     - The group's benches as first planned cost about 100 CPU-minutes against the 27 left, and the budget of 75 minutes on two cores exceeded the requirement that CI ends within 60 minutes.
+     - high
+     - CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores. The group's transient rows run at tt_27, ss_m25 and ff_m25 from the LDO's operating point, and the group's share is at most 25 CPU-minutes.
+     - ``bash .ci/run`` on a fresh clone under ``taskset -c 0-3``, timed in each closing note and in the ring_osc datasheet (Simulation time), with the timing table there. The group's benches enter that table before the tile lands.
+   * - R25
+     - trim_mc holds ``ibias`` ideal, so each fast ring's own DAC copy never enters the 4 sigma check, and a Vernier Monte Carlo of 20 samples passes even at 3.0 sigma.
+     - medium
+     - group_trim_mc replaces the group's Vernier Monte Carlo: trim_mc with ``ibias`` from ``bias_dac``, rings and DAC in mismatch, 40 fixed seeds, the limit of row (4).
+     - Part not built: group_trim_mc comes with the bias DAC and the tile (pending rows group:bias_dac and group:tile).

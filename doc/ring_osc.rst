@@ -432,9 +432,37 @@ Simulation time
      -
      - 62.6
 
-The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` of this datasheet took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. ``bash .ci/run`` on a fresh clone of 61c5aa8, held to two cores with taskset (2026-12-20), ended with SIGNOFF PASS and exit code 0 in 42 min 37 s and 68.5 CPU-minutes in all: pytest 6 min 53 s (217 passed), the signoff run's spec section 22 min 17 s and its faults 11 min 22 s. That leaves about 32 minutes of the 75 that CI may take on two cores. With the gm/ID tables, ``make predict``, ``censize check``, their tests and the three new faults, ``bash .ci/run`` on a fresh clone of 7162023 under ``taskset -c 2,3`` (2026-12-20, with a second CI run on two other cores of the machine) ended with SIGNOFF PASS and exit code 0 in 49 min 44 s and 78.3 CPU-minutes: pytest 8 min 51 s (391 passed), the spec section 22 min 42 s and the faults 13 min 10 s. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
+The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` on the unrefined design took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
 
-Outside ``signoff run``, ``make test`` builds the gm/ID tables of the ring's two devices at the 8 corners (16 tables, 1.9 CPU-minutes, 1 min 6 s with two jobs) and runs ``make predict`` (16 schematic runs of tune and power and the model at 8 corners, 3.7 CPU-minutes, 2 min 22 s with two jobs), both timed on 2026-12-20 with ``time`` around ``python -m censize.ring.predict``, then ``censize check``, which takes seconds.
+CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``taskset -c 0-3``), because machines are shared (plan review findings R20 and R24). Earlier budgets were 75 minutes on two cores. ``bash .ci/run`` on fresh clones with an empty HOME took the times below. During the run of 8cfd3fb on 2026-12-21 the other four cores ran pytest and layout builds of other work, and during the run of 374c5aa they were nearly idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit, date
+     - pytest
+     - spec section
+     - faults
+     - whole run
+   * - 8cfd3fb, an earlier run on a more loaded machine
+     - 14 min 6 s, one test after another
+     - 21 min
+     - 19 min
+     - 61 min 34 s, 141 CPU-minutes
+   * - 8cfd3fb, 2026-12-21
+     - 10 min 54 s (470 passed), one test after another
+     - 13 min 41 s
+     - 9 min 52 s
+     - 40 min 17 s
+   * - 374c5aa, 2026-12-21
+     - 4 min 25 s (472 passed) over 4 workers
+     - 13 min 30 s
+     - 9 min 45 s
+     - 31 min 26 s
+
+Since 374c5aa, pytest runs its tests over the cores that ``nproc`` gives (pytest-xdist), because every simulation test has its own folder and one ngspice thread, and the gm/ID tables and ``make predict`` run as many jobs. Both runs of 2026-12-21 ended with SIGNOFF PASS and exit code 0, and their report.json and spec/values.csv agree figure for figure. The 31 min 26 s leave about 28 minutes of the 60 for the LDO, the jitter bench and the group, whose share the plan sets at 25 CPU-minutes.
+
+Outside ``signoff run``, ``make test`` builds the gm/ID tables of the ring's two devices at the 8 corners (16 tables, 1.9 CPU-minutes, 1 min 6 s with two jobs) and runs ``make predict`` (16 schematic runs of tune and power and the model at 8 corners, 3.7 CPU-minutes, 2 min 22 s with two jobs), both timed on 2026-12-20 with ``time`` around ``python -m censize.ring.predict``, then ``censize check``, which takes seconds. With 4 jobs in the CI run of 374c5aa the tables took about 40 s and ``make predict`` with ``censize check`` about 80 s, read from a trace of the run's output every 20 s.
 
 The search of ``censize ring --trials`` does not run in CI. A trial of the third search took about 5 CPU-minutes with the startup bench and 2 to 3 without it: the model's biases at 8 corners and the trim units about one, the top and keeper runs one to two, the first-stage benches about one and a half, and the startup bench at four corners about four. That search ran its first 24 trials in 38 minutes of wall time with 4 jobs beside its cold twin (40 trials in the same 38 minutes), and its last 36 in 37 minutes with 8 jobs, on the 8-core machine of this datasheet (2026-12-20, times from the runs' start and end). In CI, pytest runs the search on tests/cases/search_case.py, whose trials take no simulation, and the own decks of a trial (idd_off.sp, idd_run.sp, f_at.sp and the trim unit run) at one point each, in about a minute together.
 
@@ -490,8 +518,8 @@ Open items
 - f_max at ss_m25 is 1.209 GHz after extraction, 0.1% under the plan's 1.21 GHz and 10% above row (1). The search set the top of the range at 1.218 GHz on the schematic with the wiring allowance, which reads 0.7% high here. The tune bench runs at mid trim code. A ring trimmed up to code 127 at the top of the range draws 12% more current through M0 and the DAC, which the headroom margins do not cover.
 - The trim's largest step is 0.233% at fs_m25 and 0.233% at sf_75 after extraction against 0.25%. The small bits are narrow stacks whose strength against the unit drifts with the PMOS corner, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
 - Under mismatch the trim's steps at the carries reach 2 to 3 LSB, which is why the Vernier benches search measured pairs. No bench measures the trim's step under mismatch, and no row asks for it.
-- The start-up under mismatch holds at tt_27 and mid code, where its rows ask for it (at most 4.02 and 8.75 ps), but not at the corner rows' worst case. At ff_m25 and code 127, 2 of 20 samples read a period error above 9.8 ps (at most 10.98 ps, see ring_osc design note, Start-up under mismatch). No row asks for that case, and the design is not changed here. Its sigma of 1.96 ps is 20% of the row, so a start-up margin of 80% of the rows without mismatch, as the sizing search plans, does not cover it at the worst corner.
-- The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 0.97% against the row's 0.5%.
+- The start-up under mismatch holds at tt_27 and mid code, where its rows ask for it (at most 3.57 and 8.51 ps for the written design, 4.02 and 8.75 ps for the unrefined one), but not at the corner rows' worst case. For the unrefined design at ff_m25 and code 127, 2 of 20 samples read a period error above 9.8 ps (at most 10.98 ps, see ring_osc design note, Start-up under mismatch). No row asks for that case, and the design is not changed here. Its sigma of 1.96 ps is 20% of the row, so a start-up margin of 80% of the rows without mismatch, as the sizing search plans, does not cover it at the worst corner.
+- The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 1.120% at ss_m25 after extraction against the row's 0.5% (0.97% for the unrefined design).
 - The stretch row of period jitter has no bench yet (pending row ring_osc:jitter).
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
 - The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC, and the studies of the headroom, the bank, the trim DAC and the start-up (with its mismatch study) from the unrefined design. None has been made again for the written design.
