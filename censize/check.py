@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import LIMITS
 from .layout import check as layout_check
 from .layout.templates import LayoutError
 from .ring import predict
@@ -11,7 +12,6 @@ from .ring import predict
 GDS_FOLDER = Path("build/gds")
 PREDICTION = Path("build/ring/prediction.csv")
 PENDING = Path("signoff/pending")
-LIMITS = Path("signoff/osc_domain.limits.toml")
 
 HEADER = predict.HEADER
 FIGURES = {figure: unit for figure, (_, _, unit) in predict.FIGURES.items()}

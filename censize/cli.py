@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .design import DesignError
-from .kit import KitError
+from .kit import LIMITS, KitError
 from .lut import LutError
 from .ring.calibrate import CalibrationError
 from .ring.model import ModelError
@@ -198,7 +198,7 @@ def parser():
     command.add_argument("--design", default="design/ring_osc.toml", help="the design whose core is kept")
     command.add_argument("--out", default="build/ring", metavar="FOLDER")
     command.add_argument("--luts", default="build/lut", metavar="FOLDER")
-    command.add_argument("--limits", default="signoff/osc_domain.limits.toml", metavar="FILE", help="the corners")
+    command.add_argument("--limits", default=str(LIMITS), metavar="FILE", help="the corners")
     command.add_argument("--wiring-ff", type=float, metavar="FF", help="wiring on each phase node, default from the "
                          "last extraction's calibration or else 30%% of the node")
     command.add_argument("--calibration", default="build/ring_osc/calibration.spice", metavar="FILE")
@@ -217,7 +217,7 @@ def parser():
     command.add_argument("--layout", action="store_true", help="the GDS files alone")
     command.add_argument("--prediction", default="build/ring/prediction.csv", metavar="FILE")
     command.add_argument("--pending", default="signoff/pending", metavar="FILE")
-    command.add_argument("--limits", default="signoff/osc_domain.limits.toml", metavar="FILE", help="the corners")
+    command.add_argument("--limits", default=str(LIMITS), metavar="FILE", help="the corners")
     command.set_defaults(run=_check)
 
     # argparse prints a usage line above its error, and takes -1e9 for an option, so its errors become one

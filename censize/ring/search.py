@@ -12,6 +12,7 @@ from ..design import DesignError, load
 from .. import search as engine
 from ..search import SearchError
 from . import model
+from .predict import CONFIG
 from .sizing import GRID_UM, LAYOUT_FINGER_UM, put
 
 TOP_GHZ = 1.21
@@ -161,7 +162,6 @@ TRIM_MC_RATIO = 1.36 / 1.957
 
 # nets that carry the extraction's wiring in a trial's netlist
 WIRED = ("d0", "d1", "d2", "y", "ibias")
-CONFIG = Path("signoff/osc_domain.toml")
 
 
 def scaled_width(device, scale):
