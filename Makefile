@@ -16,8 +16,8 @@ setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e ".[test]"
+	$(BIN)/pip install --progress-bar off --upgrade pip
+	$(BIN)/pip install --progress-bar off -e ".[test]"
 	touch $@
 
 # built views, compared with the committed ones by signoff's rebuilt check
@@ -53,7 +53,7 @@ luts: setup
 TRIALS ?= 40
 SEED ?= 1
 JOBS ?= 2
-ring-search: all
+ring-search: all calibrate
 	$(CENSIZE) ring --f 0.9e9:1.1e9 --vdd 1.2 --trials $(TRIALS) --seed $(SEED) --jobs $(JOBS)
 
 # the sizing model against the tune and power benches on the schematic at every corner
@@ -99,7 +99,7 @@ antenna: setup
 	$(BIN)/python -m censize.layout antenna build/gds/*.gds
 
 # guard ring and isolation of every built GDS, and the sizing model's prediction table
-check: ring-gds
+check: ring-gds predict
 	$(CENSIZE) check
 
 signoff: calibrate

@@ -45,7 +45,7 @@ def folder(kit=KIT):
 def check_device(model, kit=KIT):
     folder(kit)
     if model not in DEVICES:
-        raise KitError(f"device {model!r} is not a device of {kit}")
+        raise KitError(f"device {model!r} is not a device of {kit} ({', '.join(DEVICES)})")
     return model
 
 

@@ -1,5 +1,10 @@
 import bisect
 import math
+import numbers
+import shutil
+import sys
+import zipfile
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +26,16 @@ GRIDS = {
 }
 MEASURED = ("id", "gm", "gds", "cgg", "cdd", "cjd", "vdsat", "vth")
 DERIVED = ("gm_id", "ft", "gain", "id_w")
+UNITS = {"l_um": "um", "vds": "V", "vgs": "V", "w_um": "um", "temp": "C", "id": "A", "gm": "S", "gds": "S",
+         "cgg": "F", "cdd": "F", "cjd": "F", "vdsat": "V", "vth": "V", "gm_id": "1/V", "ft": "Hz", "gain": "V/V",
+         "id_w": "A/um"}
+METADATA = ("units", "command", "made")
+
+# Below 10 pA/um the model's gm turns negative or strays from the slope of its own ID sweep at some corners, so
+# the quantities built on gm and gds are refused there. ID, the capacitances, Vdsat and Vth are answered at any
+# current, because the ring's model reads the off current and the gate charge at VGS = 0.
+CURRENT_FLOOR = 1e-11
+SMALL_SIGNAL = ("gm", "gds", "gm_id", "ft", "gain")
 
 
 class LutError(ValueError):
@@ -52,8 +67,17 @@ def path(device, corner, temp, folder="build/lut"):
     return Path(folder) / f"{device}_{corner}_{temp_tag(temp)}.npz"
 
 
-def command(device, corner, temp):
-    return f"censize lut --device {device} --corner {corner} --temp {temp:g}"
+def command(device, corner, temp, folder="build/lut", kit_name=kit.KIT):
+    text = f"censize lut --device {device} --corner {corner} --temp {temp:g}"
+    if kit_name != kit.KIT:
+        text += f" --kit {kit_name}"
+    if Path(folder) != Path("build/lut"):
+        text += f" --out {folder}"
+    return text
+
+
+def now():
+    return datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
 
 
 def axis(start, stop, step):
@@ -91,8 +115,10 @@ def read_sweep(text, vgs, vds, source="sweep"):
     return {name: data[:, 2 * index + 1].reshape(len(vds), len(vgs)) for index, name in enumerate(MEASURED)}
 
 
-def build(device, corner, temp=27.0, folder="build/lut", kit_name=kit.KIT, lengths=None, progress=print):
-    """Sweep one device at one corner and temperature, length by length, and write its table."""
+def build(device, corner, temp=27.0, folder="build/lut", kit_name=kit.KIT, lengths=None, progress=print, keep=False,
+          command_line=None):
+    """Sweep one device at one corner and temperature, length by length, and write its table. The run folder is
+    removed once the table is written, unless keep; a failed run keeps it for its logs."""
     check(device, corner, temp, kit_name)
     grid = GRIDS[family(device)]
     lengths = tuple(lengths or grid["lengths"])
@@ -119,7 +145,10 @@ def build(device, corner, temp=27.0, folder="build/lut", kit_name=kit.KIT, lengt
     arrays = {name: np.array(values) for name, values in columns.items()}
     target.parent.mkdir(parents=True, exist_ok=True)
     np.savez(target, device=device, corner=corner, temp=temp, kit=kit_name, w_um=WIDTH_UM,
-             l_um=np.array(lengths), vds=vds, vgs=vgs, **arrays, **derive(arrays))
+             l_um=np.array(lengths), vds=vds, vgs=vgs, **arrays, **derive(arrays), units=np.array(list(UNITS.items())),
+             command=command_line or command(device, corner, temp, folder, kit_name), made=now())
+    if not keep:
+        shutil.rmtree(run_folder)
     return target
 
 
@@ -139,7 +168,7 @@ class Table:
         try:
             with np.load(source) as stored:
                 self.data = {key: stored[key] for key in stored.files}
-        except (OSError, ValueError, EOFError) as error:
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise LutError(f"{source}: not a table ({error})") from None
         missing = [key for key in ("l_um", "vds", "vgs", *MEASURED, *DERIVED) if key not in self.data]
         if missing:
@@ -148,14 +177,44 @@ class Table:
         self.device = str(self.data["device"])
         self.corner = str(self.data["corner"])
         self.temp = float(self.data["temp"])
+        self.kit = str(self.data["kit"]) if "kit" in self.data else None
+        self.units, self.command, self.made = self._metadata()
         self.l_um, self.vds, self.vgs = self.data["l_um"], self.data["vds"], self.data["vgs"]
         self._axes = [axis.tolist() for axis in (self.l_um, self.vds, self.vgs)]
+        self.masked = np.abs(self.data["id_w"]) < CURRENT_FLOOR
+
+    def _metadata(self):
+        """Units, command and date, or three Nones for a table written before they were stored."""
+        present = [key for key in METADATA if key in self.data]
+        if not present:
+            return None, None, None
+        if len(present) < len(METADATA):
+            raise LutError(f"{self.path}: {', '.join(present)} without "
+                           + ", ".join(key for key in METADATA if key not in present))
+        units = self.data["units"]
+        if units.dtype.kind != "U" or units.ndim != 2 or units.shape[1] != 2:
+            raise LutError(f"{self.path}: the units are not pairs of names")
+        units = dict(units.tolist())
+        for key, unit in UNITS.items():
+            if units.get(key) != unit:
+                raise LutError(f"{self.path}: {key} is stored in {units.get(key) or 'no unit'}, censize reads {unit}")
+        texts = []
+        for key in ("command", "made"):
+            value = self.data[key]
+            if value.dtype.kind != "U" or value.ndim != 0 or not str(value).strip():
+                raise LutError(f"{self.path}: the {key} is not a line of text")
+            texts.append(str(value))
+        try:
+            datetime.fromisoformat(texts[1])
+        except ValueError:
+            raise LutError(f"{self.path}: the date {texts[1]!r} is not ISO 8601") from None
+        return units, *texts
 
     @classmethod
     def open(cls, device, corner, temp=27.0, folder="build/lut"):
         source = path(device, corner, temp, folder)
         if not source.exists():
-            raise LutError(f"{source} is missing, make it with `{command(device, corner, temp)}`")
+            raise LutError(f"{source} is missing, make it with `{command(device, corner, temp, folder)}`")
         return cls(source)
 
     def _inside(self, l_um, vds):
@@ -165,13 +224,31 @@ class Table:
             raise LutError(f"VDS = {vds} V is outside the table ({self.vds[0]:g} to {self.vds[-1]:g} V)")
 
     def at(self, name, l_um, vds, vgs):
-        """One quantity at a bias, linear between the table's points in each of L, VDS and VGS."""
+        """One quantity at a bias, linear between the table's points in each of L, VDS and VGS: a float for a
+        single point, an array for arrays."""
         self._inside(l_um, vds)
         if not np.all((self.vgs[0] <= np.asarray(vgs)) & (np.asarray(vgs) <= self.vgs[-1])):
             raise LutError(f"VGS = {vgs} V is outside the table ({self.vgs[0]:g} to {self.vgs[-1]:g} V)")
-        values = self.data[name]
         if np.ndim(l_um) == np.ndim(vds) == np.ndim(vgs) == 0:
-            return np.array([self._point(values, float(l_um), float(vds), float(vgs))])
+            point = (float(l_um), float(vds), float(vgs))
+            found = self._locate(point)
+            if name in SMALL_SIGNAL:
+                self._refuse(name, point, self._used(found))
+            return self._point(self.data[name], found)
+        result, corners = self._grid(name, l_um, vds, vgs)
+        if corners is not None:
+            bad = np.flatnonzero(corners.any(axis=0))
+            if len(bad):
+                index = int(bad[0])
+                point = tuple(float(value[index]) for value in np.broadcast_arrays(
+                    *(np.atleast_1d(np.asarray(value, dtype=float)) for value in (l_um, vds, vgs))))
+                self._refuse(name, point, self._used(self._locate(point)))
+        return result
+
+    def _grid(self, name, l_um, vds, vgs):
+        """Interpolated values at arrays of points, and for a small-signal quantity which of the eight table points
+        around each one that carries weight lies below the floor."""
+        values = self.data[name]
         points = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float)) for value in (l_um, vds, vgs)))
         corners, weights = [], []
         for axis, point in zip((self.l_um, self.vds, self.vgs), points):
@@ -179,18 +256,40 @@ class Table:
             corners.append(low)
             weights.append((point - axis[low]) / (axis[low + 1] - axis[low]))
         result = 0.0
+        below = [] if name in SMALL_SIGNAL else None
         for step in np.ndindex(2, 2, 2):
             weight = 1.0
             for axis, offset in enumerate(step):
                 weight = weight * (weights[axis] if offset else 1 - weights[axis])
-            result = result + weight * values[corners[0] + step[0], corners[1] + step[1], corners[2] + step[2]]
-        return result
+            index = (corners[0] + step[0], corners[1] + step[1], corners[2] + step[2])
+            result = result + weight * values[index]
+            if below is not None:
+                below.append((weight != 0) & self.masked[index])
+        return result, None if below is None else np.array(below)
 
-    def _point(self, values, *point):
+    def _locate(self, point):
         found = []
         for axis, value in zip(self._axes, point):
             low = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
             found.append((low, (value - axis[low]) / (axis[low + 1] - axis[low])))
+        return found
+
+    @staticmethod
+    def _used(found):
+        """Indices of the table points that carry weight at a located point, by axis."""
+        return tuple([low] if weight == 0 else [low + 1] if weight == 1 else [low, low + 1] for low, weight in found)
+
+    def _refuse(self, name, point, used):
+        cube = np.ix_(*used)
+        if self.masked[cube].any():
+            current = float(np.abs(self.data["id_w"][cube]).min())
+            l_um, vds, vgs = point
+            raise LutError(f"{name} of {self.device} at L = {l_um:g} um, VDS = {vds:g} V, VGS = {vgs:g} V: "
+                           f"ID/W of the table falls to {current:.3g} A/um there, below the current floor of "
+                           f"{CURRENT_FLOOR:g} A/um")
+
+    @staticmethod
+    def _point(values, found):
         (i, a), (j, b), (k, c) = found
         cube = values[i:i + 2, j:j + 2, k:k + 2].tolist()
         return ((1 - a) * ((1 - b) * ((1 - c) * cube[0][0][0] + c * cube[0][0][1])
@@ -199,25 +298,66 @@ class Table:
                        + b * ((1 - c) * cube[1][1][0] + c * cube[1][1][1])))
 
     def curve(self, name, l_um, vds):
-        return self.at(name, l_um, vds, self.vgs)
+        """A quantity over the table's VGS sweep, NaN where a small-signal quantity lies below the floor."""
+        self._inside(l_um, vds)
+        result, corners = self._grid(name, l_um, vds, self.vgs)
+        if corners is not None:
+            result = np.where(corners.any(axis=0), np.nan, result)
+        return result
 
     def by_gm_id(self, gm_id, l_um, vds):
         """VGS, ID/W (A/um), fT (Hz) and gm/gds at a gm/ID (1/V), on the falling branch above the last peak
-        of gm/ID, because the weak-inversion plateau has small steps of the model."""
+        of gm/ID, because the weak-inversion plateau has small steps of the model. Only the part of the sweep
+        above the current floor is searched."""
         curve = self.curve("gm_id", l_um, vds)
-        rising = np.flatnonzero(np.diff(curve) >= 0)
-        top = int(rising[-1]) + 1 if len(rising) else 0
+        masked = np.flatnonzero(np.isnan(curve))
+        start = int(masked[-1]) + 1 if len(masked) else 0
+        rising = np.flatnonzero(np.diff(curve[start:]) >= 0)
+        top = start + (int(rising[-1]) + 1 if len(rising) else 0)
         branch = curve[top:]
+        if start > len(curve) - 2:
+            raise LutError(f"ID/W of {self.device} stays below the current floor of {CURRENT_FLOOR:g} A/um at "
+                           f"L = {l_um} um, VDS = {vds} V")
         if len(branch) < 2:
             raise LutError(f"gm/ID of {self.device} does not fall with VGS at L = {l_um} um, VDS = {vds} V")
+        if gm_id > branch[0] and top == start > 0:
+            raise LutError(f"gm/ID = {gm_id} /V is above {branch[0]:.2f} /V, the largest above the current floor of "
+                           f"{CURRENT_FLOOR:g} A/um at L = {l_um} um, VDS = {vds} V (VGS = {self.vgs[top]:g} V)")
         if not branch[-1] <= gm_id <= branch[0]:
             raise LutError(f"gm/ID = {gm_id} /V is outside {branch[-1]:.2f} to {branch[0]:.2f} /V "
                            f"at L = {l_um} um, VDS = {vds} V")
         vgs = float(np.interp(gm_id, branch[::-1], self.vgs[top:][::-1]))
         found = {"vgs": vgs}
         for name in ("id_w", "ft", "gain"):
-            found[name] = float(self.at(name, l_um, vds, vgs)[0])
+            found[name] = self.at(name, l_um, vds, vgs)
         return found
+
+
+def made_by(source):
+    """The command and date stored in a table file, or None where there is no file, no table or a table written
+    before they were stored."""
+    try:
+        table = Table(source)
+    except LutError:
+        return None
+    if table.command is None:
+        return None
+    return table.command, table.made
+
+
+def query(table, gm_id, l_um, vds):
+    """VGS (V), ID/W (A/um), fT (Hz) and gm/gds of a table's device at a gm/ID (1/V), L (um) and VDS (V)."""
+    for label, value, unit in (("gm/ID", gm_id, "/V"), ("L", l_um, "um"), ("VDS", vds, "V")):
+        if isinstance(value, bool) or not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
+            raise LutError(f"{label} = {value} {unit} is not a positive number")
+    return table.by_gm_id(float(gm_id), float(l_um), float(vds))
+
+
+def query_lines(found):
+    return [f"VGS     {found['vgs']:.3f} V",
+            f"ID/W    {found['id_w'] * 1e6:.4g} uA/um",
+            f"fT      {found['ft'] / 1e9:.4g} GHz",
+            f"gm/gds  {found['gain']:.4g} V/V"]
 
 
 # cross-checks of a table against second runs of the same device
@@ -239,7 +379,7 @@ def weak_inversion(table, l_um, vds, current_w):
     low, point, high = (float(np.interp(math.log10(current_w) + shift, log_id, vgs)) for shift in (-0.5, 0, 0.5))
     swing = high - low
     n = swing / (thermal_voltage(table.temp) * math.log(10))
-    return {"vgs": point, "gm_id": float(table.at("gm_id", l_um, vds, point)[0]), "n": n,
+    return {"vgs": point, "gm_id": table.at("gm_id", l_um, vds, point), "n": n,
             "slope": 1 / (n * thermal_voltage(table.temp))}
 
 
@@ -250,7 +390,7 @@ def finite_gm(table, l_um, vds, vgs):
         raise LutError(f"VGS = {vgs} V is not an inner point of the table's grid")
     current = table.curve("id", l_um, vds)
     step = table.vgs[index + 1] - table.vgs[index - 1]
-    return {"gm": float(table.at("gm", l_um, vds, vgs)[0]),
+    return {"gm": table.at("gm", l_um, vds, vgs),
             "difference": float((current[index + 1] - current[index - 1]) / step)}
 
 
@@ -278,26 +418,26 @@ def extrapolated_vth(table, l_um, vds):
     """The table's threshold and the linear extrapolation of ID to zero from the point of largest gm, at a small
     VDS: V_T = VGS - ID / gm - VDS / 2 there."""
     gm = table.curve("gm", l_um, vds)
-    peak = int(np.argmax(gm))
+    peak = int(np.argmax(np.where(np.isnan(gm), -np.inf, gm)))
     if not 0 < peak < len(gm) - 1:
         raise LutError(f"gm of {table.device} has no peak inside the sweep at L = {l_um} um, VDS = {vds} V")
     vgs = float(table.vgs[peak])
-    current = float(table.at("id", l_um, vds, vgs)[0])
-    return {"vgs": vgs, "vth": float(table.at("vth", l_um, vds, vgs)[0]),
+    current = table.at("id", l_um, vds, vgs)
+    return {"vgs": vgs, "vth": table.at("vth", l_um, vds, vgs),
             "extrapolated": vgs - current / float(gm[peak]) - vds / 2}
 
 
 def square_law_vdsat(table, l_um, vds, vgs):
     """The table's saturation voltage and 2 ID / gm at one bias, which agree in strong inversion."""
-    return {"vdsat": float(table.at("vdsat", l_um, vds, vgs)[0]),
-            "square_law": float(2 / table.at("gm_id", l_um, vds, vgs)[0])}
+    return {"vdsat": table.at("vdsat", l_um, vds, vgs),
+            "square_law": 2 / table.at("gm_id", l_um, vds, vgs)}
 
 
 def ac_gain(table, l_um, vds, vgs, folder, kit_name=kit.KIT):
     """Gain at 10 Hz of a common-source stage on an ideal current load equal to the table's ID at the bias,
     with the drain voltage that the load settles to."""
     sign = polarity(table.device)
-    current = float(table.at("id", l_um, vds, vgs)[0])
+    current = table.at("id", l_um, vds, vgs)
     ends = ("0", "d") if sign > 0 else ("d", "0")
     text = deck("gain", device=table.device, corner=table.corner, temp=f"{table.temp:g}", l_um=f"{l_um:g}",
                 vgs=f"{sign * vgs:g}", id=f"{current:.9e}", load_from=ends[0], load_to=ends[1])
@@ -305,3 +445,61 @@ def ac_gain(table, l_um, vds, vgs, folder, kit_name=kit.KIT):
     if "gain" not in found or "vds" not in found:
         raise LutError(f"{folder}: the common-source run printed no gain")
     return {"gain": found["gain"], "vds": found["vds"]}
+
+
+# the current floor: the model's gm against the slope of its own ID sweep
+
+def gm_gaps(table):
+    """ID/W, gm and the relative gap between gm and the central difference of the ID sweep at every inner VGS."""
+    current = np.abs(table.data["id_w"][:, :, 1:-1])
+    slope = (table.data["id"][:, :, 2:] - table.data["id"][:, :, :-2]) / (table.vgs[2:] - table.vgs[:-2])
+    gm = table.data["gm"][:, :, 1:-1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gap = np.abs(gm - slope) / np.abs(slope)
+    return current, gm, gap
+
+
+def floor_figures(tables, floor=CURRENT_FLOOR, stray=0.3):
+    """Over a set of tables: the points of negative gm/ID, the largest ID/W at which gm is negative or strays from
+    the slope by more than stray, and the largest gap at or above the floor, the last two with their tables."""
+    negative, wrong, kept = 0, (0.0, None), (0.0, None)
+    for table in tables:
+        negative += int(np.count_nonzero(table.data["gm_id"] < 0))
+        current, gm, gap = gm_gaps(table)
+        bad = (gm < 0) | ~(gap <= stray)
+        if bad.any() and current[bad].max() > wrong[0]:
+            wrong = (float(current[bad].max()), table)
+        above = current >= floor
+        if above.any():
+            largest = gap[above].max()
+            if not largest <= kept[0]:
+                kept = (float(largest), table)
+    return {"negative": negative, "wrong_a_per_um": wrong[0], "wrong_in": wrong[1], "gap_above": kept[0],
+            "gap_in": kept[1]}
+
+
+def floor_main(argv=None):
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        print("usage: python -m censize.lut TABLE.npz ...", file=sys.stderr)
+        return 2
+    try:
+        tables = [Table(source) for source in paths]
+    except LutError as error:
+        print(f"censize: {error}", file=sys.stderr)
+        return 2
+
+    def name(table):
+        return f"{table.device} {table.corner} {table.temp:g} C" if table else "none"
+
+    for group in sorted({family(table.device) for table in tables}):
+        members = [table for table in tables if family(table.device) == group]
+        found = floor_figures(members)
+        print(f"{group}: {len(members)} tables, {found['negative']} points of negative gm/ID, gm negative or off the "
+              f"ID slope by more than 30% up to {found['wrong_a_per_um']:.3g} A/um ({name(found['wrong_in'])}), "
+              f"at or above {CURRENT_FLOOR:g} A/um within {100 * found['gap_above']:.1f}% ({name(found['gap_in'])})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(floor_main())

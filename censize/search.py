@@ -1,11 +1,11 @@
 import math
-import multiprocessing
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import optuna
+
+from .jobs import Guard, Stopped, Talk, attend, end, heading, run, spawn, step
 
 FINISHED = (optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.FAIL)
 
@@ -96,57 +96,112 @@ def search(problem, trial_figures, trials, seed, folder, jobs=2, start=(), progr
     resumes: a trial still running in the journal is run again. trial_figures(params, trial_folder) gives a
     trial's figures. start holds points (or is a function that gives them, called only for a new journal) that
     are run first. The batches are asked and told in trial order, so a seed and a number of jobs give the same
-    trials on any machine."""
+    trials on any machine. Every trial, and the start function, runs in a child process of its own; SIGINT,
+    SIGTERM or SIGHUP ends them and raises Stopped, and the trials cut short stay running in the journal."""
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise SearchError(f"--trials {trials!r} must be a whole number 1 or more")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise SearchError(f"--seed {seed!r} must be a whole number 0 or more")
     folder = Path(folder)
-    found = study(folder, seed, problem.name)
-    if not found.trials:
-        for params in start() if callable(start) else start:
-            found.enqueue_trial(params)
     shapes = distributions(problem.space)
+    talk = Talk(progress)
+    spent = []
+    with Guard() as guard:
+        found = study(folder, seed, problem.name)
+        if not found.trials:
+            points = start
+            if callable(start):
+                if guard.signum is None:
+                    child = spawn("start points", start, (), folder / "start")
+                    attend([child], guard, talk)
+                if guard.signum is not None:
+                    raise Stopped(guard.signum, 0, trials)
+                points = child.value()
+            for params in points:
+                found.enqueue_trial(params)
 
-    while True:
-        stored = found.get_trials(deepcopy=False)
-        finished = sum(trial.state in FINISHED for trial in stored)
-        if finished >= trials:
-            break
-        batch = [optuna.trial.Trial(found, trial._trial_id) for trial in stored
-                 if trial.state == optuna.trial.TrialState.RUNNING]
-        batch += [found.ask(shapes) for _ in range(max(0, min(jobs - len(batch), trials - finished - len(batch))))]
-        work = [(trial_figures, dict(trial.params), folder / f"trial_{trial.number:03d}", problem.failures)
-                for trial in batch]
-        if len(work) == 1:
-            results = [_attempt(*work[0])]
-        else:
-            # a block's model may hold the interpreter's lock, so trials run in processes of their own
-            with ProcessPoolExecutor(len(work), mp_context=multiprocessing.get_context("fork")) as pool:
-                results = list(pool.map(_attempt, *zip(*work)))
-        for trial, (figures, error) in sorted(zip(batch, results), key=lambda pair: pair[0].number):
-            if figures is None:
-                trial.set_user_attr("failed", error)
-                found.tell(trial, state=optuna.trial.TrialState.FAIL)
-                line = f"failed, {error}"
-            else:
-                try:
-                    value = problem.objective(figures)[0]
-                    trial.set_user_attr("figures", asdict(figures))
-                    trial.set_user_attr("violations", problem.violations(figures))
-                    for key, amount in problem.constraints(figures).items():
-                        trial.set_constraint(key, amount)
-                except SearchError as garbled:
-                    trial.set_user_attr("failed", str(garbled))
-                    found.tell(trial, state=optuna.trial.TrialState.FAIL)
-                    progress(f"trial {trial.number}: failed, {garbled}")
+        while True:
+            stored = found.get_trials(deepcopy=False)
+            finished = sum(trial.state in FINISHED for trial in stored)
+            if guard.signum is not None:
+                raise Stopped(guard.signum, finished, trials)
+            if finished >= trials:
+                break
+            batch = [optuna.trial.Trial(found, trial._trial_id) for trial in stored
+                     if trial.state == optuna.trial.TrialState.RUNNING]
+            batch += [found.ask(shapes) for _ in range(max(0, min(jobs - len(batch), trials - finished - len(batch))))]
+            if guard.signum is not None:
+                raise Stopped(guard.signum, finished, trials)
+
+            # every trial runs in a child process whose session holds the tools it starts
+            children = []
+            try:
+                for trial in batch:
+                    place = folder / f"trial_{trial.number:03d}"
+                    children.append(spawn(f"trial {trial.number}", _attempt,
+                                          (trial_figures, dict(trial.params), place, problem.failures), place,
+                                          "the trial"))
+            except BaseException:
+                end(children)
+                raise
+            attend(children, guard, talk)
+
+            # after a stop a failed run may be the stop's own doing, so only whole figures are told
+            pairs = sorted(zip(batch, children), key=lambda pair: pair[0].number)
+            cut = []
+            for trial, child in pairs:
+                if not child.gave_value() or (guard.signum is not None and child.value()[0] is None):
+                    cut.append(trial.number)
                     continue
-                found.tell(trial, value)
-                line = problem.summary(figures)
-            leader = problem.leading(found)
-            progress(f"trial {trial.number}: {line}; best feasible so far: "
-                     + (f"trial {leader[0]}, {leader[1]:.2f} {problem.unit}".rstrip() if leader else "none"))
+                figures, error = child.value()
+                finished += 1
+                spent.append(child.ended - child.started)
+                talk(f"trial {trial.number}: {_told(problem, found, trial, figures, error)}; best feasible so far: "
+                     + _leader(problem, found) + f"; {finished} of {trials} trials done"
+                     + _left(spent, trials - finished, jobs))
+            if guard.signum is not None:
+                raise Stopped(guard.signum, finished, trials, cut)
+            for trial, child in pairs:
+                if not child.gave_value():
+                    child.value()
     return found
+
+
+def time_left(spent, left, jobs):
+    """Seconds for left more trials, jobs at a time, at the mean of the seconds spent by each finished trial."""
+    return math.ceil(left / jobs) * sum(spent) / len(spent)
+
+
+def _left(spent, left, jobs):
+    if not left:
+        return ""
+    minutes = time_left(spent, left, jobs) / 60
+    return ", less than a minute left" if minutes < 1 else f", about {minutes:.0f} min left"
+
+
+def _leader(problem, found):
+    leader = problem.leading(found)
+    return f"trial {leader[0]}, {leader[1]:.2f} {problem.unit}".rstrip() if leader else "none"
+
+
+def _told(problem, found, trial, figures, error):
+    """Tell the journal a trial's figures, or its failure; the summary line."""
+    if figures is None:
+        trial.set_user_attr("failed", error)
+        found.tell(trial, state=optuna.trial.TrialState.FAIL)
+        return f"failed, {error}"
+    try:
+        value = problem.objective(figures)[0]
+        trial.set_user_attr("figures", asdict(figures))
+        trial.set_user_attr("violations", problem.violations(figures))
+        for key, amount in problem.constraints(figures).items():
+            trial.set_constraint(key, amount)
+    except SearchError as garbled:
+        trial.set_user_attr("failed", str(garbled))
+        found.tell(trial, state=optuna.trial.TrialState.FAIL)
+        return f"failed, {garbled}"
+    found.tell(trial, value)
+    return problem.summary(figures)
 
 
 def _attempt(trial_figures, params, place, failures):

@@ -5,7 +5,8 @@ lut
 
 .. code-block:: text
 
-   .venv/bin/censize lut --device sg13_lv_nmos --corner mos_tt [--temp 27] [--out build/lut]
+   .venv/bin/censize lut --device sg13_lv_nmos --corner mos_tt [--temp 27] [--out build/lut] [--keep-runs]
+   .venv/bin/censize lut --device sg13_lv_nmos --corner mos_tt [--temp 27] --gm-id 15 --length 0.5 --vds 0.6
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +23,16 @@ lut
      - ihp-sg13g2, the only kit censize knows
    * - --out
      - folder of the tables, default build/lut
+   * - --keep-runs
+     - keeps the run folder of the sweeps after the table is written
+   * - --gm-id, --length, --vds
+     - reads the built table at one point instead of building it (see Queries): gm/ID in 1/V, L in um and VDS in V
 
-The table is written to ``build/lut/DEVICE_CORNER_TEMP.npz``, with a negative temperature written as m25 for -25 C, so that tables of one corner at two temperatures never overwrite each other. The command prints a line for every length it has swept and the table's path at the end. An unknown device, corner or kit (``--kit nokit``), a temperature outside the range or one that does not parse, a failed ngspice run and a sweep file that does not parse each give one line beginning with ``censize:`` and exit code 2. Tables are built in CI and never committed.
+The table is written to ``build/lut/DEVICE_CORNER_TEMP.npz``, with a negative temperature written as m25 for -25 C, so that tables of one corner at two temperatures never overwrite each other. The command prints a line for every length it has swept and the table's path at the end. Before it overwrites a table it names the table's file with the command and date stored in it. An unknown device, corner or kit (``--kit nokit``), a temperature outside the range or one that does not parse, a failed ngspice run and a sweep file that does not parse each give one line beginning with ``censize:`` and exit code 2. The line of an unknown device lists the four devices. Tables are built in CI and never committed.
+
+Each length is swept in the run folder ``build/lut/run/DEVICE_CORNER_TEMP/``, which holds the deck, the ngspice output and the sweep file of every length, about 28 MB for an lv table. The folder is removed once the table is written, unless ``--keep-runs`` is given. A run that fails keeps its folder, so that its logs can be read.
+
+``make luts`` runs ``python -m censize.ring.predict --tables --jobs N`` and builds those of the 16 tables of sg13_lv_nmos and sg13_lv_pmos at the specification's eight corners that are missing. It prints how many tables it builds and with how many jobs, or that all 16 are there, and then a line such as ``table 3 of 16: build/lut/sg13_lv_pmos_mos_ff_m25.npz`` as each table is written. A table that runs longer than 60 s also prints its lengths as they finish. On two cores the 16 tables take 83 s with two jobs.
 
 Grids
 -----
@@ -88,7 +97,63 @@ Every quantity is an array over L, VDS and VGS, in that order.
      - A/um
      - ID / W
 
-``censize.lut.Table`` reads a file and interpolates linearly between its points. ``Table.by_gm_id(gm_id, l_um, vds)`` gives VGS, ID/W, fT and gm/gds at a gm/ID on the falling branch above the last peak of gm/ID against VGS, because the model's weak-inversion plateau has small steps that would otherwise give two answers. A length or VDS outside the table, a gm/ID the branch does not reach and a missing table are errors. The missing table's error names the ``censize lut`` command that makes it.
+Each file also holds the device, corner, temperature (temp, C), kit and width (w_um) of the sweeps, and three fields of metadata.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - contents
+   * - units
+     - pairs of key and unit for every stored quantity and axis, as in the table above (l_um, w_um in um, vds, vgs in V, temp in C)
+   * - command
+     - the command that made the table, for example ``censize lut --device sg13_lv_nmos --corner mos_tt --temp 27`` or ``python -m censize.ring.predict --tables --jobs 8``
+   * - made
+     - the date and time the table was written, UTC in ISO 8601 (``2026-12-21T05:16:49Z``)
+
+``censize.lut.Table`` reads a file and exposes these as ``table.units`` (a dict), ``table.command`` and ``table.made``. A table written before the metadata was stored loads with all three set to None, because its quantities are in the units above. A file that holds only part of the metadata, metadata that is not text, a date that is not ISO 8601 or a unit other than the one above is refused with one line. ``censize.lut.made_by(path)`` gives the command and date of a table file, and None where there is no file, no table or no command in it.
+
+Queries
+-------
+
+``Table.at(name, l_um, vds, vgs)`` interpolates linearly between the table's points in L, VDS and VGS. It returns a float for a single point and an array where any of the three is an array. ``Table.by_gm_id(gm_id, l_um, vds)`` gives VGS, ID/W, fT and gm/gds at a gm/ID on the falling branch above the last peak of gm/ID against VGS, because the model's weak-inversion plateau has small steps that would otherwise give two answers. A length or VDS outside the table, a gm/ID the branch does not reach and a missing table are errors. The missing table's error names the ``censize lut`` command that makes it.
+
+``censize lut`` with ``--gm-id``, ``--length`` and ``--vds`` reads a built table through ``censize.lut.query(table, gm_id, l_um, vds)`` and prints the four figures that ``censize.lut.query_lines`` formats. On the tt_27 table of sg13_lv_nmos built by ``make luts``, ``censize lut --device sg13_lv_nmos --corner mos_tt --gm-id 15 --length 0.5 --vds 0.6`` printed:
+
+.. code-block:: text
+
+   build/lut/sg13_lv_nmos_mos_tt_27.npz: sg13_lv_nmos at gm/ID 15 /V, L 0.5 um, VDS 0.6 V
+   VGS     0.360 V
+   ID/W    3.095 uA/um
+   fT      2.04 GHz
+   gm/gds  27.14 V/V
+
+A gm/ID, length or VDS that is not a positive number or lies outside the table, and a gm/ID that the table reaches only below the current floor, each give one line beginning with ``censize:`` and exit code 2.
+
+Current floor
+-------------
+
+At the smallest currents the model's operating-point gm turns negative or strays far from the slope of its own ID sweep. gm, gds, gm/ID, fT and gm/gds are therefore refused at every table point whose ID/W lies below 1e-11 A/um (10 pA/um). A query of one of them is refused where any table point that the interpolation gives weight to lies below the floor, with one line that names the quantity, the point and the floor. ``Table.curve`` gives NaN at such points, and ``Table.by_gm_id`` searches only the part of the sweep above them. ID, ID/W, the capacitances, Vdsat and Vth are answered at every point, because the ring's sizing model reads the off current and the gate charge at VGS = 0, down to 4e-15 A/um at ss_m25. The model reads gm/ID only at the mirror's bias, 1.6e-7 A/um or more, so its figures are the same as before the floor.
+
+The floor was chosen on the 16 lv tables of ``make luts`` and on 16 hv tables of sg13_hv_nmos and sg13_hv_pmos built at the same eight corners with ``censize lut --out /tmp/luthv``. At every inner VGS of every sweep, gm was compared with the central difference of ID over the two neighbouring points. The table below was printed by ``.venv/bin/python -m censize.lut build/lut/*.npz /tmp/luthv/*.npz`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - points of negative gm/ID
+     - largest ID/W where gm is negative or off the slope by more than 30% (A/um)
+     - largest gap of gm from the slope at or above 1e-11 A/um
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - 906
+     - 3.96e-12 (sg13_lv_pmos, mos_ff, -25 C)
+     - 10.2% (sg13_lv_pmos, mos_fs, 75 C)
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - 3819
+     - 2.26e-12 (sg13_hv_pmos, mos_sf, 75 C)
+     - 16.0% (sg13_hv_nmos, mos_ff, -25 C)
+
+Every wrong point lies below 4e-12 A/um, so the floor stands a factor of 2.5 above the highest of them. Above the floor the hv gap is of the size that the central difference itself makes on an exponential current over the grid's 25 mV step. With the slope factor of sg13_hv_nmos at 1 nA/um, L = 1 um and VDS = 0.6 V (n = 1.34 at mos_tt and 27 C and 1.30 at mos_ff and -25 C, from ``censize.lut.weak_inversion``) that is 9% and 14%, and the hv gap stays at 12.6% or less from 1e-10 A/um upwards. The lv gap stays below 2.6% from 1e-10 A/um upwards and reaches 10.2% only in the decade above the floor, at 1.1e-11 A/um and VGS = 0.01 V (L = 5 um, VDS = 1.4 V). The sg13_hv_pmos table at mos_tt and 27 C holds 160 points of negative gm/ID, all at VGS of 0.1 V or less and below 2e-13 A/um, and the floor removes 7994 of its 87780 points.
 
 Cross-checks
 ------------

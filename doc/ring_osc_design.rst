@@ -1512,6 +1512,8 @@ Refinement on ngspice
 
 ``censize ring --f 0.9e9:1.1e9 --vdd 1.2 --trials N --seed S`` refines the sizes on schematic ngspice with optuna's TPE sampler (multivariate, the seed fixed, its first 10 trials drawn at random). The analytic design of the command and the design given by ``--design`` are the first two trials, and the search keeps the topology. Trials run in batches of ``--jobs`` (4, and 8 after a resumption, in the runs below), each in a process and a folder of its own under build/ring/search with one ngspice thread, and a batch is asked and told in trial order, so a seed and a job count give the same trials. A journal (build/ring/search/journal.jsonl) records every trial, so a stopped search resumes, and a trial that was still running is run again. ``--cold`` runs the same search without the two start points into build/ring/cold.
 
+Every trial, the start points and the runs before and after the trials (the wiring's scale and the trim benches) run in child processes, each the leader of a session of its own, so that every ``signoff sim`` and ngspice that they start belongs to it. SIGINT, SIGTERM or SIGHUP stops the search: the command sends SIGTERM to every child's session, SIGKILL to whatever is left of it after 10 s, and exits with 128 plus the signal's number after printing the trials done, the trials cut short and the command that resumes it. A trial cut short is never told to the journal, so it stays running there, runs again on resumption and is never counted as a failed trial. While trials run, a line at least every two minutes names each trial's bench and corner, and after each finished trial the line gives the trials done of the total and an estimate of the time left from this run's mean time a trial. The analytic sizes are worked out once for their inputs (the design and limits files, the tables, the range, the supply, the wiring and the sizing code): build/ring/ring_osc.toml carries a digest of them on its second line, and a search or a second run of the command with the same inputs uses the file again.
+
 The search space holds the following. The core and buffer scales multiply the widths per finger of the design given by ``--design`` (design/ring_osc.toml), on the 5 nm grid and no narrower than the layout's smallest finger of 0.3 um (one contact and its enclosure).
 
 .. list-table::

@@ -30,10 +30,10 @@ def main():
         vdsat = lut.square_law_vdsat(data, 0.13, 0.6, 0.7)
         rows = (("gm/ID", 1.0, weak["vgs"], weak["gm_id"], weak["slope"], f"1/(n U_T), n = {weak['n']:.3f}"),
                 ("gm uS", 0.13, 0.6, 1e6 * slope["gm"], 1e6 * slope["difference"], "central difference of ID"),
-                ("fT GHz", 0.13, 0.7, 1e-9 * data.at("ft", 0.13, 0.6, 0.7)[0], 1e-9 * ft, "AC current gain = 1"),
-                ("gm/gds", 0.5, 0.6, data.at("gain", 0.5, 0.6, 0.6)[0], gain["gain"],
+                ("fT GHz", 0.13, 0.7, 1e-9 * data.at("ft", 0.13, 0.6, 0.7), 1e-9 * ft, "AC current gain = 1"),
+                ("gm/gds", 0.5, 0.6, data.at("gain", 0.5, 0.6, 0.6), gain["gain"],
                  f"AC common-source stage, VDS {gain['vds']:.4f} V"),
-                ("cdd fF", 0.13, 0.6, 1e15 * data.at("cdd", 0.13, 0.6, 0.6)[0], 1e15 * cdd, "AC drain current at 1 MHz"),
+                ("cdd fF", 0.13, 0.6, 1e15 * data.at("cdd", 0.13, 0.6, 0.6), 1e15 * cdd, "AC drain current at 1 MHz"),
                 ("vth V", 1.0, vth["vgs"], vth["vth"], vth["extrapolated"], "extrapolated from the largest gm, VDS 0.05 V"),
                 ("vdsat V", 0.13, 0.7, vdsat["vdsat"], vdsat["square_law"], "2 ID / gm"))
         for figure, l_um, vgs, first, second, how in rows:

@@ -9,6 +9,7 @@ from .. import lut
 from ..design import load
 from . import bank
 
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 HEADROOM_V = 0.05
 LOAD_F = 5e-15
 SAMPLES = 9
@@ -71,7 +72,7 @@ class Ring:
         for dummy, original in DUMMIES.items():
             self.devices[dummy] = self.devices[original]
         self.tables = {model: lut.Table.open(model, f"mos_{corner.process}", corner.temp, folder)
-                       for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
+                       for model in DEVICES}
         self.gate = bank.gate(corner.process)
 
     # devices
@@ -84,7 +85,7 @@ class Ring:
         return table.at(key, length or device["l_um"], vds, vgs)
 
     def value(self, name, key, vgs, vds, length=None):
-        return float(self.quantity(name, key, vgs, vds, length)[0])
+        return float(self.quantity(name, key, vgs, vds, length))
 
     def current(self, name, vgs, vds, length=None, width=None):
         """Drain current; below the table's smallest VDS it falls linearly to zero."""
@@ -226,17 +227,31 @@ class Ring:
         charge = self.charge(v_y, cap_code)
         return {"v_y": v_y, "i_y": current, "charge": charge, "f": charge_frequency(current, charge)}
 
+    def window(self):
+        """The biases the model searches: a quarter of the design's lowest to four times its highest."""
+        low, high = [self.design["bias"][key] * 1e-6 for key in ("min_ua", "max_ua")]
+        return low / 4, high * 4
+
+    def reach(self, cap_code, trim_code):
+        """Lowest and highest frequency over the bias window at a bank and a trim code."""
+        return tuple(self.run(ibias, cap_code, trim_code)["f"] for ibias in self.window())
+
     def bias_for(self, frequency, cap_code, trim_code):
         """ibias at which the ring runs at a frequency."""
-        low, high = [self.design["bias"][key] * 1e-6 for key in ("min_ua", "max_ua")]
-        low, high = low / 4, high * 4
+        low, high = self.window()
 
         def error(ibias):
             return self.run(ibias, cap_code, trim_code)["f"] - frequency
 
-        if error(low) > 0 or error(high) < 0:
-            raise ModelError(f"{frequency / 1e9:.3f} GHz lies outside {low * 1e6:.3g} to {high * 1e6:.3g} uA "
-                             f"at {self.corner.name}")
+        below, above = error(low), error(high)
+        if below > 0:
+            raise ModelError(f"{frequency / 1e9:.3f} GHz is below {(below + frequency) / 1e9:.3f} GHz, the lowest "
+                             f"that the ring reaches at {self.corner.name} with bank code {cap_code} "
+                             f"(at {low * 1e6:.3g} uA)")
+        if above < 0:
+            raise ModelError(f"{frequency / 1e9:.3f} GHz is above {(above + frequency) / 1e9:.3f} GHz, the highest "
+                             f"that the ring reaches at {self.corner.name} with bank code {cap_code} "
+                             f"(at {high * 1e6:.3g} uA)")
         return brentq(error, low, high, xtol=1e-10)
 
     # supply
@@ -350,6 +365,12 @@ def wiring_from(design, corner, ibias, frequency, folder="build/lut"):
     if error(0.0) < 0 or error(100e-15) > 0:
         raise ModelError(f"no wiring from 0 to 100 fF a node gives {frequency / 1e9:.4f} GHz at {ibias * 1e6:.3f} uA")
     return brentq(error, 0.0, 100e-15, xtol=1e-18)
+
+
+def tables(corners):
+    """(device, corner, temperature) of every table that the model reads at the corners."""
+    return list(dict.fromkeys((device, f"mos_{corner.process}", corner.temp) for corner in corners.values()
+                              for device in DEVICES))
 
 
 def calibration(path):

@@ -3,6 +3,8 @@ import csv
 import json
 import math
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,18 +26,35 @@ FIGURES = {
 }
 
 
-def tables(corners, folder="build/lut", jobs=2, progress=print):
-    """Build the tables of the ring's devices that the corners need and that are not there yet."""
-    missing = [(device, f"mos_{corner.process}", corner.temp) for corner in corners.values()
-               for device in ("sg13_lv_nmos", "sg13_lv_pmos")]
-    missing = [entry for entry in dict.fromkeys(missing) if not lut.path(*entry, folder).exists()]
+def tables(corners, folder="build/lut", jobs=2, progress=print, command_line=None, quiet=60.0):
+    """Build the tables of the ring's devices that the corners need and that are not there yet, and return their
+    paths. A table that runs longer than quiet seconds also reports its lengths."""
+    wanted = list(dict.fromkeys((device, f"mos_{corner.process}", corner.temp) for corner in corners.values()
+                                for device in ("sg13_lv_nmos", "sg13_lv_pmos")))
+    missing = [entry for entry in wanted if not lut.path(*entry, folder).exists()]
+    if not missing:
+        progress(f"all {len(wanted)} tables are in {folder}")
+        return []
+    progress(f"building {len(missing)} of {len(wanted)} tables in {folder} with {jobs} jobs")
+    command_line = command_line or f"python -m censize.ring.predict --tables --jobs {jobs} --luts {folder}"
+    lock = threading.Lock()
+    written = []
 
     def one(entry):
-        path = lut.build(*entry, folder, progress=lambda line: None)
-        progress(f"table {path}")
+        start = time.monotonic()
+
+        def length(line):
+            if time.monotonic() - start > quiet:
+                progress(line)
+
+        path = lut.build(*entry, folder, progress=length, command_line=command_line)
+        with lock:
+            written.append(path)
+            progress(f"table {len(written)} of {len(missing)}: {path}")
 
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(one, missing))
+    return written
 
 
 def simulated(root, out, jobs=2, progress=print):
@@ -103,7 +122,8 @@ def main(argv=None):
     try:
         found = kit.corners(Path(args.root) / LIMITS)
         if args.tables:
-            tables(found, args.luts, args.jobs)
+            tables(found, args.luts, args.jobs,
+                   command_line=" ".join(["python -m censize.ring.predict", *(sys.argv[1:] if argv is None else argv)]))
             return 0
         if args.simulated:
             figures = json.loads(Path(args.simulated).read_text())

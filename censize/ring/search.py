@@ -216,6 +216,7 @@ def matched_units(finger_um, length_um, folder, corner):
     text = netlist.environment().get_template("trim_units.sp.j2").render(
         candidates=candidates, finger=on_grid(finger_um), length=length_um, corner=corner.name,
         process=corner.process, temp=f"{corner.temp:g}", vdd=corner.vdd, vsd=MATCH_VSD, current=MATCH_CURRENT)
+    engine.step(f"trim_units at {corner.name}")
     found = simulate.values(simulate.run(text, folder, "trim_units"))
     if "i_ref" not in found:
         raise SearchError(f"{folder}: the trim unit run printed no i_ref")
@@ -366,6 +367,7 @@ def own_bench(copy_root, deck, corner, folder, wanted, **params):
     """Figures of one of the project's own decks in benches/ring_osc on a trial's cell at a corner."""
     text = simulate.bench_deck(Path(copy_root) / "benches/ring_osc" / deck,
                                corner=(corner.process, corner.vdd, corner.temp), **params)
+    engine.step(f"{deck.removesuffix('.sp')} at {corner.name}")
     found = simulate.values(simulate.run(text, folder, deck.removesuffix(".sp")))
     missing = [key for key in wanted if key not in found]
     if missing:
@@ -394,6 +396,7 @@ def evaluate(design, info, folder, base_text, root, corners, luts, wiring_f, wir
     runs = folder / "runs"
 
     def sim(bench, corner):
+        engine.step(f"{bench} at {corner}")
         return simulate.signoff_sim(CONFIG, bench, corner, (runs / f"{bench}_{corner}").resolve(), copy_root,
                                     missed=True)
 
@@ -488,6 +491,7 @@ def keeper_width(design, base_text, place, root, corners, luts, wiring_f, wiring
             corner = corners[name]
             text = simulate.bench_deck(copy_root / "benches/ring_osc/idd_off.sp", cell=cell,
                                        corner=(corner.process, corner.vdd, corner.temp), ib=f"{found['ibias_ua']:.5g}u")
+            engine.step(f"keeper width {width:.3f} um, idd_off at {name}")
             held = simulate.values(simulate.run(text, place / f"off_{name}_{width:.3f}", "idd_off"))
             if "v_y" not in held:
                 raise simulate.SimulationError(f"{place}: idd_off printed no v_y at {name}")
@@ -584,6 +588,7 @@ def trim_check(copy_root, folder):
     found = {}
     for name in TRIM_CORNERS:
         out = (Path(folder) / f"trim_{name}").resolve()
+        engine.step(f"trim at {name}")
         simulate.signoff_sim(CONFIG, "trim", name, out, copy_root, missed=True)
         found[name] = row_value(out / "spec/values.csv", "trim_step", name)
     return found
@@ -615,7 +620,8 @@ def refine(base_path, corners, trials, seed, folder, jobs=2, luts="build/lut", w
     base_text = Path(base_path).read_text()
     folder = Path(folder)
     summed = allowance(extracted)
-    share, check = phase_scale(base_path, summed, calibration, corners[TYPICAL], folder / "wiring", root)
+    share, check = engine.run("wiring", phase_scale, base_path, summed, calibration, corners[TYPICAL],
+                              folder / "wiring", root, place=folder / "wiring", progress=progress)
     wiring = scaled_wiring(summed, share)
     progress(f"wiring allowance of {extracted}, {share:.3f} of the summed wiring on the phase nodes, where the "
              f"committed schematic runs at {check / 1e9:.4f} GHz at the calibration's bias: "
@@ -626,6 +632,7 @@ def refine(base_path, corners, trials, seed, folder, jobs=2, luts="build/lut", w
     def points():
         found = []
         for index, design in enumerate(start() if callable(start) else start):
+            engine.heading(f"start point {index}")
             found.append(start_point(design, base, base_text, corners, folder / "start" / str(index), root, luts,
                                      wiring_f, wiring))
             progress(f"start point {index}: " + ", ".join(f"{key} {value:.4g}" for key, value in found[-1].items()))
@@ -638,7 +645,8 @@ def refine(base_path, corners, trials, seed, folder, jobs=2, luts="build/lut", w
     for number, current, area in PROBLEM.ranking(found)[:3]:
         place = folder / f"trial_{number:03d}"
         try:
-            steps = trim_check(place / "root", place / "trim")
+            steps = engine.run(f"trial {number} trim check", trim_check, place / "root", place / "trim",
+                               place=place / "trim", progress=progress)
         except simulate.SimulationError as error:
             progress(f"trial {number}: trim bench failed, {error}")
             continue
