@@ -196,7 +196,8 @@ def _refine(args, corners, f_low, f_high, wiring, source, command):
                  f"short runs again and is not counted as a miss")
         return 128 + stop.signum
     first = search.PROBLEM.first_feasible(found)
-    progress(f"{args.trials} trials, seed {seed}: first feasible trial " + (str(first) if first else "none")
+    progress(f"{args.trials} trials, seed {seed}: " + (f"{first} trials up to the first feasible one" if first
+                                                          else "no feasible trial")
              + ", best " + ", ".join(f"trial {row[0]} {row[1]:.2f} uA {row[2]:.0f} um2"
                                      for row in search.PROBLEM.ranking(found)[:1]))
     if number is None:

@@ -148,17 +148,19 @@ def search(problem, trial_figures, trials, seed, folder, jobs=2, start=(), progr
 
             # after a stop a failed run may be the stop's own doing, so only whole figures are told
             pairs = sorted(zip(batch, children), key=lambda pair: pair[0].number)
-            cut = []
-            for trial, child in pairs:
-                if not child.gave_value() or (guard.signum is not None and child.value()[0] is None):
-                    cut.append(trial.number)
-                    continue
+            cut = [trial.number for trial, child in pairs
+                   if not child.gave_value() or (guard.signum is not None and child.value()[0] is None)]
+            whole = [(trial, child) for trial, child in pairs if trial.number not in cut]
+            spent += [child.ended - child.started for _, child in whole]
+
+            # the estimate counts the whole batch as done, because its trials ended together
+            left = trials - finished - len(whole)
+            for trial, child in whole:
                 figures, error = child.value()
                 finished += 1
-                spent.append(child.ended - child.started)
                 talk(f"trial {trial.number}: {_told(problem, found, trial, figures, error)}; best feasible so far: "
                      + _leader(problem, found) + f"; {finished} of {trials} trials done"
-                     + _left(spent, trials - finished, jobs))
+                     + _left(spent, left, jobs))
             if guard.signum is not None:
                 raise Stopped(guard.signum, finished, trials, cut)
             for trial, child in pairs:

@@ -434,7 +434,7 @@ Simulation time
 
 The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` on the unrefined design took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
 
-CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``taskset -c 0-3``), because machines are shared (plan review findings R20 and R24). Earlier budgets were 75 minutes on two cores. ``bash .ci/run`` on fresh clones with an empty HOME took the times below. During the run of 8cfd3fb on 2026-12-21 the other four cores ran pytest and layout builds of other work, and during the run of 374c5aa they were nearly idle.
+CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``taskset -c 0-3``), because machines are shared (plan review findings R20 and R24). Earlier budgets were 75 minutes on two cores. ``bash .ci/run`` on fresh clones with an empty HOME took the times below. During the run of 8cfd3fb on 2026-12-21 the other four cores ran pytest and layout builds of other work, during the run of 374c5aa they were nearly idle, and during the run of 10ae475 they ran a second fresh clone through ``make``, ``make calibrate`` and a two-trial search.
 
 .. list-table::
    :header-rows: 1
@@ -459,6 +459,11 @@ CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``task
      - 13 min 30 s
      - 9 min 45 s
      - 31 min 26 s
+   * - 10ae475, 2026-12-21
+     - 3 min 54 s (595 passed) over 4 workers
+     - 10 min 56 s
+     - 7 min 6 s
+     - 25 min 36 s, 71.5 CPU-minutes
 
 Since 374c5aa, pytest runs its tests over the cores that ``nproc`` gives (pytest-xdist), because every simulation test has its own folder and one ngspice thread, and the gm/ID tables and ``make predict`` run as many jobs. Both runs of 2026-12-21 ended with SIGNOFF PASS and exit code 0, and their report.json and spec/values.csv agree figure for figure. The 31 min 26 s leave about 28 minutes of the 60 for the LDO, the jitter bench and the group, whose share the plan sets at 25 CPU-minutes.
 

@@ -1342,7 +1342,7 @@ With ``en`` low the model gives 53.0 uA at the tt_27 bias for 1.00 GHz on the sc
 Analytic design
 ~~~~~~~~~~~~~~~
 
-``censize ring --f 0.9e9:1.1e9 --vdd 1.2`` keeps the committed core and works out what the equations decide. The top of the bias range must reach 1.10 GHz with a 10% margin (1.21 GHz) at ss_m25 with bank code 0, and the bottom 0.88 GHz at the fastest corner with code 7. The mirror's two devices and the trim units scale together, so the mirror ratio and the trim LSB (0.2% of I_y) stay, and the smallest scale is taken that gives a sigma_f of at most 2.0% at tt_27 and keeps the headroom margin at the top of the range at ss_m25 and ss_75. The trim needs a half range of 4 sigma_f / 0.73 in current, which sets its bits, and the bank unit is the narrowest on the 5 nm grid, from the layout's smallest finger of 0.3 um (one contact and its enclosure) up, whose every step at ss_m25 is at least 0.7% at the corner's 1.00 GHz bias. The model runs with a wiring allowance on each phase node: the one that makes the model run at the calibration's f_ref at the calibrated bias of the last extraction (3.07 fF with today's layout), or, without a calibration file, 30% of the schematic's node capacitance at 1.00 GHz, as the plan allows until extraction replaces it. The command writes build/ring/ring_osc.toml, headed by the command, and build/ring/report.txt with the model's figures at every corner. design/ring_osc.toml is not written. Its output from a fresh clone of 3cf1a63 after ``make`` (2026-12-20, 3 min 33 s of CPU time):
+``censize ring --f 0.9e9:1.1e9 --vdd 1.2`` keeps the committed core and works out what the equations decide. The top of the bias range must reach 1.10 GHz with a 10% margin (1.21 GHz) at ss_m25 with bank code 0, and the bottom 0.88 GHz at the fastest corner with code 7. The mirror's two devices and the trim units scale together, so the mirror ratio and the trim LSB (0.2% of I_y) stay, and the smallest scale is taken that gives a sigma_f of at most 2.0% at tt_27 and keeps the headroom margin at the top of the range at ss_m25 and ss_75. The trim needs a half range of 4 sigma_f / 0.73 in current, which sets its bits, and the bank unit is the narrowest on the 5 nm grid, from the layout's smallest finger of 0.3 um (one contact and its enclosure) up, whose every step at ss_m25 is at least 0.7% at the corner's 1.00 GHz bias. The model runs with a wiring allowance on each phase node: the one that makes the model run at the calibration's f_ref at the calibrated bias of the last extraction (3.07 fF with today's layout), or, without a calibration file, 30% of the schematic's node capacitance at 1.00 GHz, as the plan allows until extraction replaces it. The command writes build/ring/ring_osc.toml, headed by the command and the digest of its inputs, and build/ring/report.txt with the range and its margins, the wiring and where it comes from, the model's figures at every corner and every bound of the sizes as met or missed. Each bound is read from the written design at the ends of its rounded bias range, so the report gives one headroom figure a corner, the one that the model's line for the corner gives too. The command exits 1 when a bound is missed, with the file still written as a start point for the search, and says so on its last line. design/ring_osc.toml is not written. Every argument is checked before any work (the range, the supply, the kit, the corners, the design file, the tables and, for a search, the extraction and its calibration), and a range that the committed core can't reach over the model's bias window is refused with the frequency asked, the highest or lowest frequency reached and the corner. Its output from a fresh clone of 3cf1a63 after ``make`` (2026-12-20, 3 min 33 s of CPU time):
 
 .. code-block:: text
 
@@ -1473,6 +1473,53 @@ The same comparison for this design ran once on a copy of the project whose netl
      -
      - 52.99 / no figure
      -
+
+The same command on a fresh clone of 10ae475 after ``make`` (2026-12-21, 161 s on 4 cores), with no calibration yet, printed the lines below. The model's line for each corner, which the report gives between the headroom line and the bounds, is left out here. The headroom figure of the bounds is the model's at ss_m25 (-50.26 mV) and ss_75 (-50.00 mV), at the written top bias of 37.5 uA. sigma_f at tt_27 reads 2.008% on the written design against 1.98% on the line of its mirror, because the mirror is chosen with the committed bank unit of 1.295 um and the unit then narrows to 0.300 um. The 1.00 GHz bias falls with the bank's capacitance, and sigma_f rises as the bias falls. The command exits 1 on the three missed bounds and keeps the file as a start point.
+
+.. code-block:: text
+
+   $ .venv/bin/censize ring --f 0.9e9:1.1e9 --vdd 1.2
+   wiring 4.77 fF on each phase node, 30% of the schematic's node capacitance, the plan's allowance before any extraction, because build/ring_osc/calibration.spice is missing; the sizes follow the wiring, and `make calibrate` gives the extraction's
+   mirror x4.477 with the committed bank unit: top bias 36.44 uA, headroom ss_m25 -20 mV, ss_75 -16 mV, sigma_f 1.59%
+   mirror x1.427 with the committed bank unit: top bias 37.91 uA, headroom ss_m25 -35 mV, ss_75 -34 mV, sigma_f 1.83%
+   mirror x0.805 with the committed bank unit: top bias 38.56 uA, headroom ss_m25 -49 mV, ss_75 -50 mV, sigma_f 1.95%
+   mirror x0.605 with the committed bank unit: top bias 38.97 uA, headroom ss_m25 -59 mV, ss_75 -60 mV, sigma_f 2.00%
+   mirror x0.665 with the committed bank unit: top bias 38.85 uA, headroom ss_m25 -55 mV, ss_75 -56 mV, sigma_f 1.98%
+   headroom: no mirror up to x4.4772 keeps M0 in saturation at 1.21 GHz with the committed core; x0.665 is the smallest in the sigma_f budget
+   trim: half range 10.87% of I_y needs 7 bits of 0.2%
+   bank unit 1.295 um: steps at ss_m25 3.23 3.12 3.03 2.94 2.86 2.78 2.70 %
+   bank unit 0.795 um: steps at ss_m25 2.32 2.27 2.21 2.17 2.12 2.08 2.03 %
+   bank unit 0.545 um: steps at ss_m25 1.74 1.71 1.68 1.65 1.63 1.60 1.58 %
+   bank unit 0.420 um: steps at ss_m25 1.41 1.39 1.37 1.35 1.34 1.32 1.30 %
+   bank unit 0.355 um: steps at ss_m25 1.23 1.21 1.20 1.18 1.17 1.15 1.14 %
+   bank unit 0.325 um: steps at ss_m25 1.14 1.12 1.11 1.10 1.09 1.08 1.06 %
+   bank unit 0.310 um: steps at ss_m25 1.09 1.08 1.07 1.06 1.05 1.03 1.02 %
+   bank unit 0.300 um: steps at ss_m25 1.06 1.05 1.04 1.03 1.02 1.01 1.00 %
+   tt_27: 0.880 GHz at code 7 needs 20.67 uA
+   ff_m25: 0.880 GHz at code 7 needs 18.83 uA
+   ss_m25: 0.880 GHz at code 7 needs 26.76 uA
+   ss_75: 0.880 GHz at code 7 needs 22.94 uA
+   sf_m25: 0.880 GHz at code 7 needs 21.37 uA
+   sf_75: 0.880 GHz at code 7 needs 19.65 uA
+   fs_m25: 0.880 GHz at code 7 needs 21.67 uA
+   fs_75: 0.880 GHz at code 7 needs 20.07 uA
+   range: sized for 0.880 to 1.210 GHz, for the 0.9 to 1.1 GHz asked. The top is 10% above the asked top at ss_m25 with bank code 0, and the bottom 2.2% below the asked bottom with bank code 7 at every corner. These are the margins of the plan's sizing constraints (censize architecture, 2.2 Sizing equations and 2.8 Sizing by censize ring), which keep the tuning rows met with room for the model's error against the benches.
+   wiring: 4.77 fF on each phase node, 30% of the schematic's node capacitance, the plan's allowance before any extraction, because build/ring_osc/calibration.spice is missing; the sizes follow the wiring, and `make calibrate` gives the extraction's.
+   sizes: mirror x0.6655 of the committed design, 7 trim bits for a half range of 10.87% of I_y, bank unit 0.300 um, bias 18.83 to 37.45 uA (the lowest at ff_m25), written rounded out to 0.1 uA.
+   headroom: M0's margin, V_SD - V_dsat - 50 mV, at the written top bias with bank code 0. It is the one headroom figure of this report, and the model's figures below give the same at ss_m25 and ss_75. The mirror lines printed while sizing are at the top bias of the committed bank unit, and serve only to choose the mirror.
+
+   bounds of the written design:
+     f at the top bias, bank code 0, ss_m25                  1.211 GHz >= 1.210  GHz  met
+     headroom of M0 at the top bias, ss_m25                -50.260 mV  >= 0.000  mV   missed
+     headroom of M0 at the top bias, ss_75                 -50.003 mV  >= 0.000  mV   missed
+     f at the bottom bias, bank code 7, ff_m25 (highest)     0.879 GHz <= 0.880  GHz  met
+     sigma_f at tt_27, 1.00 GHz, bank code 0                 2.008 %   <= 2.000  %    missed
+     smallest bank step at ss_m25, 1.00 GHz                  0.997 %   >= 0.700  %    met
+     trim half range in I_y, against 4 sigma_f              12.800 %   >= 10.874 %    met
+
+   3 of 7 bounds missed, so build/ring/ring_osc.toml is written as a start point for `censize ring --trials`, not as a design
+   $ echo $?
+   1
 
 Cross-checks of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~

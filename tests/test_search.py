@@ -169,11 +169,12 @@ def test_time_left(spent, left, jobs_at_once, seconds):
 
 
 def test_the_estimate_ends_each_trial_line(tmp_path):
+    # the batch's trials end together, so the last batch gives no time left from its first line on
     lines = []
     engine.search(BOWL, _well, 4, 5, tmp_path, jobs=2, progress=lines.append)
     assert [line.split("; ")[-1] for line in lines] == ["1 of 4 trials done, less than a minute left",
                                                         "2 of 4 trials done, less than a minute left",
-                                                        "3 of 4 trials done, less than a minute left",
+                                                        "3 of 4 trials done",
                                                         "4 of 4 trials done"]
     assert engine._left([600.0, 720.0], 5, 2) == ", about 33 min left"
     assert engine._left([50.0], 1, 1) == ", less than a minute left"
