@@ -163,8 +163,9 @@ def _refine(args, corners, f_low, f_high, wiring, source, command):
     from .design import load
     from .ring import search
     seed, jobs = args.seed or 0, args.jobs or 2
-    resume = f"{command} --trials {args.trials} --seed {seed} --jobs {jobs}" + (" --cold" if args.cold else "")
-    command = f"{command} --trials {args.trials} --seed {seed}" + (" --cold" if args.cold else "")
+    cold = " --cold" if args.cold else ""
+    resume = f"{command} --trials {args.trials} --seed {seed} --jobs {jobs}{cold}"
+    searched = f"{command} --trials {args.trials} --seed {seed}{cold}"
     folder = Path(args.out) / ("cold" if args.cold else "search")
     log = folder / "progress.txt"
     folder.mkdir(parents=True, exist_ok=True)
@@ -177,8 +178,7 @@ def _refine(args, corners, f_low, f_high, wiring, source, command):
     def start():
         if args.cold:
             return []
-        analytic, missed = _analytic(args, corners, f_low, f_high, wiring, source, command.split(" --trials")[0],
-                                     progress)
+        analytic, missed = _analytic(args, corners, f_low, f_high, wiring, source, command, progress)
         if missed:
             progress(f"the analytic sizes miss {missed} bounds and start the search all the same")
         return [analytic, load(args.design)]
@@ -206,7 +206,7 @@ def _refine(args, corners, f_low, f_high, wiring, source, command):
     if args.cold:
         progress(f"cold start: trial {number} is not written")
         return 0
-    headline = (f"written by `{command}`: trial {number} of {args.trials}, seed {seed}, refined on schematic ngspice "
+    headline = (f"written by `{searched}`: trial {number} of {args.trials}, seed {seed}, refined on schematic ngspice "
                 f"with the wiring of the last extraction")
     Path(args.write).write_text(f"# {headline}\n" + text.split("\n", 1)[1])
     progress(f"{args.write}: trial {number}")
@@ -239,15 +239,6 @@ def _plain(value):
 def _one_line(message):
     print(f"censize: {message}", file=sys.stderr)
     sys.exit(2)
-
-
-def _frequency(text):
-    """An argparse type: a frequency in Hz."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number in Hz") from None
-    return value
 
 
 def _number(unit, least=None):
@@ -290,9 +281,9 @@ def parser():
 
     text = "Print the resolution, conversion time, counters, range and ToT resolution of a Vernier pair."
     command = commands.add_parser("vernier", help=text, description=text)
-    command.add_argument("--f-slow", type=_frequency, required=True, metavar="HZ",
+    command.add_argument("--f-slow", type=_number("Hz"), required=True, metavar="HZ",
                          help="slow oscillator in Hz, e.g. 1.0e9 (no default)")
-    command.add_argument("--f-fast", type=_frequency, required=True, metavar="HZ",
+    command.add_argument("--f-fast", type=_number("Hz"), required=True, metavar="HZ",
                          help="fast oscillator in Hz, above --f-slow, e.g. 1.02e9 (no default)")
     command.add_argument("--coarse-bits", type=int, required=True, metavar="BITS",
                          help="coarse counter in bits, 1 to 32 (no default)")

@@ -2,7 +2,6 @@ import bisect
 import math
 import numbers
 import shutil
-import sys
 import zipfile
 from datetime import datetime, timezone
 from pathlib import Path
@@ -476,30 +475,3 @@ def floor_figures(tables, floor=CURRENT_FLOOR, stray=0.3):
                 kept = (float(largest), table)
     return {"negative": negative, "wrong_a_per_um": wrong[0], "wrong_in": wrong[1], "gap_above": kept[0],
             "gap_in": kept[1]}
-
-
-def floor_main(argv=None):
-    paths = sys.argv[1:] if argv is None else argv
-    if not paths:
-        print("usage: python -m censize.lut TABLE.npz ...", file=sys.stderr)
-        return 2
-    try:
-        tables = [Table(source) for source in paths]
-    except LutError as error:
-        print(f"censize: {error}", file=sys.stderr)
-        return 2
-
-    def name(table):
-        return f"{table.device} {table.corner} {table.temp:g} C" if table else "none"
-
-    for group in sorted({family(table.device) for table in tables}):
-        members = [table for table in tables if family(table.device) == group]
-        found = floor_figures(members)
-        print(f"{group}: {len(members)} tables, {found['negative']} points of negative gm/ID, gm negative or off the "
-              f"ID slope by more than 30% up to {found['wrong_a_per_um']:.3g} A/um ({name(found['wrong_in'])}), "
-              f"at or above {CURRENT_FLOOR:g} A/um within {100 * found['gap_above']:.1f}% ({name(found['gap_in'])})")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(floor_main())

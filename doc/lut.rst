@@ -135,7 +135,7 @@ Current floor
 
 At the smallest currents the model's operating-point gm turns negative or strays far from the slope of its own ID sweep. gm, gds, gm/ID, fT and gm/gds are therefore refused at every table point whose ID/W lies below 1e-11 A/um (10 pA/um). A query of one of them is refused where any table point that the interpolation gives weight to lies below the floor, with one line that names the quantity, the point and the floor. ``Table.curve`` gives NaN at such points, and ``Table.by_gm_id`` searches only the part of the sweep above them. ID, ID/W, the capacitances, Vdsat and Vth are answered at every point, because the ring's sizing model reads the off current and the gate charge at VGS = 0, down to 4e-15 A/um at ss_m25. The model reads gm/ID only at the mirror's bias, 1.6e-7 A/um or more, so its figures are the same as before the floor.
 
-The floor was chosen on the 16 lv tables of ``make luts`` and on 16 hv tables of sg13_hv_nmos and sg13_hv_pmos built at the same eight corners with ``censize lut --out /tmp/luthv``. At every inner VGS of every sweep, gm was compared with the central difference of ID over the two neighbouring points. The table below was printed by ``.venv/bin/python -m censize.lut build/lut/*.npz /tmp/luthv/*.npz`` on 2026-12-21.
+The floor was chosen on the 16 lv tables of ``make luts`` and on 16 hv tables of sg13_hv_nmos and sg13_hv_pmos built at the same eight corners with ``censize lut --out HV``, where HV is a folder outside build/lut. At every inner VGS of every sweep, gm was compared with the central difference of ID over the two neighbouring points. The table below was printed by ``.venv/bin/python study/lut_floor.py build/lut/*.npz HV/*.npz`` on 2026-12-21.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 from datetime import datetime
 from pathlib import Path
 
@@ -388,18 +390,23 @@ def test_gap_above_the_floor_starts_at_the_floor(tmp_path, current, gap):
     assert found["gap_above"] == pytest.approx(gap)
 
 
-def test_floor_run_prints_a_line_per_family(tmp_path, capsys):
-    paths = [str(save(tmp_path, FALLING, RISING, name=name)) for name in ("sg13_lv_nmos_mos_tt_27.npz",
-                                                                         "sg13_hv_pmos_mos_tt_27.npz")]
-    assert lut.floor_main(paths) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert [line.split(":")[0] for line in lines] == ["hv", "lv"]
+def floor_run(*paths):
+    return subprocess.run([sys.executable, str(ROOT / "study/lut_floor.py"), *map(str, paths)], capture_output=True,
+                          text=True)
 
 
-def test_floor_run_refuses_a_missing_table(tmp_path, capsys):
-    assert lut.floor_main([str(tmp_path / "none.npz")]) == 2
-    assert len(capsys.readouterr().err.strip().splitlines()) == 1
-    assert lut.floor_main([]) == 2
+def test_floor_run_prints_a_line_per_family(tmp_path):
+    paths = [save(tmp_path, FALLING, RISING, name=name) for name in ("sg13_lv_nmos_mos_tt_27.npz",
+                                                                    "sg13_hv_pmos_mos_tt_27.npz")]
+    done = floor_run(*paths)
+    assert done.returncode == 0, done.stderr
+    assert [line.split(":")[0] for line in done.stdout.splitlines()] == ["hv", "lv"]
+
+
+def test_floor_run_refuses_a_missing_table(tmp_path):
+    done = floor_run(tmp_path / "none.npz")
+    assert done.returncode == 2 and len(done.stderr.strip().splitlines()) == 1
+    assert floor_run().returncode == 2
 
 
 # the tables of make luts

@@ -29,8 +29,7 @@ FIGURES = {
 def tables(corners, folder="build/lut", jobs=2, progress=print, command_line=None, quiet=60.0):
     """Build the tables of the ring's devices that the corners need and that are not there yet, and return their
     paths. A table that runs longer than quiet seconds also reports its lengths."""
-    wanted = list(dict.fromkeys((device, f"mos_{corner.process}", corner.temp) for corner in corners.values()
-                                for device in ("sg13_lv_nmos", "sg13_lv_pmos")))
+    wanted = model.tables(corners)
     missing = [entry for entry in wanted if not lut.path(*entry, folder).exists()]
     if not missing:
         progress(f"all {len(wanted)} tables are in {folder}")

@@ -127,7 +127,7 @@ def size(design_path, f_low, f_high, vdd, corners, folder="build/lut", wiring_f=
     if in_budget is None:
         raise SizingError(f"no mirror up to x{SCALES[-1]} meets sigma_f {100 * SIGMA_BUDGET:.1f}%")
     with_headroom = first(len(SCALES), lambda index: min(mirror_figures(index)[2].values()) >= 0)
-    mirror, sigma, margins = mirror_figures(max(in_budget, with_headroom if with_headroom is not None else 0))
+    mirror, sigma, _ = mirror_figures(max(in_budget, with_headroom if with_headroom is not None else 0))
     report.update(mirror_scale=mirror)
     if with_headroom is None:
         progress(f"headroom: no mirror up to x{SCALES[-1]} keeps M0 in saturation at {top / 1e9:.2f} GHz with the "

@@ -30,6 +30,6 @@ The Python packages come from PyPI as the plan names them: numpy, scipy, optuna,
 | cells/ | schematic netlists, generated from design/ and committed |
 | benches/ring_osc/ | ngspice testbenches of the oscillator and their generated parameter file |
 | signoff/ | osc_domain.toml, the locked osc_domain.limits.toml and the pending list |
-| study/ | the schematic sweeps and simulation studies behind the sizing and the bench settings, ring_osc/ for the oscillator, and lut_checks.py for the gm/ID tables |
+| study/ | the schematic sweeps and simulation studies behind the sizing and the bench settings, ring_osc/ for the oscillator, and lut_checks.py and lut_floor.py for the gm/ID tables (second runs, and the current floor) |
 | doc/ | per block a datasheet (ring_osc.rst) and a design note with the studies and searches (ring_osc_design.rst), lut.rst, vernier.rst and the table of the plan review's findings |
 | tests/ | pytest, with cases/ for own inputs, fixtures/ for files from elsewhere and faults/ for planted bugs |
