@@ -139,3 +139,93 @@ def test_post_script_fails_on_a_bad_log(name):
     assert done.returncode != 0
     assert done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+# the trim_band bench's steps at the biases for 0.90 and 1.10 GHz
+
+BAND = trim.band_codes(TOP)
+
+
+def band_windows(low=None, high=None):
+    return {"low": windows(low, BAND), "high": windows(high, BAND)}
+
+
+def band_log(path, sweeps, top=TOP):
+    lines = [f"trim_top = {top}"]
+    for bias, found in sweeps.items():
+        lines += [f"f_{bias}_code{code}_ghz = {value:.9e}" for code, value in found.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_band_codes():
+    assert BAND == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 126, 127]
+
+
+def test_band_carry_just_past_the_limit_fails():
+    figures = trim.band_steps(band_windows(low={7: 1.04 * limit()}), TOP)
+    assert figures["step_max_pct"] == pytest.approx(1.04 * limit())
+    assert figures["step_max_pct"] > limit()
+    assert (figures["step_max_code"], figures["step_max_target_ghz"]) == (7, 0.9)
+
+
+def test_band_steps_just_inside_the_limit_pass():
+    figures = trim.band_steps(band_windows(low={3: 0.96 * limit()}, high={1: -0.96 * limit()}), TOP)
+    assert figures["step_max_pct"] == pytest.approx(0.96 * limit())
+    assert figures["step_min_pct"] == pytest.approx(-0.96 * limit())
+
+
+@pytest.mark.parametrize("low, high, code, target", [(0.22, 0.20, 7, 0.9), (0.20, 0.22, 3, 1.1)])
+def test_band_worst_of_unequal_biases_in_both_orders(low, high, code, target):
+    figures = trim.band_steps(band_windows(low={7: low}, high={3: high}), TOP)
+    assert figures["step_max_pct"] == pytest.approx(0.22)
+    assert (figures["step_max_code"], figures["step_max_target_ghz"]) == (code, target)
+
+
+@pytest.mark.parametrize("low, high", [(-0.05, 0.01), (0.01, -0.05)])
+def test_band_smallest_step_of_either_bias(low, high):
+    figures = trim.band_steps(band_windows(low={63: low}, high={15: high}), TOP)
+    assert figures["step_min_pct"] == pytest.approx(-0.05)
+
+
+def test_band_without_a_bias_fails():
+    with pytest.raises(TrimError, match="no windows at the high bias"):
+        trim.band_steps({"low": windows(codes=BAND)}, TOP)
+
+
+@pytest.mark.parametrize("codes, match", [([code for code in BAND if code != 8], "no window for code 8"),
+                                          (BAND + [5], "which the sweep does not measure")])
+def test_band_window_missing_or_outside_fails(codes, match):
+    sweeps = band_windows()
+    sweeps["high"] = windows(codes=codes)
+    with pytest.raises(TrimError, match=f"at the high bias: .*{match}"):
+        trim.band_steps(sweeps, TOP)
+
+
+def test_band_post_script_against_a_hand_value(tmp_path):
+    sweeps = band_windows()
+    sweeps["low"][7], sweeps["low"][8] = 0.819, 0.821
+    done = run("band", band_log(tmp_path / "run.log", sweeps))
+    assert done.returncode == 0, done.stderr
+    # 100 * 0.002 / 0.819 = 0.2442%, and the low bias's step 8 to 15 is no step
+    assert "step_max_pct = 0.2442" in done.stdout
+    assert "step_max_code = 7" in done.stdout
+    assert "step_max_target_ghz = 0.9" in done.stdout
+
+
+@pytest.mark.parametrize("case", ["garbled", "no_top", "no_low", "absent"])
+def test_band_post_script_fails_on_a_bad_log(tmp_path, case):
+    path = band_log(tmp_path / "run.log", band_windows())
+    text = path.read_text()
+    if case == "garbled":
+        path.write_text(text.replace("f_high_code64_ghz = ", "f_high_code64_ghz = 1.0.0e+00"))
+    elif case == "no_top":
+        path.write_text(text.replace("trim_top = 127\n", ""))
+    elif case == "no_low":
+        path.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("f_low")))
+    else:
+        path = tmp_path / "absent.log"
+    done = run("band", path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1

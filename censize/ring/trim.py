@@ -1,7 +1,8 @@
 """Trim figures computed after the trim and trim_mc benches.
 
-Post scripts: python -m censize.ring.trim steps [RUN_LOG] for the trim bench, and
-python -m censize.ring.trim offset [RUN_LOG] for trim_mc.
+Post scripts: python -m censize.ring.trim steps [RUN_LOG] for the trim bench,
+python -m censize.ring.trim band [RUN_LOG] for trim_band and python -m censize.ring.trim offset [RUN_LOG]
+for trim_mc.
 
 The trim is ratioed to the mirror, so its half range scales with f_mid and f_mid / h would cancel the
 mismatch. The offset is therefore taken against f_ref, the mismatch-free mid-code frequency at the same
@@ -19,6 +20,10 @@ from ..simulate import SimulationError, values
 
 FIELDS = ("f_low_ghz", "f_mid_ghz", "f_high_ghz", "f_ref_ghz")
 WINDOW = re.compile(r"f_code(\d+)_ghz$")
+BAND_WINDOW = re.compile(r"f_(low|high)_code(\d+)_ghz$")
+
+# trim_band's biases put mid code at these frequencies in GHz
+BAND_TARGETS = {"low": 0.9, "high": 1.1}
 
 # away from the nominal supply the bench measures the carries into the three top bits
 TOP_BITS = 3
@@ -55,13 +60,21 @@ def listed_codes(top):
     return sorted(codes)
 
 
+def band_codes(top):
+    """Codes of the trim_band bench: the listed codes and both sides of the carries into bits 1, 2 and 3."""
+    return sorted(set(listed_codes(top)) | {code for bit in (1, 2, 3) for code in (2 ** bit - 1, 2 ** bit)})
+
+
 def steps(windows, full_sweep, top):
     """Steps between adjacent codes, in % of the lower code's frequency, from {code: frequency}.
 
     Every code 0 to top must be there in a full sweep, and exactly the listed codes otherwise.
     Returns the largest |step| with its lower code, and the smallest signed step.
     """
-    expected = list(range(top + 1)) if full_sweep else listed_codes(top)
+    return code_steps(windows, list(range(top + 1)) if full_sweep else listed_codes(top))
+
+
+def code_steps(windows, expected):
     missing = [code for code in expected if code not in windows]
     if missing:
         raise TrimError(f"no window for code {', '.join(map(str, missing))}")
@@ -77,6 +90,27 @@ def steps(windows, full_sweep, top):
     largest = max(step, key=lambda code: abs(step[code]))
     return {"step_max_pct": abs(step[largest]), "step_max_code": largest, "step_min_pct": min(step.values()),
             "steps": step}
+
+
+def band_steps(sweeps, top):
+    """Steps of trim_band from {bias: {code: frequency}}, bias "low" or "high", each over the band codes.
+
+    Returns the largest |step| over both biases with its lower code and bias, and the smallest signed step.
+    """
+    missing = [bias for bias in BAND_TARGETS if bias not in sweeps]
+    if missing:
+        raise TrimError(f"no windows at the {' and '.join(missing)} bias")
+    found = {}
+    for bias in BAND_TARGETS:
+        try:
+            found[bias] = code_steps(sweeps[bias], band_codes(top))
+        except TrimError as error:
+            raise TrimError(f"at the {bias} bias: {error}") from None
+    worst = max(BAND_TARGETS, key=lambda bias: found[bias]["step_max_pct"])
+    return {"step_max_pct": found[worst]["step_max_pct"], "step_max_code": found[worst]["step_max_code"],
+            "step_max_target_ghz": BAND_TARGETS[worst],
+            "step_min_pct": min(found[bias]["step_min_pct"] for bias in BAND_TARGETS),
+            "biases": found}
 
 
 def _log(path):
@@ -111,24 +145,45 @@ def steps_from_values(found):
     return steps(windows, found["full_sweep"] == 1, int(top))
 
 
-def steps_from_log(path):
+def band_from_values(found):
+    """Step figures from the windows and the top code that the trim_band deck printed, as {name: value}."""
+    if "trim_top" not in found:
+        raise TrimError("the run printed no trim_top")
+    top = found["trim_top"]
+    if top != int(top):
+        raise TrimError(f"trim_top = {top:g} is not a code")
+    sweeps = {}
+    for name, value in found.items():
+        if match := BAND_WINDOW.match(name):
+            sweeps.setdefault(match[1], {})[int(match[2])] = value
+    return band_steps(sweeps, int(top))
+
+
+def from_log(path, figures):
+    """figures (steps_from_values or band_from_values) of the values that a run printed into its log."""
     found = _log(path)
     try:
-        return steps_from_values(found)
+        return figures(found)
     except TrimError as error:
         raise TrimError(f"{path}: {error}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m censize.ring.trim", description="figures of the trim and trim_mc benches")
-    parser.add_argument("figure", choices=("steps", "offset"), help="steps of the trim bench, offset of trim_mc")
+    parser.add_argument("figure", choices=("steps", "band", "offset"),
+                        help="steps of the trim bench, steps of trim_band, offset of trim_mc")
     parser.add_argument("log", nargs="?", help="ngspice output, default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
     path = args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
         if args.figure == "steps":
-            found = steps_from_log(path)
+            found = from_log(path, steps_from_values)
             lines = [f"step_max_pct = {found['step_max_pct']:.4f}", f"step_max_code = {found['step_max_code']}",
+                     f"step_min_pct = {found['step_min_pct']:.4f}"]
+        elif args.figure == "band":
+            found = from_log(path, band_from_values)
+            lines = [f"step_max_pct = {found['step_max_pct']:.4f}", f"step_max_code = {found['step_max_code']}",
+                     f"step_max_target_ghz = {found['step_max_target_ghz']:g}",
                      f"step_min_pct = {found['step_min_pct']:.4f}"]
         else:
             f_low, f_mid, f_high, f_ref = offset_from_log(path)
