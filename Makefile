@@ -8,7 +8,7 @@ CORES := $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists params luts update ring-gds calibrate ring-search predict headroom startup startup-mismatch bank trim-study timing lut-checks test pytest antenna check signoff bank-pex pending clean
+.PHONY: all setup netlists params luts update ring-gds calibrate ring-search predict headroom startup startup-mismatch bank trim-study trim-band timing lut-checks test pytest antenna check signoff bank-pex pending clean
 
 all: setup netlists params ring-gds luts
 
@@ -79,6 +79,10 @@ bank: all
 trim-study: setup
 	$(BIN)/python study/ring_osc/trim.py ratios
 	$(BIN)/python study/ring_osc/trim.py settle
+
+# trim_band on the extracted netlist with other widths of the stack devices of bits 0 to 2
+trim-band: calibrate
+	$(BIN)/python study/ring_osc/trim.py band --jobs $(CORES)
 
 timing: calibrate
 	$(BIN)/python study/ring_osc/timing.py

@@ -221,3 +221,23 @@ The change review of the LDO, the package with one subpackage per block and the 
      - medium
      - group_trim_mc replaces the group's Vernier Monte Carlo: trim_mc with ``ibias`` from ``bias_dac``, rings and DAC in mismatch, 40 fixed seeds, the limit of row (4).
      - Part not built: group_trim_mc comes with the bias DAC and the tile (pending rows group:bias_dac and group:tile).
+
+Faults found after landing
+--------------------------
+
+A fault found in a landed block is listed with its test or run in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - L1
+     - The trim's carry 7 to 8 read 0.2534% at fs_m25, 0.90 GHz bias, unmeasured by the trim bench.
+     - low
+     - Stack widths balanced over the corners.
+     - Own row trim_step_band (trim_band bench), 0.2194% at fs_m25.

@@ -44,7 +44,7 @@ Ports
 Sizes
 -----
 
-design/ring_osc.toml holds every size, the unit counts of the bank bits and the construction of the trim bits. ``censize ring --f 0.9e9:1.1e9 --vdd 1.2 --trials 60 --seed 1`` wrote it (trial 34, see ring_osc design note, Refinement on ngspice). The netlist writer (``censize netlist ring_osc``) and the layout generator (``make ring-gds``) both read it. The global bias range is 11.7 to 32.0 uA on 8 bits. The nominal codes are bank code 0 and trim code 64. The netlist names the bank nodes ``cPK`` (phase P, bit K) and draws bit K of phase P as one capacitor (``xmcPK``) and one switch (``xmsPK``) of units[K] fingers each, and one pull-up (``xmuPK``).
+design/ring_osc.toml holds every size, the unit counts of the bank bits and the construction of the trim bits. ``censize ring --f 0.9e9:1.1e9 --vdd 1.2 --trials 60 --seed 1`` wrote it (trial 34, see ring_osc design note, Refinement on ngspice), and the widths of the trim DAC's stacks were then set from the band study (ring_osc design note, Stack widths over the band). The netlist writer (``censize netlist ring_osc``) and the layout generator (``make ring-gds``) both read it. The global bias range is 11.7 to 32.0 uA on 8 bits. The nominal codes are bank code 0 and trim code 64. The netlist names the bank nodes ``cPK`` (phase P, bit K) and draws bit K of phase P as one capacitor (``xmcPK``) and one switch (``xmsPK``) of units[K] fingers each, and one pull-up (``xmuPK``).
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ design/ring_osc.toml holds every size, the unit counts of the bank bits and the 
      - 1, 2, 4, 8 units for bits 3, 4, 5, 6
    * - mtrim2, mtrim1, mtrim0
      - series stacks of bits 2, 1 and 0, gate on ibias
-     - 0.95 / 0.3, 0.47 / 0.3, 0.48 / 0.3 a device
+     - 1.0 / 0.3, 0.485 / 0.3, 0.455 / 0.3 a device
      - 2, 2 and 4 devices in series
    * - mtrimsw
      - switch of bit k from t<k> to y, gate the inverse of trim<k>
@@ -142,12 +142,14 @@ Trim DAC
 
 The trim DAC is a binary-weighted PMOS current DAC in parallel with M0 on the same diode, so that one LSB is a fixed share of the current into ``y`` at every bias (plan review finding R4). Bit k feeds ``y`` from its drain node ``t<k>`` through a PMOS switch whose gate is the inverse of ``trim<k>`` from a small inverter. While the bit is off, a PMOS pull-up (gate ``trim<k>``) holds ``t<k>`` at ``vdd``, so the bit's units carry no current. At mid code 64 only bit 6 is on.
 
+Bits 3 to 6 are fingers of one unit, and bits 0 to 2 are series stacks, whose share of the unit drifts by up to 21% between the fs and sf corners (bit 0 at the 0.90 GHz bias). Their widths are therefore not binary at one corner. They balance the largest steps of trim_band at the biases for 0.90 and 1.10 GHz over the corners, where the stacks are weak at fs_m25 and bit 0 is strong at sf_75 (ring_osc design note, Stack widths over the band).
+
 Layout
 ------
 
 The cell is drawn by censize.layout on its own SG13G2 templates and grids, and written to build/gds/ring_osc.gds by ``make ring-gds``. Every NMOS sits in one isolated p-well: nBuLay under it, an NWell ring tied to ``vdd`` through N+ taps on all four sides, and P+ taps on ``vss``. The PMOS rows share the NWell on ``vdd``. nBuLay is drawn under the whole NWell except its outer 0.4 um, because the kit's rules derive nBuLay under any wide NWell, and a drawn nBuLay that stopped short left a gap below the same-net spacing of NBL.b. A closed P+ guard ring on ``vsub`` surrounds the block. M0 is split into groups of three and four fingers with the diode's four fingers between them. The keeper, its switch and the inverter of ``en`` form the three leftmost core columns, the switch column without a PMOS. ``y`` reaches the NMOS keeper through a Metal3 strap from the Metal2 track above the PMOS row to the one below it.
 
-The bank sits right of the output buffer in the same isolated p-well, one band for each phase node, stacked from the ``vss`` tie up. A band has one poly bar on its phase node, with the capacitor islands of bit 2 above it and those of bits 0 and 1 below it, contacted at its left end. The bit switches follow to the right, and beyond the p-well's edge the pull-ups sit in NWell pockets with their sources on the frame's right side. Each ``cPK`` runs only inside its own band, and ``cap<2:0>`` run vertically across the three bands on Metal2 and Metal3. Each phase takes its own route from the core to its band: ``d1`` continues on its channel track and rises in Metal2, ``d0`` drops to Metal3 at its last gate and runs under the NMOS row, and ``d2`` leaves its track in Metal3 over the PMOS row. Metal3 keeps ``d0`` and ``d2`` off the Metal2 beside ``d1``'s track, where they added about 0.5 fF of coupling. The routes are 13.40, 8.39 and 12.94 um long (``d0``, ``d1``, ``d2``, ``make ring-gds``), so the phase wires are not of equal length. What they are meant to equal is the load, and that differs by 17% (4.86, 4.16 and 4.41 fF after extraction, see below), against 20% for the core without the bank (3.55, 2.96 and 3.24 fF) and 25% for the core alone with its tracks not evened out. In trial runs during the layout work, which are not part of a committed study, a first bank layout that ran three equal tracks of 23.6 um through the whole bank gave 9.7, 9.7 and 8.4 fF and a top frequency of 0.73 GHz at ss_m25, so the equal length was given up for the lighter load. The same trials put the cost of a stub on a phase node at about 0.25% of f_max for each 0.1 fF, so ``d1`` was not padded by the 0.3 fF that would bring the three loads within 10%.
+The bank sits right of the output buffer in the same isolated p-well, one band for each phase node, stacked from the ``vss`` tie up. A band has one poly bar on its phase node, with the capacitor islands of bit 2 above it and those of bits 0 and 1 below it, contacted at its left end. The bit switches follow to the right, and beyond the p-well's edge the pull-ups sit in NWell pockets with their sources on the frame's right side. Each ``cPK`` runs only inside its own band, and ``cap<2:0>`` run vertically across the three bands on Metal2 and Metal3. Each phase takes its own route from the core to its band: ``d1`` continues on its channel track and rises in Metal2, ``d0`` drops to Metal3 at its last gate and runs under the NMOS row, and ``d2`` leaves its track in Metal3 over the PMOS row. Metal3 keeps ``d0`` and ``d2`` off the Metal2 beside ``d1``'s track, where they added about 0.5 fF of coupling. The routes are 13.40, 8.44 and 13.04 um long (``d0``, ``d1``, ``d2``, ``make ring-gds``), so the phase wires are not of equal length. What they are meant to equal is the load, and that differs by 16% (4.96, 4.27 and 4.53 fF after extraction, see Specification), against 20% for the core without the bank (3.55, 2.96 and 3.24 fF) and 25% for the core alone with its tracks not evened out. In trial runs during the layout work, which are not part of a committed study, a first bank layout that ran three equal tracks of 23.6 um through the whole bank gave 9.7, 9.7 and 8.4 fF and a top frequency of 0.73 GHz at ss_m25, so the equal length was given up for the lighter load. The same trials put the cost of a stub on a phase node at about 0.25% of f_max for each 0.1 fF, so ``d1`` was not padded by the 0.3 fF that would bring the three loads within 10%.
 
 The trim DAC sits left of the core, on the side opposite the bank. Its units lead the mirror row at the mirror's length and orientation: the three stacks, then one activ of 15 fingers whose last 8 are bit 6, next to M0. Their gates are about 6 um above the mirror's, because the tall switch of bit 6 would otherwise have raised the cell by about 4 um. The units' gates join a Metal2 strap of ``ibias`` with a ``vdd`` track under it as a shield, which adds 5.8 fF from ``ibias`` to ``vdd`` and keeps the coupling from ``ibias`` to the drains ``t<k>`` at 0.96 fF (3.5 fF without the shield). Below the units, one column for each bit holds its switch, its pull-up and its inverter, the inverter's NMOS in the isolated p-well on the ``vss`` tie. The switches hang from one line, so bit 6's 4 um switch needs no taller row. ``trim0`` to ``trim6`` are labelled on Metal2. The DAC made the cell 47.21 um wide (843 um2, against 622.6 um2 before) and left the phase wires and their loads as they were (4.86, 4.17 and 4.43 fF). It added 5.6 fF of wiring to ``y`` (1.5 fF of it to ``vdd`` and 3.4 fF to the drains ``t<k>``) and 7.4 fF to ``ibias``. About 1.2 um between the DAC and the core are empty, because M0 keeps its place so that the phase wires do not move.
 
@@ -161,7 +163,7 @@ signoff's DRC leaves the antenna rules aside, so ``make antenna`` runs the kit's
 Specification
 -------------
 
-All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20, on the design that ``censize ring`` wrote) on the layout that ``make ring-gds`` built from this sizing, with Magic's capacitance extraction. The eight corners are those of signoff/osc_domain.limits.toml: tt_27 at 1.2 V, ff_m25, sf_m25 and fs_m25 at 1.32 V and -25 C, ss_m25 at 1.08 V and -25 C, and ss_75, sf_75 and fs_75 at 1.08 V and 75 C. The supply current row is taken at tt_27 only, and the Monte Carlo rows run at tt_27. The value of each row is its worst figure, with the corner where it was read.
+All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-21, on the design that ``censize ring`` wrote with the trim stacks of the band study) on the layout that ``make ring-gds`` built from this sizing, with Magic's capacitance extraction. The eight corners are those of signoff/osc_domain.limits.toml: tt_27 at 1.2 V, ff_m25, sf_m25 and fs_m25 at 1.32 V and -25 C, ss_m25 at 1.08 V and -25 C, and ss_75, sf_75 and fs_75 at 1.08 V and 75 C. The supply current row is taken at tt_27 only, and the Monte Carlo rows run at tt_27. The value of each row is its worst figure, with the corner where it was read.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +186,20 @@ All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20,
    * - smallest bank step (capbank_step, capbank.step_min_pct)
      - 1.120% at ss_m25
      - at least 0.5%
-   * - largest trim step (trim_step, trim.step_max_pct)
-     - 0.233% at fs_m25
+   * - largest trim step at the 1.00 GHz bias (trim_step, trim.step_max_pct)
+     - 0.224% at sf_75
+     - at most 0.25%
+   * - largest trim step at the 0.90 and 1.10 GHz biases, every kind of carry (trim_step_band, trim_band.step_max_pct)
+     - 0.219% at fs_m25 (carry 7 to 8, 0.90 GHz bias)
      - at most 0.25%
    * - trim offset over the half range, sigma of 40 samples (trim_range, trim_mc.offset_over_halfrange)
      - 0.136
      - at most 0.25
-   * - largest Vernier LSB, without and with mismatch (vernier_lsb, vernier_lsb_mismatch)
-     - 20.11 ps (ff_m25), 20.19 ps (tt_27, 20 samples)
+   * - Vernier LSB, without and with mismatch (vernier_lsb, vernier_lsb_mismatch)
+     - 20.26 ps (sf_75), 18.89 to 20.23 ps (tt_27, 20 samples)
      - 17.6 to 21.6 ps
    * - start-up period error and advance, worst corner (startup_period_err, startup_advance)
-     - 7.70 ps (sf_m25), 14.07 ps (ff_m25)
+     - 7.72 ps (sf_m25), 14.08 ps (ff_m25)
      - at most 9.8 and 19.6 ps
    * - the same under mismatch at tt_27, 20 samples (startup_period_err_mc, startup_advance_mc)
      - 3.57 ps, 8.51 ps
@@ -209,7 +214,7 @@ All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-20,
      - 4.96 / 4.27 / 4.53 fF
      -
    * - wiring capacitance, y and ibias
-     - 16.99 and 17.22 fF
+     - 16.99 and 17.24 fF
      -
    * - wiring capacitance, cPK and cap0 / cap1 / cap2
      - 3.6 to 4.8 fF each, and 6.84 / 6.76 / 6.09 fF
@@ -301,6 +306,11 @@ The benches under benches/ring_osc/ read the global bias range, the nominal code
      - 2
      - 5 settling and 3 measured periods for each code
      - 15 ps
+   * - trim_band
+     - see Trim over the band; prints ibias_low_ua, ibias_high_ua, f_mid_low_ghz, f_mid_high_ghz and the frequency of every measured code at each bias, and its post script (``python -m censize.ring.trim band``) prints step_max_pct with step_max_code and step_max_target_ghz, the bias's mid-code frequency, and step_min_pct
+     - 2
+     - 7 settling and 3 measured periods in each window
+     - 15 ps
    * - trim_mc
      - see Trim offset; the post script ``python -m censize.ring.trim offset`` prints offset_over_halfrange and f_offset_pct
      - 1
@@ -339,6 +349,13 @@ Trim sweep
 The trim bench (benches/ring_osc/trim.sp) finds the corner's 1.00 GHz bias at mid code from one window, then steps the code in windows of 9.5 ns, 5 settling and 3 measured periods each, in one transient: every code at tt_27, the only corner at the nominal supply, and elsewhere codes 0 and 1, each carry into bit 4, 5 or 6 (15 to 16 up to 111 to 112) and codes 126 and 127. A last window at mid code with ``ibias`` 2% up gives d ln f / d ln I_y, because the mirror carries ``ibias`` into ``y``. The bench prints the frequency of every window, and its post script (``python -m censize.ring.trim steps``) takes the steps between adjacent measured codes in % of the lower code's frequency. Row (4) reads the largest magnitude, so a step back counts as much as a step forward (plan review finding R19). The script fails when a window of the sweep is missing or one lies outside it.
 
 tests/test_trim_bench.py compares the mid-code window of the bench with an FFT of the same waveform on the schematic (within 0.2%), checks the codes of the listed windows from the bench's own code node, and shows that a window too short for its periods fails. tests/test_trim_steps.py checks the step figure on synthetic window lists: a step back just past 0.25%, which a signed maximum passes in the same test, a step forward just past it, steps just inside, unequal steps in both orders, only adjacent codes in the listed sweep, and a missing, dead or extra window, which must fail. The post script reads a hand case (0.999 GHz at code 63 and 0.992 GHz at code 64 give 0.7007%) and fails on a garbled log, a log without the top code and a log whose windows do not make the sweep it names.
+
+Trim over the band
+~~~~~~~~~~~~~~~~~~
+
+The trim_band bench (benches/ring_osc/trim_band.sp) holds the own row trim_step_band, row (4)'s step over the whole band. It measures mid code at 0.25 and 0.6 of the global range in one transient and takes the biases that put mid code at 0.90 and 1.10 GHz with bank code 0 from a power law through both windows. A second transient steps the code in windows of 13.5 ns, 7 settling and 3 measured periods each, first at the 0.90 GHz bias and then, after one window at mid code across the bias step, at the 1.10 GHz bias. At each bias it measures codes 0 to 4, 7 and 8, both sides of every carry into bit 4, 5 or 6, and codes 126 and 127, so every kind of carry and both ends are read at every corner. The deck fails when a window runs past the next code or the bias step, or when a bias's mid-code window lies more than 2% from its target. With 5 settling periods, as in the trim bench, the carry 7 to 8 at the 0.90 GHz bias read 0.150% at tt_27 on the schematic against 0.163% from two runs at static codes (the comparison of tests/test_trim_bench.py below, on the committed widths), because the periods after a step of the small bits were still moving by about 0.1 ps. With 7 the same comparison holds within 0.01%. The post script takes the steps between adjacent measured codes at both biases and reports the largest magnitude with its lower code and the bias's target frequency.
+
+tests/test_trim_bench.py runs trim_band on the schematic at tt_27. It checks the codes of all 47 windows from the bench's code node and the mid-code frequencies at both biases, and it compares the carry 7 to 8 at the 0.90 GHz bias with two runs at static codes 7 and 8 (tests/cases/trim_band/static.sp, the codes from the rails through 3 kOhm and 10 periods after 10 ns), within 0.01% of f. A code window too short for its periods, a first bias window that runs past the bias step and a bias 5% off its target must all fail. tests/test_trim_steps.py checks the post script on synthetic windows: a carry just past 0.25% and steps just inside it, the worse of unequal steps at the two biases in both orders, the smallest step of either bias, a missing bias or code and an extra code, a hand case (0.819 and 0.821 GHz at codes 7 and 8 give 0.2442%), and a garbled log, a log without the top code or without the low bias, and a missing log, which must all fail.
 
 Trim offset
 ~~~~~~~~~~~
@@ -401,6 +418,11 @@ Simulation time
      - as trim
      - tt_27 and 7 corners
      - 7.7
+   * - trim_band
+     - 2
+     - 129.4 (2026-12-21, see below)
+     - 8 corners
+     - 17.3
    * - trim_mc
      - 1
      - 7.1
@@ -430,9 +452,9 @@ Simulation time
      -
      -
      -
-     - 62.6
+     - 79.9
 
-The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` on the unrefined design took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes of the benches. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
+trim_band was timed alone (``python study/ring_osc/timing.py --runs trim_band trim_listed``, 2026-12-21), after the rest of the table. In the same run the trim bench with the listed codes took 31.2 s against the table's 38.4 s, so the two dates' times are not exactly comparable, and trim_band's share is taken as measured. The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` on the unrefined design took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. With trim_band, the run of this datasheet took 91.9 CPU-minutes (19 min 9 s on 8 cores, nothing beside it): the spec section 578 s and the faults 569 s. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes that the benches other than trim_band took. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
 
 CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``taskset -c 0-3``), because machines are shared (plan review findings R20 and R24). Earlier budgets were 75 minutes on two cores. ``bash .ci/run`` on fresh clones with an empty HOME took the times below. During the run of 8cfd3fb on 2026-12-21 the other four cores ran pytest and layout builds of other work, during the run of 374c5aa they were nearly idle, and during the run of 10ae475 they ran a second fresh clone through ``make``, ``make calibrate`` and a two-trial search.
 
@@ -474,7 +496,7 @@ The search of ``censize ring --trials`` does not run in CI. A trial of the third
 Faults
 ------
 
-signoff/osc_domain.toml lists seven faults of the oscillator, and an eighth, vernier_swap, which plants a swap of the two periods in censize/vernier.py and is caught by the table tests of censize vernier (see the vernier reference). signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet (2026-12-20, on the written design), in which every fault was caught, and the patches of the three spec faults were made again against the written sizing file. Their command runs the layout part of ``censize check`` alone, which passes on the design as it is, so a prediction file missing from the faulted copy can't be why it fails.
+signoff/osc_domain.toml lists seven faults of the oscillator, and an eighth, vernier_swap, which plants a swap of the two periods in censize/vernier.py and is caught by the table tests of censize vernier (see the vernier reference). signoff plants each in a copy of the project, runs its build there and the check it names, and reports whether that check fails. Each patch under tests/faults/ begins with lines that say it is a deliberate test bug. The three spec faults patch design/ring_osc.toml, and their build (``make update ring-gds calibrate``) writes the committed netlist, the bench parameters, the layout and the calibration again, so LVS holds in the faulted copy and only the row can catch them (plan review finding R5). The results are from the signoff run of this datasheet (2026-12-21), in which every fault was caught, and the patches of the three spec faults were made again against the written sizing file. Their command runs the layout part of ``censize check`` alone, which passes on the design as it is, so a prediction file missing from the faulted copy can't be why it fails.
 
 .. list-table::
    :header-rows: 1
@@ -494,7 +516,7 @@ signoff/osc_domain.toml lists seven faults of the oscillator, and an eighth, ver
    * - trim_weak_bit
      - bit 6 of the trim DAC with 7 of its 8 parallel units (6.37 um in 7 fingers, switch 3.5 um)
      - spec:trim_step
-     - caught: step_max_pct 1.03 to 1.21% at all 8 corners. In the run of the unrefined design each was the step back from code 63 to 64, and the largest forward step of the same runs was 0.177 to 0.227%, which the signed figure of the earlier bench would have passed (plan review finding R19)
+     - caught: step_max_pct 1.06 to 1.24% at all 8 corners. In the run of the unrefined design each was the step back from code 63 to 64, and the largest forward step of the same runs was 0.177 to 0.227%, which the signed figure of the earlier bench would have passed (plan review finding R19)
    * - bank_switch_short
      - the layout generator straps the source and drain of the switch ms00 in Metal1
      - lvs
@@ -518,10 +540,12 @@ Open items
 ----------
 
 - The extraction gives one finger of each bank node the node's Metal1 area as source and drain diffusion (pending row ring_osc:pex_bank_sd, reason 'tool:'). ``make bank-pex`` stands in (see ring_osc design note, Extraction of the bank).
-- The phase wires are not of equal length, and their loads differ by 17% (see Layout).
+- The phase wires are not of equal length, and their loads differ by 16% (see Layout).
 - The supply current is 77.65 uA at 1.00 GHz and 65.49 uA with ``en`` low after extraction at tt_27, against the plan's budget of 38 uA for each (plan section "Budgets", review findings R13 and R18) and against 77.35 and 65.04 uA of the unrefined design. The search was to lower both below the unrefined design's, and it did not: no feasible trial of three searches drew less (see ring_osc design note, Searches), and the written design draws 0.3 and 0.45 uA more. The pending row censize:ring:current holds this. Five rings of a group draw about 390 uA against the LDO's 200 uA (see ring_osc design note, Group current). The mirror's current into the keeper sets the floor of a waiting ring, and a schematic run of a keeper that cuts it meets the start-up rows at tt_27 but not at ss_m25.
 - f_max at ss_m25 is 1.209 GHz after extraction, 0.1% under the plan's 1.21 GHz and 10% above row (1). The search set the top of the range at 1.218 GHz on the schematic with the wiring allowance, which reads 0.7% high here. The tune bench runs at mid trim code. A ring trimmed up to code 127 at the top of the range draws 12% more current through M0 and the DAC, which the headroom margins do not cover.
-- The trim's largest step is 0.233% at fs_m25 and 0.233% at sf_75 after extraction against 0.25%. The small bits are narrow stacks whose strength against the unit drifts with the PMOS corner, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
+- The trim's largest step is 0.224% at sf_75 at the 1.00 GHz bias and 0.219% at fs_m25 over the band (carry 7 to 8 at the 0.90 GHz bias) after extraction, against 0.25%. The small bits are stacks whose strength against the unit drifts with the PMOS corner, and their widths balance the weak stacks at fs_m25 against the strong bit 0 at sf_75, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
+- The trim bench settles 5 periods after a code step. trim_band with 5 settling periods read the carry 7 to 8 0.012% of f below runs at static codes on the schematic at tt_27 (see Trim over the band), and the trim bench's own steps have not been compared with static codes.
+- ``censize ring --trials`` matches the stacks to their binary shares in a DC run at tt_27 (censize.ring.search, matched_units). That rule gave the widths that missed trim_step_band at fs_m25 (0.2534%), so a new search would write stacks that miss it again, and the committed widths come from the band study instead.
 - Under mismatch the trim's steps at the carries reach 2 to 3 LSB, which is why the Vernier benches search measured pairs. No bench measures the trim's step under mismatch, and no row asks for it.
 - The start-up under mismatch holds at tt_27 and mid code, where its rows ask for it (at most 3.57 and 8.51 ps for the written design, 4.02 and 8.75 ps for the unrefined one), but not at the corner rows' worst case. For the unrefined design at ff_m25 and code 127, 2 of 20 samples read a period error above 9.8 ps (at most 10.98 ps, see ring_osc design note, Start-up under mismatch). No row asks for that case, and the design is not changed here. Its sigma of 1.96 ps is 20% of the row, so a start-up margin of 80% of the rows without mismatch, as the sizing search plans, does not cover it at the worst corner.
 - The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 1.120% at ss_m25 after extraction against the row's 0.5% (0.97% for the unrefined design).

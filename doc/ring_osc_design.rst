@@ -1,7 +1,7 @@
 ring_osc design note
 ====================
 
-design/ring_osc.toml holds the design that ``censize ring --trials`` wrote (trial 34, see Refinement on ngspice), whose circuit, sizes and measured rows the ring_osc datasheet gives. The search kept the topology of the unrefined design, which the sections below on the headroom, the bank, the trim DAC and the start-up describe, and moved its sizes. The unrefined design (commit 898e7eb) had a diode of 29.6 um and M0 of 51.8 um at a ratio of 1:2, core pull-ups of 2.5 um, a keeper of 0.95/0.13 and 0.3/0.5 um, a bank unit of 0.3/0.22 um, a buffer of 0.4, 0.4, 0.6 and 0.3 um, trim units of 0.87, 0.92, 0.47 and 0.43 um and a bias range of 11.0 to 34.0 uA. The studies below that name it were made on that design and have not been made again.
+design/ring_osc.toml holds the design that ``censize ring --trials`` wrote (trial 34, see Refinement on ngspice), with the widths of the trim DAC's stacks set afterwards by the band study (Trim DAC, Stack widths over the band), whose circuit, sizes and measured rows the ring_osc datasheet gives. The search kept the topology of the unrefined design, which the sections below on the headroom, the bank, the trim DAC and the start-up describe, and moved its sizes. The unrefined design (commit 898e7eb) had a diode of 29.6 um and M0 of 51.8 um at a ratio of 1:2, core pull-ups of 2.5 um, a keeper of 0.95/0.13 and 0.3/0.5 um, a bank unit of 0.3/0.22 um, a buffer of 0.4, 0.4, 0.6 and 0.3 um, trim units of 0.87, 0.92, 0.47 and 0.43 um and a bias range of 11.0 to 34.0 uA. The studies below that name it were made on that design and have not been made again.
 
 Headroom
 --------
@@ -369,6 +369,92 @@ The switch of each bit is as wide as the bit has parallel units, so every bit lo
 With the pull-ups every error falls by about a factor of three a period, so the trim windows settle 5 periods after a code step and leave 0.1 ps or less, under a tenth of an LSB step.
 
 The small bits at 0.475 um gave a step of 0.241% from code 0 to 1 at sf_75 in the first signoff run, against 0.25% allowed. Bit 0 was narrowed to 0.43 um, which brought that step to 0.225% in a run of the trim bench on the extracted netlist of that variant (``signoff sim`` at four corners, not part of a committed study).
+
+Stack widths over the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stacks of bits 0 to 2 drift against the unit with the PMOS corner. At fs_m25 they carry less than their binary share, so the carries 7 to 8 and into the upper bits are the largest steps, and at sf_75 they carry more, so bit 0's own step is. The bias for 0.90 GHz with bank code 0 is the lowest at which the ring runs in the band, and there every step is largest. The search (Refinement on ngspice) matched the stacks to their binary shares in a DC run at tt_27, and those widths left the carry 7 to 8 at 0.2534% at fs_m25 in trim_band after extraction, against the 0.25% of row (4). A wider set of stacks lowers the carries at fs_m25 but raises bit 0 at sf_75, so bit 0 is made narrower and bits 1 and 2 wider. A linear estimate of the steps from the bit currents of that run, which is not part of a committed study, put the worst step of the balanced widths at 0.223%.
+
+The study (``make trim-band``, study/ring_osc/trim.py band, 2026-12-21) runs trim_band on the extracted netlist of the committed layout with the widths of the stack devices replaced. Their diffusion areas scale with the width, while their perimeters and the wiring stay as drawn. The first table gives the largest step in %, with its codes, at the bias for 0.90 GHz, where every largest step lay, and the smallest signed step of every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - matched at tt_27, 0.48 / 0.47 / 0.95 um
+     - all 3.5% wider, 0.495 / 0.485 / 0.985 um
+     - balanced, 0.455 / 0.485 / 1.0 um
+   * - tt_27
+     - 0.1986 (0 to 1)
+     - 0.2043 (0 to 1)
+     - 0.1984 (3 to 4)
+   * - ss_m25
+     - 0.1865 (0 to 1)
+     - 0.1928 (0 to 1)
+     - 0.2192 (3 to 4)
+   * - ss_75
+     - 0.1974 (0 to 1)
+     - 0.2031 (0 to 1)
+     - 0.2146 (3 to 4)
+   * - ff_m25
+     - 0.2212 (7 to 8)
+     - 0.2227 (0 to 1)
+     - 0.2176 (1 to 2)
+   * - sf_m25
+     - 0.2120 (7 to 8)
+     - 0.2119 (0 to 1)
+     - 0.2015 (1 to 2)
+   * - sf_75
+     - 0.2261 (0 to 1)
+     - 0.2320 (0 to 1)
+     - 0.2182 (1 to 2)
+   * - fs_m25
+     - 0.2534 (7 to 8)
+     - 0.2128 (7 to 8)
+     - 0.2194 (7 to 8)
+   * - fs_75
+     - 0.1945 (0 to 1)
+     - 0.1999 (0 to 1)
+     - 0.2141 (3 to 4)
+   * - smallest step
+     - 0.0661 (sf_75)
+     - 0.0294 (sf_75)
+     - 0.0330 (sf_75)
+
+The second table gives bits 0, 1 and 2 in eighths of bit 3, read from the steps 0 to 1, 1 to 2, 3 to 4 and 7 to 8 at the 0.90 GHz bias with one frequency step per eighth over codes 0 to 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - matched at tt_27
+     - balanced
+   * - tt_27
+     - 1.063 / 2.005 / 3.952
+     - 1.013 / 2.068 / 4.143
+   * - ss_m25
+     - 1.047 / 1.929 / 4.015
+     - 0.989 / 1.996 / 4.216
+   * - ss_75
+     - 1.085 / 2.014 / 4.085
+     - 1.028 / 2.079 / 4.286
+   * - ff_m25
+     - 1.076 / 2.052 / 3.778
+     - 1.039 / 2.124 / 3.959
+   * - sf_m25
+     - 1.067 / 2.009 / 3.828
+     - 1.024 / 2.064 / 4.017
+   * - sf_75
+     - 1.157 / 2.167 / 4.039
+     - 1.111 / 2.227 / 4.235
+   * - fs_m25
+     - 0.957 / 1.842 / 3.811
+     - 0.898 / 1.908 / 3.989
+   * - fs_75
+     - 1.056 / 2.007 / 4.040
+     - 1.004 / 2.070 / 4.235
+
+The balanced widths, which design/ring_osc.toml draws, leave 0.2194% at fs_m25 (carry 7 to 8) as the worst step, and every corner lies within 0.021% of it. The smallest step is positive at every corner, so the trim stays monotonic without mismatch. A run of the same study with the bench's earlier 5 settling periods read the matched widths at 0.2542% at fs_m25 against 0.2534% from ``signoff sim`` on their own layout, so replacing the widths in place moved that step by 0.0008%. The units of bits 3 to 6 are unchanged, so code 0 and mid code carry the same current as before. The signoff run of the balanced widths reads the same supply current at 1.00 GHz (77.65 uA) and the same trim offset sigma (0.136) as the run before the change (ring_osc datasheet, Specification).
 
 Calibration of the unrefined design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

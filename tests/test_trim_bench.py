@@ -85,7 +85,7 @@ def band(tmp_path_factory):
 @pytest.mark.sim
 def test_codes_of_the_band_windows(band):
     _, time, code = band
-    starts = 2e-9 + 11e-9 * np.arange(2 * len(BAND) + 1)
+    starts = 2e-9 + 13.5e-9 * np.arange(2 * len(BAND) + 1)
     seen = [int(round(np.interp(start + 5e-9, time, code))) for start in starts]
     assert seen == BAND + [64] + BAND
 
@@ -129,3 +129,10 @@ def test_band_bias_off_its_target_fails(tmp_path):
     with pytest.raises(simulate.SimulationError, match="error"):
         simulate.run(deck, tmp_path / "off", name="off")
     assert "more than 2% from 0.90 or 1.10 GHz" in (tmp_path / "off" / "off.log").read_text()
+
+
+@pytest.mark.sim
+def test_band_first_window_past_the_bias_step_fails(tmp_path):
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(trim_deck("trim_band", t_first="6n"), tmp_path / "first", name="first")
+    assert "ran past the bias step" in (tmp_path / "first" / "first.log").read_text()

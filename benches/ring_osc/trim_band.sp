@@ -9,11 +9,12 @@ ring_osc trim steps at every kind of carry, at the biases that put mid code at 0
 .param n_codes=23
 .func band_code(i) {i < 5 ? i : i < 7 ? i+2 : i < 21 ? 16*floor((i-5)/2)+i-8-2*floor((i-7)/2) : i+105}
 
-* windows of 5 settling and 3 measured periods; 11 ns holds 8 periods of code 0 at the 0.90 GHz bias
-.param t_code=11n
-.param settle=5
+* windows of 7 settling and 3 measured periods; 13.5 ns holds 10 periods of code 0 at the 0.90 GHz bias. With
+* 5 settling periods the code windows read up to 0.01% of f away from runs at static codes
+.param t_code=13.5n
+.param settle=7
 .param window=3
-.param t_first=12n
+.param t_first=15n
 .param ib_a={ro_ibias_min+0.25*(ro_ibias_max-ro_ibias_min)}
 .param ib_b={ro_ibias_min+0.6*(ro_ibias_max-ro_ibias_min)}
 
@@ -70,6 +71,10 @@ meas tran ta_start when v(out)=$&vhalf rise=$&rise_start
 meas tran ta_end when v(out)=$&vhalf rise=$&rise_end
 meas tran tb_start when v(out)=$&vhalf rise=$&rise_start td=$&tfirst
 meas tran tb_end when v(out)=$&vhalf rise=$&rise_end td=$&tfirst
+if ta_end > tfirst
+  echo "error: the first bias window ran past the bias step"
+  quit 1
+end
 let f_a = n_window/(ta_end-ta_start)
 let f_b = n_window/(tb_end-tb_start)
 let slope = ln(f_b/f_a)/ln(ib_second/ib_first)

@@ -20,6 +20,7 @@ RUNS = {
     "capbank": ("capbank", {}),
     "trim": ("trim", {}),
     "trim_listed": ("trim", {"every_code": "0"}),
+    "trim_band": ("trim_band", {}),
     "trim_mc": ("trim_mc", {}),
     "vernier": ("vernier", {}),
     "vernier_mc": ("vernier_mc", {}),

@@ -1,8 +1,10 @@
-"""Trim DAC study of ring_osc: the step linearity of three bit constructions over the corners, and the settling
-of the period after a trim code step with and without the pull-ups on the off bits.
+"""Trim DAC study of ring_osc: the step linearity of three bit constructions over the corners, the steps of
+the trim_band bench on the extracted netlist with other stack widths, and the settling of the period after a
+trim code step with and without the pull-ups on the off bits.
 """
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +14,7 @@ import numpy as np
 from censize import netlist as writer
 from censize import simulate
 from censize.design import DesignError, load
+from censize.ring import trim
 from censize.ring.startup import crossings
 from sizing import CORNERS
 
@@ -29,6 +32,12 @@ CONSTRUCTIONS = {
     "narrow_small": [(0.3, 1.8, 1, 1), (0.3, 0.6, 1, 1), (0.425, 0.3, 1, 1), (0.925, 0.3, 1, 1), (1.85, 0.3, 2, 1),
                      (3.7, 0.3, 4, 1), (7.4, 0.3, 8, 1)],
 }
+
+# widths in um of the stack devices of bits 0, 1 and 2 in the trim_band runs: the search's match to binary shares
+# at tt_27, all three 3.5% wider, and bit 0 narrower with bits 1 and 2 wider, which design/ring_osc.toml draws
+STACKS = {"binary_tt": (0.48, 0.47, 0.95), "wider": (0.495, 0.485, 0.985), "balanced": (0.455, 0.485, 1.0)}
+EXTRACTED = ROOT / "build/extracted/ring_osc.spice"
+STACK_NODE = re.compile(r"t([0-2])(s\d+)?$")
 
 # trim code held from each time in ns, and the end of the run
 CODE_STEPS = ((0, 63), (15, 64), (27, 0), (39, 127))
@@ -115,6 +124,88 @@ def ratios(args):
     return 0
 
 
+def restacked(netlist, widths):
+    """The extracted netlist with the stack devices of bits 0 to 2 at other widths. Their diffusion areas scale
+    with the width, and their perimeters and the wiring stay those of the drawn widths."""
+    lines, found = [], {0: 0, 1: 0, 2: 0}
+    for line in netlist.splitlines():
+        words = line.split()
+        bits = {int(match[1]) for node in words[1:4:2] if (match := STACK_NODE.match(node))}
+        if words and words[0][0] in "Xx" and len(words) > 5 and words[2] == "ibias" and bits:
+            bit = bits.pop()
+            drawn = float(re.search(r" w=([\d.]+)u ", line)[1])
+            scale = widths[bit] / drawn
+            line = re.sub(r" (ad|as)=([\d.e+-]+)([fp]) ", lambda area: f" {area[1]}={float(area[2]) * scale:.6g}{area[3]} ", line)
+            line = line.replace(f" w={drawn:g}u ", f" w={widths[bit]:g}u ")
+            found[bit] += 1
+        lines.append(line)
+    if list(found.values()) != [4, 2, 2]:
+        raise DesignError(f"{EXTRACTED} has {', '.join(map(str, found.values()))} stack devices in bits 0 to 2, "
+                          "4, 2 and 2 are expected")
+    return "\n".join(lines) + "\n"
+
+
+def band_run(name, corner):
+    folder = FOLDER / "band" / name / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "ring_osc.spice"
+    cell.write_text(restacked(EXTRACTED.read_text(), STACKS[name]))
+    process, vdd, temp = CORNERS[corner]
+
+    # the bench leaves the temperature to signoff, so the run adds its own line
+    deck = simulate.bench_deck(ROOT / "benches/ring_osc/trim_band.sp", cell=cell, vdd=vdd)
+    deck = deck.replace(".lib cornerMOSlv.lib mos_tt\n", f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n", 1)
+    try:
+        return trim.band_from_values(simulate.values(simulate.run(deck, folder, "trim_band")))
+    except trim.TrimError as error:
+        raise simulate.SimulationError(f"{name} at {corner}: {error}, see {folder}") from None
+
+
+def shares(steps):
+    """Bits 0, 1 and 2 in eighths of bit 3 from the steps 0 to 1, 1 to 2, 3 to 4 and 7 to 8, which are s b0,
+    s (b1 - b0), s (b2 - b1 - b0) and s (8 - b0 - b1 - b2) for one step s an eighth."""
+    bits = [steps[0]]
+    bits.append(steps[1] + bits[0])
+    bits.append(steps[3] + bits[1] + bits[0])
+    eighth = (steps[7] + sum(bits)) / 8
+    return [bit / eighth for bit in bits]
+
+
+def band(args):
+    """Largest and smallest step of trim_band at every corner, on the extracted netlist with each set of stack
+    widths."""
+    if not EXTRACTED.is_file():
+        raise DesignError(f"{EXTRACTED} is missing, `make calibrate` extracts the cell")
+    runs = [(name, corner) for name in STACKS for corner in CORNERS]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        found = dict(zip(runs, pool.map(lambda run: band_run(*run), runs)))
+
+    print("trim_band on build/extracted/ring_osc.spice with the widths of the stack devices of bits 0, 1 and 2 "
+          "replaced, bank code 0, biases for 0.90 and 1.10 GHz at mid code, largest |step| with its lower code "
+          "and bias, and smallest signed step, in %")
+    print("| corner | " + " | ".join(f"{name} {'/'.join(f'{width:g}' for width in STACKS[name])} um" for name in STACKS) + " |")
+    print("|---|" + "---|" * len(STACKS))
+    for corner in CORNERS:
+        cells = []
+        for name in STACKS:
+            figures = found[name, corner]
+            cells.append(f"{figures['step_max_pct']:.4f} ({figures['step_max_code']}->{figures['step_max_code'] + 1}, "
+                         f"{figures['step_max_target_ghz']:.2f} GHz), {figures['step_min_pct']:.4f}")
+        print(f"| {corner} | " + " | ".join(cells) + " |")
+    print("| worst | " + " | ".join(f"{max(found[name, corner]['step_max_pct'] for corner in CORNERS):.4f}"
+                                   for name in STACKS) + " |")
+
+    print()
+    print("bits 0, 1 and 2 in eighths of bit 3 from the steps at the 0.90 GHz bias")
+    print("| corner | " + " | ".join(STACKS) + " |")
+    print("|---|" + "---|" * len(STACKS))
+    for corner in CORNERS:
+        cells = [" / ".join(f"{bit:.3f}" for bit in shares(found[name, corner]["biases"]["low"]["steps"]))
+                 for name in STACKS]
+        print(f"| {corner} | " + " | ".join(cells) + " |")
+    return 0
+
+
 def step_deck(netlist):
     process, vdd, temp = CORNERS["tt_27"]
     ports = next((line.split()[2:] for line in netlist.splitlines() if line.startswith(".subckt ring_osc ")), None)
@@ -189,6 +280,9 @@ def main(argv=None):
     dc = commands.add_parser("ratios", help="code steps of three bit constructions over the corners, DC")
     dc.add_argument("--jobs", type=int, default=2)
     dc.set_defaults(run=ratios)
+    widths = commands.add_parser("band", help="trim_band's steps on the extracted netlist with other stack widths")
+    widths.add_argument("--jobs", type=int, default=2)
+    widths.set_defaults(run=band)
     steps = commands.add_parser("settle", help="period settling after trim code steps, with and without pull-ups")
     steps.add_argument("--jobs", type=int, default=2)
     steps.set_defaults(run=settle)
