@@ -144,6 +144,8 @@ The trim DAC is a binary-weighted PMOS current DAC in parallel with M0 on the sa
 
 Bits 3 to 6 are fingers of one unit, and bits 0 to 2 are series stacks, whose share of the unit drifts by up to 21% between the fs and sf corners (bit 0 at the 0.90 GHz bias). Their widths are therefore not binary at one corner. They balance the largest steps of trim_band at the biases for 0.90 and 1.10 GHz over the corners, where the stacks are weak at fs_m25 and bit 0 is strong at sf_75 (ring_osc design note, Stack widths over the band).
 
+A Vernier pair is trimmed on its measured T_LSB, as the Vernier benches do: the slow copy to its code nearest 1.00 GHz, then the fast copy to the code, among measured codes, whose T_slow - T_fast lies nearest 19.6 ps. Trimming each copy alone to its own frequency fails row (5) in some mismatch samples at tt_27, because the steps at the carries are uneven under mismatch (see Open items).
+
 Layout
 ------
 
@@ -183,7 +185,7 @@ All figures below come from ``signoff run signoff/osc_domain.toml`` (2026-12-21,
    * - supply current with en low at the 1.00 GHz bias, tt_27 (startup.idd_off_ua)
      - 65.49 uA (65.04 uA for the unrefined design)
      - at most 80 uA
-   * - smallest bank step (capbank_step, capbank.step_min_pct)
+   * - smallest bank step at the 1.00 GHz bias (capbank_step, capbank.step_min_pct)
      - 1.120% at ss_m25
      - at least 0.5%
    * - largest trim step at the 1.00 GHz bias (trim_step, trim.step_max_pct)
@@ -546,9 +548,9 @@ Open items
 - The trim's largest step is 0.224% at sf_75 at the 1.00 GHz bias and 0.219% at fs_m25 over the band (carry 7 to 8 at the 0.90 GHz bias) after extraction, against 0.25%. The small bits are stacks whose strength against the unit drifts with the PMOS corner, and their widths balance the weak stacks at fs_m25 against the strong bit 0 at sf_75, which is what is left of the margin. Stacks of the unit itself (four and eight in series for bits 1 and 0) would track it but add 6 devices to every bench.
 - The trim bench settles 5 periods after a code step. trim_band with 5 settling periods read the carry 7 to 8 0.012% of f below runs at static codes on the schematic at tt_27 (see Trim over the band), and the trim bench's own steps have not been compared with static codes.
 - ``censize ring --trials`` matches the stacks to their binary shares in a DC run at tt_27 (censize.ring.search, matched_units). That rule gave the widths that missed trim_step_band at fs_m25 (0.2534%), so a new search would write stacks that miss it again, and the committed widths come from the band study instead.
-- Under mismatch the trim's steps at the carries reach 2 to 3 LSB, which is why the Vernier benches search measured pairs. No bench measures the trim's step under mismatch, and no row asks for it.
+- Under mismatch the step at the carry into bit 6 exceeds the 0.25% of row (4) several times over in some samples and is negative in others, so the DAC is not monotonic there. Row (4)'s step is held at the corners without mismatch, and a Vernier pair is therefore trimmed on measured pairs (see Trim DAC). No bench measures the trim's step under mismatch, and no row asks for it.
 - The start-up under mismatch holds at tt_27 and mid code, where its rows ask for it (at most 3.57 and 8.51 ps for the written design, 4.02 and 8.75 ps for the unrefined one), but not at the corner rows' worst case. For the unrefined design at ff_m25 and code 127, 2 of 20 samples read a period error above 9.8 ps (at most 10.98 ps, see ring_osc design note, Start-up under mismatch). No row asks for that case, and the design is not changed here. Its sigma of 1.96 ps is 20% of the row, so a start-up margin of 80% of the rows without mismatch, as the sizing search plans, does not cover it at the worst corner.
-- The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 1.120% at ss_m25 after extraction against the row's 0.5% (0.97% for the unrefined design).
+- The bank step is measured without mismatch. A unit's threshold spread moves its charge, and a Monte Carlo run of capbank has not been made. The smallest step is 1.120% at ss_m25 at the 1.00 GHz bias after extraction against the row's 0.5% (0.97% for the unrefined design).
 - The stretch row of period jitter has no bench yet (pending row ring_osc:jitter).
 - The wiring resistance is not extracted (parasitics "c"). A run with "rc" has not been made.
 - The schematic-against-extracted comparison and the settling table are from the runs before the trim DAC, and the studies of the headroom, the bank, the trim DAC and the start-up (with its mismatch study) from the unrefined design. None has been made again for the written design.
