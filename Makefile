@@ -95,7 +95,7 @@ test: all pytest antenna predict check signoff bank-pex
 
 # every simulation test runs in its own folder with one ngspice thread, so the tests spread over the cores
 pytest: setup
-	$(BIN)/python -m pytest -q -n $(CORES)
+	$(BIN)/python -m pytest -q -n $(CORES) --dist loadgroup
 
 # the kit's antenna deck, which signoff leaves aside, on every built GDS
 antenna: setup

@@ -142,7 +142,7 @@ Trim DAC
 
 The trim DAC is a binary-weighted PMOS current DAC in parallel with M0 on the same diode, so that one LSB is a fixed share of the current into ``y`` at every bias (plan review finding R4). Bit k feeds ``y`` from its drain node ``t<k>`` through a PMOS switch whose gate is the inverse of ``trim<k>`` from a small inverter. While the bit is off, a PMOS pull-up (gate ``trim<k>``) holds ``t<k>`` at ``vdd``, so the bit's units carry no current. At mid code 64 only bit 6 is on.
 
-Bits 3 to 6 are fingers of one unit, and bits 0 to 2 are series stacks, whose share of the unit drifts by up to 21% between the fs and sf corners (bit 0 at the 0.90 GHz bias). Their widths are therefore not binary at one corner. They balance the largest steps of trim_band at the biases for 0.90 and 1.10 GHz over the corners, where the stacks are weak at fs_m25 and bit 0 is strong at sf_75 (ring_osc design note, Stack widths over the band).
+Bits 3 to 6 are fingers of one unit, and bits 0 to 2 are series stacks, whose share of the unit drifts by up to 24% between the fs and sf corners (bit 0 at the 0.90 GHz bias, 0.898 eighths of the unit at fs_m25 and 1.111 at sf_75). Their widths are therefore not binary at one corner. They balance the largest steps of trim_band at the biases for 0.90 and 1.10 GHz over the corners, where the stacks are weak at fs_m25 and bit 0 is strong at sf_75 (ring_osc design note, Stack widths over the band).
 
 A Vernier pair is trimmed on its measured T_LSB, as the Vernier benches do: the slow copy to its code nearest 1.00 GHz, then the fast copy to the code, among measured codes, whose T_slow - T_fast lies nearest 19.6 ps. Trimming each copy alone to its own frequency fails row (5) in some mismatch samples at tt_27, because the steps at the carries are uneven under mismatch (see Open items).
 
@@ -458,7 +458,7 @@ Simulation time
 
 trim_band was timed alone (``python study/ring_osc/timing.py --runs trim_band trim_listed``, 2026-12-21), after the rest of the table. In the same run the trim bench with the listed codes took 31.2 s against the table's 38.4 s, so the two dates' times are not exactly comparable, and trim_band's share is taken as measured. The sum leaves out the extraction, DRC and LVS, the builds of the three spec faults with their extraction and calibration, the layout faults, and signoff's own time for each run. The whole ``signoff run signoff/osc_domain.toml`` on the unrefined design took 74.0 CPU-minutes (17 min 52 s on 8 cores, with the start-up study beside it): the spec section 491 s and the faults 580 s of its wall time. With trim_band, the run of this datasheet took 91.9 CPU-minutes (19 min 9 s on 8 cores, nothing beside it): the spec section 578 s and the faults 569 s. startup_mc and the fault trim_weak_bit add 11.9 of the 62.6 CPU-minutes that the benches other than trim_band took. The per-run times are 12 to 47% below those of the timing at the trim DAC's landing (trim with every code 366.8 s then, 192.7 s now) on the same extracted netlist. The decks changed only in their .control lines since, so the difference lies in the machine's speed or load, which the table does not measure.
 
-CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``taskset -c 0-3``), because machines are shared (plan review findings R20 and R24). Earlier budgets were 75 minutes on two cores. ``bash .ci/run`` on fresh clones with an empty HOME took the times below. During the run of 8cfd3fb on 2026-12-21 the other four cores ran pytest and layout builds of other work, during the run of 374c5aa they were nearly idle, and during the run of 10ae475 they ran a second fresh clone through ``make``, ``make calibrate`` and a two-trial search.
+CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``taskset -c 0-3``), because machines are shared (plan review findings R20 and R24). Earlier budgets were 75 minutes on two cores. ``bash .ci/run`` on fresh clones with an empty HOME took the times below. During the run of 8cfd3fb on 2026-12-21 the other four cores ran pytest and layout builds of other work, during the run of 374c5aa they were nearly idle, during the run of 10ae475 they ran a second fresh clone through ``make``, ``make calibrate`` and a two-trial search, and during the run of 2a16385 they were idle but for two minutes of pytest.
 
 .. list-table::
    :header-rows: 1
@@ -488,8 +488,13 @@ CI must end within 60 minutes, measured on 4 of the CI machine's 8 cores (``task
      - 10 min 56 s
      - 7 min 6 s
      - 25 min 36 s, 71.5 CPU-minutes
+   * - 2a16385, 2026-12-21, with trim_band
+     - 7 min 31 s (616 passed) over 4 workers
+     - 19 min 32 s
+     - 10 min 44 s
+     - 42 min 35 s, 121.7 CPU-minutes
 
-Since 374c5aa, pytest runs its tests over the cores that ``nproc`` gives (pytest-xdist), because every simulation test has its own folder and one ngspice thread, and the gm/ID tables and ``make predict`` run as many jobs. Both runs of 2026-12-21 ended with SIGNOFF PASS and exit code 0, and their report.json and spec/values.csv agree figure for figure. The 31 min 26 s leave about 28 minutes of the 60 for the LDO, the jitter bench and the group, whose share the plan sets at 25 CPU-minutes.
+Since 374c5aa, pytest runs its tests over the cores that ``nproc`` gives (pytest-xdist), because every simulation test has its own folder and one ngspice thread, and the gm/ID tables and ``make predict`` run as many jobs. Both runs of 2026-12-21 ended with SIGNOFF PASS and exit code 0, and their report.json and spec/values.csv agree figure for figure. The 31 min 26 s leave about 28 minutes of the 60 for the LDO, the jitter bench and the group, whose share the plan sets at 25 CPU-minutes. The run of 2a16385 ran trim_band last in the spec section, for 4 min 38 s, and the rest of that section took 3 min 58 s longer than in the run of 10ae475, on decks that did not change. It leaves 17 minutes. In that run pytest could build a module's fixture once on every worker that took one of its tests. Since then the tests of each fixture of tests/test_trim_bench.py share an xdist group (``--dist loadgroup``), so its trim and trim_band transients run once each.
 
 Outside ``signoff run``, ``make test`` builds the gm/ID tables of the ring's two devices at the 8 corners (16 tables, 1.9 CPU-minutes, 1 min 6 s with two jobs) and runs ``make predict`` (16 schematic runs of tune and power and the model at 8 corners, 3.7 CPU-minutes, 2 min 22 s with two jobs), both timed on 2026-12-20 with ``time`` around ``python -m censize.ring.predict``, then ``censize check``, which takes seconds. With 4 jobs in the CI run of 374c5aa the tables took about 40 s and ``make predict`` with ``censize check`` about 80 s, read from a trace of the run's output every 20 s.
 

@@ -27,6 +27,7 @@ def trim_run(folder, bench, figures, **params):
     return found, time, out, code
 
 
+# the tests of one fixture share an xdist group, so that each transient runs once under -n
 @pytest.fixture(scope="module")
 def listed(tmp_path_factory):
     return trim_run(tmp_path_factory.mktemp("trim") / "listed", "trim", trim.steps_from_values, every_code="0")
@@ -35,6 +36,7 @@ def listed(tmp_path_factory):
 # the mid-code window against an fft of the same waveform
 
 @pytest.mark.sim
+@pytest.mark.xdist_group("trim_listed")
 def test_mid_code_matches_fft(listed):
     found, time, out, code = listed
     window = 9.5e-9
@@ -46,6 +48,7 @@ def test_mid_code_matches_fft(listed):
 
 
 @pytest.mark.sim
+@pytest.mark.xdist_group("trim_listed")
 def test_codes_of_the_listed_windows(listed):
     _, time, _, code = listed
     starts = 2e-9 + 9.5e-9 * np.arange(len(LISTED))
@@ -54,6 +57,7 @@ def test_codes_of_the_listed_windows(listed):
 
 
 @pytest.mark.sim
+@pytest.mark.xdist_group("trim_listed")
 def test_figures_of_the_listed_windows(listed):
     found = listed[0]
     assert 0 < found["step_min_pct"] < found["step_max_pct"] < 0.5
@@ -83,6 +87,7 @@ def band(tmp_path_factory):
 
 
 @pytest.mark.sim
+@pytest.mark.xdist_group("trim_band")
 def test_codes_of_the_band_windows(band):
     _, time, code = band
     starts = 2e-9 + 13.5e-9 * np.arange(2 * len(BAND) + 1)
@@ -91,6 +96,7 @@ def test_codes_of_the_band_windows(band):
 
 
 @pytest.mark.sim
+@pytest.mark.xdist_group("trim_band")
 def test_band_biases_put_mid_code_at_the_targets(band):
     found = band[0]
     assert found["f_mid_low_ghz"] == pytest.approx(0.9, rel=0.02)
@@ -102,6 +108,7 @@ def test_band_biases_put_mid_code_at_the_targets(band):
 # the carry 7 to 8 at the low bias against two runs at static codes
 
 @pytest.mark.sim
+@pytest.mark.xdist_group("trim_band")
 def test_band_carry_against_static_codes(band, tmp_path):
     found = band[0]
     static = {}
