@@ -117,7 +117,7 @@ def test_band_carry_against_static_codes(band, tmp_path):
         static[code] = simulate.values(simulate.run(deck, tmp_path / str(code), name="static"))["f_static_ghz"]
     assert found["f_low_code7_ghz"] == pytest.approx(static[7], rel=1e-3)
     step = 100 * (static[8] - static[7]) / static[7]
-    assert trim.band_from_values(found)["biases"]["low"]["steps"][7] == pytest.approx(step, abs=0.01)
+    assert found["biases"]["low"]["steps"][7] == pytest.approx(step, abs=0.01)
 
 
 @pytest.mark.sim

@@ -96,9 +96,7 @@ alterparam t_sweep = $lead
 reset
 tran 1p $&tstop 0 15p
 
-* every window but the one across the bias step, by code
-let f = vector(2*codes+1)
-let window_code = vector(2*codes+1)
+* every window but the one across the bias step, whose steps python -m censize.ring.trim band reads from the log
 let k = 0
 while k < 2*codes+1
   if k <> codes
@@ -110,49 +108,31 @@ while k < 2*codes+1
       echo "error: a code window ran past the next code"
       quit 1
     end
-    let f[k] = n_window/(tw_end-tw_start)
+    let f_ghz = n_window/(tw_end-tw_start)/1e9
     let t_read = t_next-1n
     meas tran code_k find v(code) at=$&t_read
-    let window_code[k] = code_k
-  end
-  let k = k+1
-end
-
-* each bias's mid-code window must sit near its target, or the steps belong to another bias
-let k = 0
-while k < 2*codes+1
-  if k <> codes and abs(window_code[k]-mid) < 0.5
+    let label = floor(code_k+0.5)
     if k < codes
-      let f_mid_low_ghz = f[k]/1e9
-    else
-      let f_mid_high_ghz = f[k]/1e9
-    end
-  end
-  let k = k+1
-end
-if abs(f_mid_low_ghz/low_ghz-1) > 0.02 or abs(f_mid_high_ghz/high_ghz-1) > 0.02
-  echo "error: mid code runs more than 2% from 0.90 or 1.10 GHz at its bias"
-  quit 1
-end
-
-* the windows by bias and code, whose steps python -m censize.ring.trim band reads from the log
-let trim_top = top
-let ibias_low_ua = $ib_low/1e-6
-let ibias_high_ua = $ib_high/1e-6
-print trim_top ibias_low_ua ibias_high_ua f_mid_low_ghz f_mid_high_ghz
-let k = 0
-while k < 2*codes+1
-  if k <> codes
-    let label = floor(window_code[k]+0.5)
-    if k < codes
-      let f_low_code{$&label}_ghz = f[k]/1e9
+      let f_low_code{$&label}_ghz = f_ghz
       print f_low_code{$&label}_ghz
     else
-      let f_high_code{$&label}_ghz = f[k]/1e9
+      let f_high_code{$&label}_ghz = f_ghz
       print f_high_code{$&label}_ghz
     end
   end
   let k = k+1
 end
+
+* each bias's mid-code window must sit near its target, or the steps belong to another bias
+let f_mid_low_ghz = f_low_code{$&mid}_ghz
+let f_mid_high_ghz = f_high_code{$&mid}_ghz
+if abs(f_mid_low_ghz/low_ghz-1) > 0.02 or abs(f_mid_high_ghz/high_ghz-1) > 0.02
+  echo "error: mid code runs more than 2% from 0.90 or 1.10 GHz at its bias"
+  quit 1
+end
+let trim_top = top
+let ibias_low_ua = $ib_low/1e-6
+let ibias_high_ua = $ib_high/1e-6
+print trim_top ibias_low_ua ibias_high_ua f_mid_low_ghz f_mid_high_ghz
 .endc
 .end

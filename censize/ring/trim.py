@@ -176,15 +176,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        if args.figure == "steps":
-            found = from_log(path, steps_from_values)
-            lines = [f"step_max_pct = {found['step_max_pct']:.4f}", f"step_max_code = {found['step_max_code']}",
-                     f"step_min_pct = {found['step_min_pct']:.4f}"]
-        elif args.figure == "band":
-            found = from_log(path, band_from_values)
-            lines = [f"step_max_pct = {found['step_max_pct']:.4f}", f"step_max_code = {found['step_max_code']}",
-                     f"step_max_target_ghz = {found['step_max_target_ghz']:g}",
-                     f"step_min_pct = {found['step_min_pct']:.4f}"]
+        if args.figure in ("steps", "band"):
+            found = from_log(path, steps_from_values if args.figure == "steps" else band_from_values)
+            lines = [f"step_max_pct = {found['step_max_pct']:.4f}", f"step_max_code = {found['step_max_code']}"]
+            if "step_max_target_ghz" in found:
+                lines.append(f"step_max_target_ghz = {found['step_max_target_ghz']:g}")
+            lines.append(f"step_min_pct = {found['step_min_pct']:.4f}")
         else:
             f_low, f_mid, f_high, f_ref = offset_from_log(path)
             offset = offset_over_halfrange(f_low, f_mid, f_high, f_ref)
